@@ -1,0 +1,67 @@
+* Virtual-ground leakage and pseudo-resistor
+.include design/capacitor_array.spice
+
+* The pseudo-resistor's inner nodes see about 1e-16 S at ss_cold and do not converge with gmin at 1e-15.
+* gmin is raised to condition them, and its share is taken out of every figure below, so it sets none of them.
+.option gmin=1e-12
+
+* SUPPLIES AND BIAS
+Vdda vdda 0 {vdd}
+Vssa vssa 0 0
+Vcm vcm_in 0 0.15
+
+* RESET OPEN
+Vrstv rstv 0 0
+Vrstvb rstvb 0 {vdd}
+
+* BOTTOM PLATES AT THEIR DC LEVELS
+Vap ap 0 0.5
+Van an 0 0.5
+Vfp fp 0 0.85
+Vfn fn 0 0.85
+
+* VIRTUAL GROUND HELD AT VCM_IN
+Vhold_p vgp vcm_in 0
+Vhold_n vgn vcm_in 0
+
+Xarray vdda vssa ap an fp fn vgp vgn vcm_in rstv rstvb capacitor_array
+
+.control
+set num_threads=1
+op
+
+* Must equal the .option above
+let gmin = 1e-12
+
+* LEAKAGE INTO VGP
+* Counted as magnitudes: the off reset switch's channel, and the drain junction (less gmin times its voltage),
+* GIDL, impact-ionization and gate currents of both devices with a drain on vgp. The pseudo-resistor's
+* channel is the resistor itself and is left out. The kit's FET model has no n-well to substrate junction,
+* so that leakage of the pseudo-resistor wells is not counted here.
+let rst_channel = abs(@m.xarray.xreset_p.msky130_fd_pr__nfet_01v8[id])
+let rst_junction = abs(@m.xarray.xreset_p.msky130_fd_pr__nfet_01v8[ibd] - gmin*(@m.xarray.xreset_p.msky130_fd_pr__nfet_01v8[vbs] - @m.xarray.xreset_p.msky130_fd_pr__nfet_01v8[vds]))
+let rst_other = abs(@m.xarray.xreset_p.msky130_fd_pr__nfet_01v8[igidl]) + abs(@m.xarray.xreset_p.msky130_fd_pr__nfet_01v8[isub]) + abs(@m.xarray.xreset_p.msky130_fd_pr__nfet_01v8[igd]) + abs(@m.xarray.xreset_p.msky130_fd_pr__nfet_01v8[igcd])
+let pseudo_junction = abs(@m.xarray.xpseudo_p1.msky130_fd_pr__pfet_01v8_lvt[ibd] - gmin*(@m.xarray.xpseudo_p1.msky130_fd_pr__pfet_01v8_lvt[vbs] - @m.xarray.xpseudo_p1.msky130_fd_pr__pfet_01v8_lvt[vds]))
+let pseudo_other = abs(@m.xarray.xpseudo_p1.msky130_fd_pr__pfet_01v8_lvt[igidl]) + abs(@m.xarray.xpseudo_p1.msky130_fd_pr__pfet_01v8_lvt[isub]) + abs(@m.xarray.xpseudo_p1.msky130_fd_pr__pfet_01v8_lvt[igd]) + abs(@m.xarray.xpseudo_p1.msky130_fd_pr__pfet_01v8_lvt[igcd])
+let i_leak = rst_channel + rst_junction + rst_other + pseudo_junction + pseudo_other
+
+* PSEUDO-RESISTOR AT VGP
+* Each diode-connected device is a conductance gds + gbd between its drain and its well node, four in series.
+* The off reset switch is in parallel with them.
+let g_p1 = @m.xarray.xpseudo_p1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xarray.xpseudo_p1.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin
+let g_p2 = @m.xarray.xpseudo_p2.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xarray.xpseudo_p2.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin
+let g_p3 = @m.xarray.xpseudo_p3.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xarray.xpseudo_p3.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin
+let g_p4 = @m.xarray.xpseudo_p4.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xarray.xpseudo_p4.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin
+let g_rst = @m.xarray.xreset_p.msky130_fd_pr__nfet_01v8[gds] + @m.xarray.xreset_p.msky130_fd_pr__nfet_01v8[gbd] - gmin
+let r_pr = 1/(1/(1/g_p1 + 1/g_p2 + 1/g_p3 + 1/g_p4) + g_rst)
+
+* The two sides are taken to differ by 10 % of the leakage into vg.
+let i_leak_fa = i_leak*1e15
+let r_pr_gohm = r_pr/1e9
+let vg_shift_mv = 0.1*i_leak*r_pr*1e3
+print i_leak_fa
+print r_pr_gohm
+print vg_shift_mv
+.endc
+
+.end

@@ -1,0 +1,88 @@
+* loop: phase margins of the differential loop and of CMFB1 and CMFB2, choppers static
+.include design/chopamp.spice
+.include $ROOT/benches/fixture.spice
+
+* An operating point cannot remember the reset that holds vg at vcm_in, and the pseudo-resistors
+* reach 1e16 Ohm at ss_cold. Rhold stands for the reset's hold. The choppers that close the loop at DC
+* are static here, so Gdc closes it with 1 pS through the feedback chopper, in either phase.
+
+Vdd vdda 0 {vdd}
+Vphi1 phi1 0 {vdd}
+Vphi2 phi2 0 0
+Ven en 0 {vdd}
+Vrst rst 0 0
+Vcm cm 0 0.5
+Xdet cm cm inp inn 0 detector
+
+* AMPLIFIER, WIRED AS IN core AND chopamp WITH THREE BREAKS
+Xclk vdda 0 phi1 phi2 en rst c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb clk2x pd clock_driver
+Xbias vdda 0 pd ibn_ota ibn_cas ibn_s2 ibp_ota ibp_cas vcm_in vcm_out bias
+Xin vdda 0 inp inn ap an i1 i1b i2 i2b rsts rstsb input_chopper
+Xcap vdda 0 ap an fp fn vgp vgn vcm_in rstv rstvb capacitor_array
+Xfb vdda 0 xp xn fp fn c1 c1b c2 c2b rsts rstsb feedback_chopper
+Xota vdda 0 vgp vgn o1p o1n c1 c1b c2 c2b ibn_ota ibn_cas ibp_ota ibp_cas vbl_x ota_amp
+Xcmfb1 vdda 0 o1p o1n vbl_y ibp_ota cmfb1
+Xs2 vdda 0 o1p o1n outp outn rsts rstsb vbp_x stage2_amp
+Xcmfb2 vdda 0 outp outn vcm_out ibn_s2 vbp_y cmfb2
+Xload outp outn 0 output_load
+Rholdp vgp vcm_in 1T
+Rholdn vgn vcm_in 1T
+Gdcp vgp 0 fn fp 1p
+Gdcn vgn 0 fp fn 1p
+
+* Injection sources: y is the driving side, x the loaded side, T = -v(y)/v(x).
+Vdp outp xp dc 0 ac 0
+Vdn outn xn dc 0 ac 0
+V1 vbl_y vbl_x dc 0 ac 0
+V2 vbp_y vbp_x dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vsup = v(vdda)
+set supply = $&vsup
+foreach phase 1 2
+  if $phase = 2
+    alter Vphi1 dc = 0
+    alter Vphi2 dc = $supply
+  end
+  op
+  let idd = -i(vdd)
+  if idd < 20u
+    echo "bias did not start: supply current" $&idd
+    quit 1
+  end
+
+  * differential loop
+  alter Vdp acmag = 0.5
+  alter Vdn acmag = -0.5
+  ac dec 20 10 100meg
+  let t = -(v(outp) - v(outn))/(v(xp) - v(xn))
+  let re = real(t)
+  let im = imag(t)
+  wrdata loop_differential_$phase re im
+  alter Vdp acmag = 0
+  alter Vdn acmag = 0
+
+  * CMFB1
+  alter V1 acmag = 1
+  ac dec 20 10 100meg
+  let t = -v(vbl_y)/v(vbl_x)
+  let re = real(t)
+  let im = imag(t)
+  wrdata loop_cmfb1_$phase re im
+  alter V1 acmag = 0
+
+  * CMFB2
+  alter V2 acmag = 1
+  ac dec 20 10 100meg
+  let t = -v(vbp_y)/v(vbp_x)
+  let re = real(t)
+  let im = imag(t)
+  wrdata loop_cmfb2_$phase re im
+  alter V2 acmag = 0
+end
+.endc
+.end

@@ -1,0 +1,219 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+CHOPPER_PERIOD = 20e-6
+NOMINAL_GAIN = 100.0
+RESOLUTION = 10e-9  # output volts; the supply decks set vntol to 1 nV
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES FROM NGSPICE
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no table")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} has a line that is not numbers") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path} has rows of unequal length")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    columns = {}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path} has no column {name}")
+        columns[name] = data[:, header.index(name)]
+    return columns
+
+
+# TIME-DOMAIN MEASURES
+def window_average(time, value, start, stop):
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def peak_to_peak(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds no samples")
+    return float(value[inside].max() - value[inside].min())
+
+
+def rising_edge(time, value, level):
+    above = value >= level
+    crossings = np.nonzero(~above[:-1] & above[1:])[0]
+    if crossings.size == 0:
+        raise MeasureError(f"the signal never rises through {level:g}")
+    i = crossings[0]
+    return float(time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]))
+
+
+def wake_time(time, value, start, settled, tolerance, stop, period=CHOPPER_PERIOD, step=0.5e-6):
+    """Time from start until the period average stays within tolerance of settled."""
+    ends = np.arange(start + period, stop + step / 2, step)
+    if ends.size == 0:
+        raise MeasureError("no whole period between the start and the end of the window")
+    last_out = None
+    for end in ends:
+        if abs(window_average(time, value, end - period, end) - settled) > tolerance:
+            last_out = end
+    if last_out is not None and last_out >= ends[-1]:
+        raise MeasureError("the period average is still outside the band at the end")
+    if last_out is None:
+        return float(ends[0] - start)
+    return float(last_out + step - start)
+
+
+def tone_amplitude(time, value, frequency, start, stop):
+    """Amplitude of one tone over a whole number of its periods."""
+    cycles = (stop - start) * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError("the window must hold a whole number of periods")
+    phase = 2 * math.pi * frequency * time
+    in_phase = window_average(time, value * np.sin(phase), start, stop)
+    quadrature = window_average(time, value * np.cos(phase), start, stop)
+    return 2 * math.hypot(in_phase, quadrature)
+
+
+def last_exit(time, value, final, band):
+    """Time at which value last leaves the band of final * (1 +- band)."""
+    outside = np.abs(value / final - 1) > band
+    if outside[-1]:
+        raise MeasureError("the signal is outside the band at the end")
+    if not outside.any():
+        raise MeasureError("the signal never leaves the band, so the start is missing")
+    return float(time[np.nonzero(outside)[0][-1] + 1])
+
+
+# FREQUENCY-DOMAIN MEASURES
+def phase_margin(frequency, loop_gain):
+    """180 degrees plus the phase of the loop gain where its magnitude falls through one."""
+    magnitude = np.abs(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if falls.size == 0:
+        raise MeasureError("the loop gain never falls through one")
+    i = falls[0]
+    fraction = math.log(magnitude[i]) / (math.log(magnitude[i]) - math.log(magnitude[i + 1]))
+    crossing_phase = phase[i] + fraction * (phase[i + 1] - phase[i])
+    return 180 + crossing_phase
+
+
+# BENCHES
+def function(folder):
+    data = read_table(os.path.join(folder, "function.dat"), ["time", "vd", "p", "vg_cm", "en"])
+    time, vd = data["time"], data["vd"]
+    t_en = rising_edge(time, data["en"], data["en"].max() / 2)
+    settled = window_average(time, vd, 180e-6, 200e-6)
+    settled_neg = window_average(time, vd, 280e-6, 300e-6)
+
+    # wake-up ends within 2 mV of the settled output, as a period average
+    wake = wake_time(time, vd, t_en, settled, 2e-3, 200e-6)
+    return {
+        "wake_us": wake * 1e6,
+        "gain_db": 20 * math.log10(abs(settled - settled_neg) / 4e-3),
+        "power_uw": window_average(time, data["p"], 180e-6, 200e-6) * 1e6,
+        "ripple_mv": peak_to_peak(time, vd, 180e-6, 200e-6) * 1e3,
+        "vg_cm_mv": abs(window_average(time, data["vg_cm"], 180e-6, 200e-6)) * 1e3,
+    }
+
+
+def gain(folder):
+    data = read_table(os.path.join(folder, "gain.dat"), ["time", "vd"])
+    amplitude = tone_amplitude(data["time"], data["vd"], 1e3, 100e-6, 1.1e-3)
+    return {"gain_db": 20 * math.log10(amplitude / 2e-3)}
+
+
+def psrr(folder):
+    data = read_table(os.path.join(folder, "psrr.dat"), ["time", "vd"])
+    amplitude = tone_amplitude(data["time"], data["vd"], 1e3, 100e-6, 1.1e-3)
+    if amplitude < RESOLUTION:
+        raise MeasureError("the output tone is smaller than the deck resolves")
+    return {"psrr_db": 20 * math.log10(20e-3 / (amplitude / NOMINAL_GAIN))}
+
+
+def psrr_hf(folder):
+    data = read_table(os.path.join(folder, "psrr_hf.dat"), ["time", "vd"])
+    quiet = window_average(data["time"], data["vd"], 60e-6, 100e-6)
+    bounced = window_average(data["time"], data["vd"], 140e-6, 180e-6)
+    if abs(bounced - quiet) < RESOLUTION:
+        raise MeasureError("the output moved less than the deck resolves")
+    return {"psrr_db": 20 * math.log10(20e-3 / (abs(bounced - quiet) / NOMINAL_GAIN))}
+
+
+def offset(folder):
+    data = read_table(os.path.join(folder, "offset.dat"), ["time", "vd"])
+    time, vd = data["time"], data["vd"]
+    return {
+        "offset_uv": window_average(time, vd, 100e-6, 140e-6) / NOMINAL_GAIN * 1e6,
+        "ripple_mv": peak_to_peak(time, vd, 100e-6, 140e-6) * 1e3,
+    }
+
+
+def powerdown(folder):
+    data = read_table(os.path.join(folder, "powerdown.dat"), ["time", "idd"])
+    return {"idd_na": abs(window_average(data["time"], data["idd"], 20e-6, 60e-6)) * 1e9}
+
+
+def loop(folder):
+    margins = {"pm_deg": [], "cmfb_pm_deg": []}
+    for phase in (1, 2):
+        for name, figure in (("differential", "pm_deg"), ("cmfb1", "cmfb_pm_deg"), ("cmfb2", "cmfb_pm_deg")):
+            path = os.path.join(folder, f"loop_{name}_{phase}")
+            data = read_table(path, ["frequency", "re", "im"])
+            margins[figure].append(phase_margin(data["frequency"], data["re"] + 1j * data["im"]))
+    return {figure: min(values) for figure, values in margins.items()}
+
+
+def startup(folder):
+    data = read_table(os.path.join(folder, "startup.dat"), ["time", "iota", "vcm_in", "pd"])
+    time = data["time"]
+    pd_edge = rising_edge(time, -data["pd"], -data["pd"].max() / 2)
+    final_current = window_average(time, data["iota"], time[-1] - 4e-6, time[-1])
+    final_vcm = window_average(time, data["vcm_in"], time[-1] - 4e-6, time[-1])
+    settled = max(last_exit(time, data["iota"], final_current, 0.05),
+                  last_exit(time, data["vcm_in"], final_vcm, 0.05))
+    return {"settle_us": (settled - pd_edge) * 1e6}
+
+
+BENCHES = {
+    "function": function, "gain": gain, "psrr": psrr, "psrr_hf": psrr_hf,
+    "offset": offset, "powerdown": powerdown, "loop": loop, "startup": startup,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

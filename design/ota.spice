@@ -1,0 +1,57 @@
+.include output_chopper.spice
+
+.subckt ota vdda vssa vgp vgn o1p o1n c1 c1b c2 c2b ibn_ota ibn_cas ibp_ota ibp_cas
+Xamp vdda vssa vgp vgn o1p o1n c1 c1b c2 c2b ibn_ota ibn_cas ibp_ota ibp_cas vbl ota_amp
+Xcmfb vdda vssa o1p o1n vbl ibp_ota cmfb1
+.ends
+
+.subckt ota_amp vdda vssa vgp vgn o1p o1n c1 c1b c2 c2b ibn_ota ibn_cas ibp_ota ibp_cas vbl
+* BIAS TERMINATIONS
+XMBN ibn_ota ibn_ota vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 1 uA unit, master of the sinks
+XMBP ibp_ota ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ 1 uA master of tail and CMFB1
+XMNC ibn_cas ibn_cas vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ weak diode, folding nodes near 0.35 V
+XMPC ibp_cas ibp_cas vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ weak diode, load drains 0.3 V below vdda
+
+* INPUT PAIR AND TAIL
+XM0 ts ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 units of 1 uA, gm1 for noise
+XM1 fa vgp ts ts sky130_fd_pr__pfet_01v8 w=300 l=2 ad=87 as=87 pd=600.6 ps=600.6                    $ weak inversion, 600 um2, lvt mismatches twice as much
+XM2 fb vgn ts ts sky130_fd_pr__pfet_01v8 w=300 l=2 ad=87 as=87 pd=600.6 ps=600.6
+
+* FOLDED BRANCHES
+XM3 fa ibn_ota vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=16 m=13 mult=13 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13 units, low gm for noise, chopped
+XM4 fb ibn_ota vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=16 m=13 mult=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5 o1p ibn_cas na vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6               $ unchopped, 40 um2 so its mismatch stays small
+XM6 o1n ibn_cas nb vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XM7 o1p ibp_cas qa vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6               $ unchopped, 20 um2
+XM8 o1n ibp_cas qb vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XM9 pa vbl vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=6 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58         $ 3 units, W/L of 1 for headroom, 108 um2 for ripple
+XM10 pb vbl vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=6 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xchop vdda vssa fa fb na nb pa pb qa qb c1 c1b c2 c2b output_chopper
+
+* ESTIMATED WIRE LOADS, REMOVED ONCE DRAWN
+Cwvgp vgp vssa 20f
+Cwvgn vgn vssa 20f
+Cwo1p o1p vssa 15f
+Cwo1n o1n vssa 15f
+Cwts ts vssa 20f
+.ends
+
+.subckt cmfb1 vdda vssa o1p o1n vbl ibp_ota
+* DIFFERENCE PAIRS
+XMT1 ta ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 1 uA tail
+XMT2 tb ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA1 cx o1p ta vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ lvt, gates near 0.6 V at 1.62 V
+XMA2 vssa vref ta vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1 cx o1n tb vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 vssa vref tb vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX cx cx vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ sense current, 1 uA at balance
+XMY vbl cx vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMZ vbl vbl vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58               $ 1 uA unit, master of the loads
+
+* REPLICA OF THE SECOND-STAGE INPUT
+XMRS vref ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 1 uA
+XMR vref vref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 1/5 of the stage2 device at 1/5 current
+
+* ESTIMATED WIRE LOADS, REMOVED ONCE DRAWN
+Cwvbl vbl vssa 10f
+.ends

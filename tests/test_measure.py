@@ -1,0 +1,177 @@
+import math
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import measure  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+PERIOD = measure.CHOPPER_PERIOD
+
+
+def write_table(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def triangle(time, amplitude):
+    phase = (time / PERIOD) % 1.0
+    return amplitude * (4 * np.abs(phase - 0.5) - 1)
+
+
+# WINDOW AVERAGE AND PEAK-TO-PEAK
+def test_average_keeps_sign_and_ignores_whole_periods_of_ripple():
+    time = np.linspace(0, 200e-6, 20001)
+    value = -5e-4 + triangle(time, 0.1)
+    assert measure.window_average(time, value, 100e-6, 140e-6) == pytest.approx(-5e-4, abs=1e-6)
+    assert measure.peak_to_peak(time, value, 100e-6, 140e-6) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_average_outside_the_run_fails():
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.window_average(time, np.zeros_like(time), 90e-6, 120e-6)
+
+
+# TONE
+@pytest.mark.parametrize("phase", [0.0, 1.0, math.pi / 2])
+def test_tone_amplitude_of_a_known_sine_under_ripple(phase):
+    time = np.linspace(0, 1.1e-3, 110001)
+    value = 0.2 * np.sin(2 * math.pi * 1e3 * time + phase) + triangle(time, 0.05) + 0.01
+    assert measure.tone_amplitude(time, value, 1e3, 100e-6, 1.1e-3) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_tone_needs_whole_periods():
+    time = np.linspace(0, 1.1e-3, 11001)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, np.sin(2 * math.pi * 1e3 * time), 1e3, 100e-6, 1.05e-3)
+
+
+# WAKE-UP
+def test_wake_time_of_a_step():
+    # a step at 30 us reaches 0.99 of its period average at 49.8 us, which the
+    # 0.5 us grid of window ends rounds up to 50 us
+    time = np.linspace(0, 200e-6, 40001)
+    value = np.where(time < 30e-6, 0.0, 0.2) + triangle(time, 0.02)
+    assert measure.wake_time(time, value, 0.0, 0.2, 2e-3, 200e-6) == pytest.approx(50e-6, abs=0.51e-6)
+
+
+def test_wake_time_counts_from_the_start_given():
+    time = np.linspace(0, 200e-6, 40001)
+    value = np.where(time < 30e-6, 0.0, 0.2)
+    assert measure.wake_time(time, value, 10e-6, 0.2, 2e-3, 200e-6) == pytest.approx(40e-6, abs=0.51e-6)
+
+
+def test_wake_time_fails_when_never_settled():
+    time = np.linspace(0, 200e-6, 40001)
+    value = 0.2 * time / time[-1]
+    with pytest.raises(measure.MeasureError):
+        measure.wake_time(time, value, 0.0, 0.2, 2e-3, 200e-6)
+
+
+# EDGES AND SETTLING
+def test_rising_edge_interpolates():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    value = np.array([0.0, 0.0, 1.8, 1.8])
+    assert measure.rising_edge(time, value, 0.9) == pytest.approx(1.5e-6)
+
+
+def test_last_exit_of_an_exponential():
+    tau = 1e-6
+    time = np.linspace(0, 30e-6, 30001)
+    value = 1 - np.exp(-np.maximum(time - 5e-6, 0) / tau) + 1e-9
+    assert measure.last_exit(time, value, 1.0, 0.05) == pytest.approx(5e-6 + tau * math.log(20), abs=2e-9)
+
+
+def test_last_exit_fails_without_a_start():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.last_exit(time, np.ones_like(time), 1.0, 0.05)
+
+
+# PHASE MARGIN
+def integrator_with_pole(frequency, unity, pole):
+    s = 2j * math.pi * frequency
+    return (2 * math.pi * unity / s) / (1 + s / (2 * math.pi * pole))
+
+
+def test_phase_margin_of_a_known_loop():
+    # with the pole at the unity frequency, |T| = 1 at x = 0.786 and PM = 90 - atan(0.786)
+    frequency = np.logspace(1, 8, 141)
+    margin = measure.phase_margin(frequency, integrator_with_pole(frequency, 20e3, 20e3))
+    assert margin == pytest.approx(90 - math.degrees(math.atan(math.sqrt((math.sqrt(5) - 1) / 2))), abs=0.5)
+
+
+def test_phase_margin_fails_without_a_crossing():
+    frequency = np.logspace(1, 3, 21)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, np.full(frequency.shape, 10.0 + 0j))
+
+
+@pytest.mark.parametrize("poles", [(20e3, 200e3), (200e3, 20e3)])
+def test_loop_takes_the_worst_phase(tmp_path, poles):
+    frequency = np.logspace(1, 8, 141)
+    for phase, pole in zip((1, 2), poles):
+        for name in ("differential", "cmfb1", "cmfb2"):
+            gain = integrator_with_pole(frequency, 20e3, pole if name == "differential" else 1e9)
+            write_table(tmp_path / f"loop_{name}_{phase}", {"frequency": frequency, "re": gain.real, "im": gain.imag})
+    figures = measure.loop(str(tmp_path))
+    assert figures["pm_deg"] == pytest.approx(51.8, abs=0.5)
+    assert figures["cmfb_pm_deg"] == pytest.approx(90, abs=0.5)
+
+
+# BENCH FILES
+def test_offset_bench_refers_to_the_input(tmp_path):
+    time = np.linspace(0, 140e-6, 14001)
+    write_table(tmp_path / "offset.dat", {"time": time, "vd": -1e-3 + triangle(time, 0.05)})
+    figures = measure.offset(str(tmp_path))
+    assert figures["offset_uv"] == pytest.approx(-10, abs=0.05)
+    assert figures["ripple_mv"] == pytest.approx(100, rel=1e-2)
+
+
+def test_gain_bench_of_a_known_gain(tmp_path):
+    time = np.linspace(0, 1.1e-3, 110001)
+    write_table(tmp_path / "gain.dat", {"time": time, "vd": 0.2 * np.sin(2 * math.pi * 1e3 * time)})
+    assert measure.gain(str(tmp_path))["gain_db"] == pytest.approx(40, abs=0.01)
+
+
+def test_psrr_hf_refuses_an_output_that_never_moved(tmp_path):
+    time = np.linspace(0, 180e-6, 1801)
+    write_table(tmp_path / "psrr_hf.dat", {"time": time, "vd": np.full(time.shape, 1e-3)})
+    with pytest.raises(measure.MeasureError):
+        measure.psrr_hf(str(tmp_path))
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    try:
+        assert measure.main(["measure.py", "offset"]) == 1
+    finally:
+        del os.environ["SIGNOFF_DIR"]
+    assert "=" not in capsys.readouterr().out
+
+
+def test_garbled_file_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "garbled_offset.dat"), tmp_path / "offset.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path))
+
+
+def test_missing_column_fails(tmp_path):
+    time = np.linspace(0, 140e-6, 141)
+    write_table(tmp_path / "offset.dat", {"time": time, "out": time})
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path))
+
+
+def test_unknown_bench_is_a_usage_error():
+    assert measure.main(["measure.py", "no_such_bench"]) == 2
