@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function test clean
+.PHONY: all function unit test psrr-seeds clean
 
 all: cosim
 
@@ -10,8 +10,12 @@ include rtl/Makefile.inc
 function: all
 	signoff sim signoff/chopamp.toml function --corner tt
 
+# Measurement code against signals with known answers
+unit:
+	python3 -m pytest -q tests
+
 # Every configuration through sign-off, then the open items
-test: all
+test: all unit
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config | tee build/$$(basename $$config .toml).log || status=1; \
@@ -19,6 +23,10 @@ test: all
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# PSRR over five more mismatch draws at the typical corner
+psrr-seeds: all
+	signoff sim signoff/chopamp.toml psrr --samples 5 | tee build/psrr-seeds.log
 
 clean:
 	rm -rf build

@@ -17,8 +17,8 @@ Vrstvb rstvb 0 {vdd}
 * BOTTOM PLATES AT THEIR DC LEVELS
 Vap ap 0 0.5
 Van an 0 0.5
-Vfp fp 0 0.85
-Vfn fn 0 0.85
+Vfp fp 0 0.67
+Vfn fn 0 0.67
 
 * VIRTUAL GROUND HELD AT VCM_IN
 Vhold_p vgp vcm_in 0

@@ -46,7 +46,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Junction leakage at the virtual ground, with an assumed 10 % difference between sides, moves vgp against vgn through the pseudo-resistor, which no transient bench can see.
      - Product failure at 85 C
      - The pseudo-resistors are bounded and the reset switches sit in an isolated p-well tied to vcm_in. The worst corner turned out to be ss_hot, not ff_hot, because the pseudo-resistor is 100 times larger there for the same leakage, so the row holds at every corner.
-     - Project row ``vg_leakage`` (leak bench, gmin 1e-18).
+     - Project row ``vg_leakage`` (leak bench, at every corner, with gmin's share taken out of the figure).
    * - S1
      - While the reset was asserted, ap and an had no DC path, so the common mode of the virtual ground after wake-up depended on leakage.
      - Costs wake-up and ripple

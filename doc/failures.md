@@ -31,3 +31,33 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: with mismatch on at tt, the residual offset reached 36 uV in six seeds (sigma near 22 uV), which puts abs(mean) + 3 sigma above 50 uV. Mismatch in the OTA alone gave all of it.
 - Cause: a threshold difference between the unchopped cascodes moves na against nb. The chopped pair and sinks see that difference at their drains in alternate phases, and their output conductance turns it into a current that the output chopper demodulates to DC. An ideal 10 mV in series with one NMOS cascode gate gave 80 uV of offset, and 10 mV on a PMOS cascode gave 11 uV. The 10/0.5 NMOS cascodes had a sigma near 2 mV.
 - Fix: NMOS cascodes of 20/2 (40 um2) and PMOS cascodes of 20/1. Eight seeds at tt then read within 10 uV.
+
+## Virtual-ground leakage worst at ss_hot, not ff_hot
+- Failure: the leak bench read a vg shift of 8.5 mV at ss_hot against the 0.3 mV row, while ff_hot read 0.08 mV.
+- Cause: the drain junction of the reset NMOS leaks about 0.29 pA at both 85 C corners, but the pseudo-resistor is near 300 GOhm at ss_hot and 2.9 GOhm at ff_hot, so the slow corner turns the same leakage into a 100 times larger shift.
+- Fix: the reset switches sit in an isolated p-well tied to vcm_in, which holds their drain junction at zero bias. The row now holds at every corner, and the worst shift is 3.2e-6 mV at ss_hot. The kit's models have no n-well junction for the pseudo-resistor wells, so that leakage is not in the figure.
+
+## Leak bench did not converge at ss_cold
+- Failure: at ss_cold the leak bench fell back to a transient operating point for every gmin from 1e-15 down to 1e-24.
+- Cause: the inner nodes of the pseudo-resistor see about 1e-16 S at -40 C.
+- Fix: the bench solves with gmin at 1e-12 and builds the leakage and the resistance from the device currents and conductances with gmin's share removed. The resistance agrees within 0.4 % for gmin from 1e-14 to 1e-11.
+
+## Input switches above 1 kOhm at ss_hot
+- Failure: the input-chopper switches of 2.0 um reached 1.08 kOhm at ss_hot, above the 1 kOhm that the gain budget assumes.
+- Cause: the lvt NMOS halves lose drive at 85 C with 1.62 V of supply.
+- Fix: all five transmission gates of the input chopper widened to 2.2 um, giving 0.97 kOhm at ss_hot.
+
+## Noise and loop benches found no operating point
+- Failure: the noise bench read 310 nV/rtHz at ss_cold and the loop bench found no crossover there. At tt and ss_hot the operating point fell back to a transient one, and the noise bench read 35.3 nV/rtHz at ss_hot with vg 0.11 V off vcm_in.
+- Cause: with the choppers static the loop is open at DC, so the operating point balances a gain near 1e5 on nothing, and the pseudo-resistor reaches 1e16 Ohm at ss_cold. The transient fallback then leaves vg wherever its ramp coupled it.
+- Fix: the two benches hold vg at vcm_in through 1 TOhm, standing for the reset, and close the differential loop at DC with 1 pS through the (static) feedback path. Both are invisible at 50 kHz. Every operating point now converges without the fallback.
+
+## Noise at ss_hot above 35 nV/rtHz
+- Failure: with the operating point right, the noise bench read 35.2 nV/rtHz at ss_hot.
+- Cause: at 85 C the thermal noise of the pair and sinks rises with temperature, and the 16 uA tail left no margin.
+- Fix: the tail raised to 20 uA and the sinks to 13 units, with Cc raised from 8 to 10 pF so that GBW, and with it the ripple, stays where it was. ss_hot then read 32.1 nV/rtHz, and active power at tt rose from 77 to 85 uW.
+
+## CMFB2 tails out of saturation
+- Failure: the CMFB2 tail node sat at 0.10 V at ss_hot.
+- Cause: vcm_out came out near 0.64 V, lower than the 0.85 V of the plan, because the bias makes it one Vgs above vcm_in, which moved to 0.15 V.
+- Fix: lvt NMOS for the CMFB2 difference pairs, which lifts the tail node by about 0.15 V. The output common mode (vcm_out) sits at 0.62 to 0.73 V over the corners, which leaves room for the output swing of this product.
