@@ -46,14 +46,12 @@ let pseudo_other = abs(@m.xarray.xpseudo_p1.msky130_fd_pr__pfet_01v8_lvt[igidl])
 let i_leak = rst_channel + rst_junction + rst_other + pseudo_junction + pseudo_other
 
 * PSEUDO-RESISTOR AT VGP
-* Each diode-connected device is a conductance gds + gbd between its drain and its well node, four in series.
+* Each diode-connected device is a conductance gds + gbd between its drain and its well node, two in series.
 * The off reset switch is in parallel with them.
 let g_p1 = @m.xarray.xpseudo_p1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xarray.xpseudo_p1.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin
 let g_p2 = @m.xarray.xpseudo_p2.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xarray.xpseudo_p2.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin
-let g_p3 = @m.xarray.xpseudo_p3.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xarray.xpseudo_p3.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin
-let g_p4 = @m.xarray.xpseudo_p4.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xarray.xpseudo_p4.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin
 let g_rst = @m.xarray.xreset_p.msky130_fd_pr__nfet_01v8[gds] + @m.xarray.xreset_p.msky130_fd_pr__nfet_01v8[gbd] - gmin
-let r_pr = 1/(1/(1/g_p1 + 1/g_p2 + 1/g_p3 + 1/g_p4) + g_rst)
+let r_pr = 1/(1/(1/g_p1 + 1/g_p2) + g_rst)
 
 * The two sides are taken to differ by 10 % of the leakage into vg.
 let i_leak_fa = i_leak*1e15

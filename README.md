@@ -27,10 +27,10 @@ All figures come from the schematic (with estimated wire loads and junction area
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Gain at 1 kHz | 39.7 to 40.3 dB | 39.82 dB | ss_hot | schematic |
-| Residual offset, abs(mean) + 3 sigma | 50 uV | 25.2 uV | ss_cold | schematic, 30 samples |
-| Ripple at 50 kHz, every sample | 300 mV | 199 mV | ff_hot | schematic, 30 samples |
+| Residual offset, abs(mean) + 3 sigma | 50 uV | 29.1 uV | ss_cold | schematic, 30 samples |
+| Ripple at 50 kHz, every sample | 300 mV | 118 mV | ff_hot | schematic, 30 samples |
 | Noise at 50 kHz, choppers static | 35 nV/rtHz | 32.1 nV/rtHz | ss_hot | schematic, .noise estimate |
-| PSRR, 20 mV at 1 kHz | 70 dB | 96.4 dB | ss_cold | schematic, one mismatch sample |
+| PSRR, 20 mV at 1 kHz | 70 dB | 102.8 dB | ss_hot | schematic, one mismatch sample |
 | Wake-up, en 0.5 us after a phase edge | 100 us | 72 us | ss_hot | schematic |
 | Wake-up, en 0.1 us before a phase edge | 100 us | 62.5 us | ss_hot | schematic |
 | Active power | 130 uW | 85.0 uW | tt | schematic |
@@ -39,10 +39,10 @@ All figures come from the schematic (with estimated wire loads and junction area
 | Phase margin, differential loop | 60 deg | 89.8 deg | ss_cold | schematic |
 | Phase margin, CMFB1 and CMFB2 | 45 deg | 105.7 deg | ff_hot | schematic |
 | Bias start-up, current and vcm_in within 5 % | 20 us | 5.3 us | ss_hot | schematic |
-| Residual offset (stretch) | 10 uV | 25.2 uV, missed | ss_cold | schematic, 30 samples |
-| PSRR, 10 MHz square-wave bounce (stretch) | 40 dB | 117 dB | ss_cold | schematic, one mismatch sample |
+| Residual offset (stretch) | 10 uV | 29.1 uV, missed | ss_cold | schematic, 30 samples |
+| PSRR, 10 MHz square-wave bounce (stretch) | 40 dB | 104 dB | ss_hot | schematic, one mismatch sample |
 
-The project adds rows of its own: ripple after wake-up with the 2 mV input (300 mV, worst 18.2 mV), the virtual-ground common mode against vcm_in after wake-up (20 mV, worst 0.38 mV), the ripple of every offset sample with room for the leakage shift (235 mV, worst 199 mV), and the leakage shift between vgp and vgn (0.3 mV, worst 3.2e-6 mV at ss_hot, with the kit's models, which have no n-well junctions).
+The project adds rows of its own: ripple after wake-up with the 2 mV input (300 mV, worst 18.1 mV), the virtual-ground common mode against vcm_in after wake-up (20 mV, worst 0.38 mV), the ripple of every offset sample with room for the leakage shift (235 mV, worst 118 mV), and the leakage shift between vgp and vgn (0.3 mV, worst 1.1e-6 mV at ss_hot, with the kit's models, which have no n-well junctions).
 
 The real-number model, the sequencer's own bench and flow, the drawn core and the datasheet are not built yet. They, and every row that waits on them, are listed in `signoff/pending`, which CI prints.
 
@@ -60,7 +60,7 @@ The tests, which CI runs:
 make test
 ```
 
-`make test` builds the sequencer for ngspice's d_cosim, runs the unit tests of the measurement code (`tests/`), and runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. `make psrr-seeds` runs the PSRR bench over five more mismatch draws at tt. Its run on 2026-12-19 (schematic) gave 118.3 to 133.6 dB.
+`make test` builds the sequencer for ngspice's d_cosim, runs the unit tests of the measurement code (`tests/`), and runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. `make psrr-seeds` runs the PSRR bench over five more mismatch draws at tt. Its run on 2026-12-19 (schematic) gave 118.0 to 134.8 dB.
 
 ## Sign-off
 
@@ -70,7 +70,9 @@ The project needs the `signoff` command, which is installed on the machine and w
 
 | Run | Wall time | Cores |
 |---|---|---|
-| `signoff run signoff/chopamp.toml`, schematic, all benches and the fault | 4 min 40 s | 8 |
+| `make clean all test` in `.ci/run` on a clean clone: build, unit tests, `signoff run signoff/chopamp.toml` with every bench and the fault | 244 s | 8 |
+
+The spec check alone took 222 s of it and the fault 19 s. CI has not been timed on a two-core machine.
 
 ## Tools
 

@@ -35,7 +35,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 ## Virtual-ground leakage worst at ss_hot, not ff_hot
 - Failure: the leak bench read a vg shift of 8.5 mV at ss_hot against the 0.3 mV row, while ff_hot read 0.08 mV.
 - Cause: the drain junction of the reset NMOS leaks about 0.29 pA at both 85 C corners, but the pseudo-resistor is near 300 GOhm at ss_hot and 2.9 GOhm at ff_hot, so the slow corner turns the same leakage into a 100 times larger shift.
-- Fix: the reset switches sit in an isolated p-well tied to vcm_in, which holds their drain junction at zero bias. The row now holds at every corner, and the worst shift is 3.2e-6 mV at ss_hot. The kit's models have no n-well junction for the pseudo-resistor wells, so that leakage is not in the figure.
+- Fix: the reset switches sit in an isolated p-well tied to vcm_in, which holds their drain junction at zero bias. The row now holds at every corner. The kit's models have no n-well junction for the pseudo-resistor wells, so that leakage is not in the figure.
 
 ## Leak bench did not converge at ss_cold
 - Failure: at ss_cold the leak bench fell back to a transient operating point for every gmin from 1e-15 down to 1e-24.
@@ -61,3 +61,8 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: the CMFB2 tail node sat at 0.10 V at ss_hot.
 - Cause: vcm_out came out near 0.64 V, lower than the 0.85 V of the plan, because the bias makes it one Vgs above vcm_in, which moved to 0.15 V.
 - Fix: lvt NMOS for the CMFB2 difference pairs, which lifts the tail node by about 0.15 V. The output common mode (vcm_out) sits at 0.62 to 0.73 V over the corners, which leaves room for the output swing of this product.
+
+## Offset transient three times slower than the plan allows
+- Failure: one offset run took 14 to 17 s against the 10 s that the CI budget gives it, with 14 Newton iterations for each time point.
+- Cause: each pseudo-resistor was two back-to-back pairs in series, which left three inner nodes a side near 1e16 Ohm at ss_cold, and Newton struggled to converge them. With plain resistors in their place the same run took 2.8 s.
+- Fix: one back-to-back pair of 0.42/20 a side, 1.9 GOhm at ff_hot, inside the 1 to 7.5 GOhm window. The analysis time of the ff_hot sample fell from 12.9 s to 6.2 s.
