@@ -1,6 +1,6 @@
 # Design failure notes
 
-Each note gives what failed, the cause and the fix. Figures are from the schematic at the corner named, with ideal bias currents where the note says so.
+Each note gives what failed, the cause and the fix. Figures are from the schematic at the corner named. The first six notes come from runs in which ideal bias currents, and in the transients an ideal clock driver, stood in for blocks that were not yet written, and they say so.
 
 ## First-stage noise dominated by the current sinks
 - Failure: the open-loop OTA read 43 nV/rtHz at 50 kHz (tt, ideal bias currents), above the 25 nV/rtHz share of the budget, and the closed loop read 49 nV/rtHz against the specification's 35.
@@ -8,27 +8,27 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Fix: sinks of W/L = 1/8 per unit (11 units of 2/16), loads of W/L = 1 (3 units of 2/2), and the folded branches cut from 5 uA to 3 uA. The OTA then read 24 nV/rtHz and the closed loop 30 nV/rtHz at tt.
 
 ## Ripple from the lvt input pair
-- Failure: with mismatch on at tt, one of six seeds gave 328 mV of ripple, over the 300 mV row.
+- Failure: with mismatch on at tt (ideal bias and clock driver), one of six seeds gave 328 mV of ripple, over the 300 mV row.
 - Cause: the kit gives pfet_01v8_lvt a threshold mismatch of 10.9 mV um against 5.86 mV um for pfet_01v8, so the 400 um2 lvt pair had a sigma near 0.77 mV, and the chopped offset is multiplied by pi GBW / fch (about 157 at tt).
 - Fix: a pfet_01v8 pair of 300/2 (600 um2), with sigma near 0.34 mV. The six seeds then read 2 to 67 mV.
 
 ## No headroom for the regular PMOS pair at ss_cold
-- Failure: with vcm_in at 0.3 V, the tail had 0.19 V left at ss_cold, and the pair's common source sat 1.0 V above its gates even at tt.
+- Failure: with vcm_in at 0.3 V and ideal bias currents, the tail had 0.19 V left at ss_cold, and the pair's common source sat 1.0 V above its gates even at tt.
 - Cause: pfet_01v8 has a threshold near 1 V at long channel in this kit, far above the 0.45 V assumed in the plan.
 - Fix: vcm_in moved to 0.15 V. The tail keeps 0.34 V at ss_cold and 0.95 V at ff_hot.
 
 ## First-stage output collapsed to 0.24 V
-- Failure: o1p and o1n sat at 0.24 V, the second stage carried 0.4 nA and the output common mode rose to 1.2 V, at every corner.
+- Failure: with ideal bias currents, o1p and o1n sat at 0.24 V, the second stage carried 0.4 nA and the output common mode rose to 1.2 V, at every corner.
 - Cause: the chopped PMOS loads were 16 um long and ran into triode with 0.34 V across them, so they could not source what the sinks drew. The sinks, drawn as one wide device against a narrow master, also carried 12 uA in place of 11 uA.
 - Fix: loads of 3 units of 2/2 with 0.2 V of overdrive, and every ratioed mirror built of equal units (m with mult, so that the kit scales their mismatch by the unit count). o1 then sits at 0.56 to 0.67 V over the four corners.
 
 ## Operating-point benches put the virtual ground at half of vcm_in
-- Failure: in .op, vgp and vgn sat at 0.14 V with vcm_in at 0.3 V.
+- Failure: in .op with ideal bias and clock driver, vgp and vgn sat at 0.14 V with vcm_in at 0.3 V.
 - Cause: ngspice adds gmin (1 pS) across each junction, and the pseudo-resistor is near 1 TOhm at tt, so gmin and the pseudo-resistor divide vcm_in in two.
-- Fix: benches that start from an operating point (noise, loop) set gmin to 1e-18. Transient benches start through the reset, which holds vg at vcm_in, and gmin then needs seconds to move it.
+- Fix: the reset switches now sit in a p-well tied to vcm_in, so their gmin pulls vg towards vcm_in, and the benches that start from an operating point hold vg there through 1 TOhm (see the note on the noise and loop benches below). Transient benches start through the reset, which holds vg at vcm_in, and gmin then needs seconds to move it.
 
 ## Residual offset from the unchopped NMOS cascodes
-- Failure: with mismatch on at tt, the residual offset reached 36 uV in six seeds (sigma near 22 uV), which puts abs(mean) + 3 sigma above 50 uV. Mismatch in the OTA alone gave all of it.
+- Failure: with mismatch on at tt (ideal bias and clock driver), the residual offset reached 36 uV in six seeds (sigma near 22 uV), which puts abs(mean) + 3 sigma above 50 uV. Mismatch in the OTA alone gave all of it.
 - Cause: a threshold difference between the unchopped cascodes moves na against nb. The chopped pair and sinks see that difference at their drains in alternate phases, and their output conductance turns it into a current that the output chopper demodulates to DC. An ideal 10 mV in series with one NMOS cascode gate gave 80 uV of offset, and 10 mV on a PMOS cascode gave 11 uV. The 10/0.5 NMOS cascodes had a sigma near 2 mV.
 - Fix: NMOS cascodes of 20/2 (40 um2) and PMOS cascodes of 20/1. Eight seeds at tt then read within 10 uV.
 
