@@ -70,9 +70,9 @@ The project needs the `signoff` command, which is installed on the machine and w
 
 | Run | Wall time | Cores |
 |---|---|---|
-| `make clean all test` in `.ci/run` on a clean clone: build, unit tests, `signoff run signoff/chopamp.toml` with every bench and the fault | 244 s | 8 |
+| `make clean all test` in `.ci/run` on a clean clone: build, unit tests, `signoff run signoff/chopamp.toml` with every bench and the fault | 206 s | 8 |
 
-The spec check alone took 222 s of it and the fault 19 s. CI has not been timed on a two-core machine.
+The spec check alone took 187 s of it and the fault 18 s. CI has not been timed on a two-core machine.
 
 ## Tools
 
