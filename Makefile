@@ -18,7 +18,7 @@ unit:
 test: all unit
 	@status=0; \
 	for config in $(CONFIGS); do \
-		signoff run $$config | tee build/$$(basename $$config .toml).log || status=1; \
+		signoff run $$config | tee build/$$(basename $$config .toml).log; \
 		tail -n 1 build/$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \

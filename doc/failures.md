@@ -66,3 +66,28 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: one offset run took 14 to 17 s against the 10 s that the CI budget gives it, with 14 Newton iterations for each time point.
 - Cause: each pseudo-resistor was two back-to-back pairs in series, which left three inner nodes a side near 1e16 Ohm at ss_cold, and Newton struggled to converge them. With plain resistors in their place the same run took 2.8 s.
 - Fix: one back-to-back pair of 0.42/20 a side, 1.9 GOhm at ff_hot, inside the 1 to 7.5 GOhm window. The analysis time of the ff_hot sample fell from 12.9 s to 6.2 s.
+
+## Clock driver drew 3 uA with en low
+- Failure: the first cut of the clock driver drew 3.15 uA at ff_hot with en low, six times the 500 nA power-down limit.
+- Cause: minimum-length pfets leak about 57 nA/um at ff_hot.
+- Fix: every pfet of the clock driver at l = 0.25, which leaves 1.8 nA with en low at ff_hot.
+
+## Sequencer counted every clock edge twice
+- Failure: in d_cosim the sequencer released the reset after half the intended time.
+- Cause: an adc_bridge with two thresholds passes an unknown level while its input is between them, and Verilog counts 0 to x and x to 1 as two rising edges.
+- Fix: one threshold at vdd/2 in every bench, and the d_cosim wrapper reads anything but a clean 1 as 0.
+
+## Sequencer outputs unknown until the first clock edge
+- Failure: rst read as 0 V in ngspice until the first clk2x edge, so the amplifier was briefly out of reset at power-up.
+- Cause: d_cosim sets the inputs before any Verilog process waits, so an en that starts low gives no negedge and the asynchronous clear never runs.
+- Fix: the wrapper holds its internal en high for 1 ns and then low for 1 ns at start, which clears the sequencer whatever the pin does. rst is high from 3 ns on.
+
+## vcm_in overshoot at bias start-up
+- Failure: vcm_in overshot to about 0.6 V during the start-up kick and took tens of microseconds to come back.
+- Cause: the vcm_in follower sinks only its 0.5 uA bias, and the kick lifted vcm_out, its gate.
+- Fix: vcm_out is held at vssa while the start-up node is high. The start-up bench now reads 2.3 to 5.3 us for the current and vcm_in together.
+
+## Feedback chopper near 4 MOhm at mid-rail
+- Failure: with standard devices the feedback-chopper switches reached 4 MOhm at mid-rail at ss_cold.
+- Cause: at 1.62 V and -40 C neither the standard NMOS nor the PMOS is well on near 0.8 V.
+- Fix: lvt NMOS of 0.42/0.15 with lvt PMOS of 0.42/0.35, 85 kOhm at worst over 0.5 to 1.2 V, about 10 ns on Cfb.
