@@ -142,6 +142,13 @@ def gain(folder):
     return {"gain_db": 20 * math.log10(amplitude / 2e-3)}
 
 
+def cmgain(folder):
+    data = read_table(os.path.join(folder, "cmgain.dat"), ["time", "vd"])
+    high = window_average(data["time"], data["vd"], 80e-6, 100e-6)
+    low = window_average(data["time"], data["vd"], 160e-6, 180e-6)
+    return {"gain_db": 20 * math.log10(abs(high - low) / 4e-3)}
+
+
 def psrr(folder):
     data = read_table(os.path.join(folder, "psrr.dat"), ["time", "vd"])
     amplitude = tone_amplitude(data["time"], data["vd"], 1e3, 100e-6, 1.1e-3)
@@ -195,7 +202,7 @@ def startup(folder):
 
 
 BENCHES = {
-    "function": function, "gain": gain, "psrr": psrr, "psrr_hf": psrr_hf,
+    "function": function, "gain": gain, "cmgain": cmgain, "psrr": psrr, "psrr_hf": psrr_hf,
     "offset": offset, "powerdown": powerdown, "loop": loop, "startup": startup,
 }
 
