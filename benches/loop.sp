@@ -1,10 +1,11 @@
 * loop: phase margins of the differential loop and of CMFB1 and CMFB2, choppers static
 .include design/chopamp.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/core_wires.spice
 
 * An operating point cannot remember the reset that holds vg at vcm_in, and the pseudo-resistors
 * reach 1e16 Ohm at ss_cold. Rhold stands for the reset's hold. The choppers that close the loop at DC
-* are static here, so Gdc closes it with 1 pS through the feedback chopper, in either phase.
+* are static here, so Gdc closes it with 1 pS, its sign following the feedback chopper's phase.
 
 Vdd vdda 0 {vdd}
 Vphi1 phi1 0 {vdd}
@@ -14,21 +15,34 @@ Vrst rst 0 0
 Vcm cm 0 0.5
 Xdet cm cm inp inn 0 detector
 
-* AMPLIFIER, WIRED AS IN core AND chopamp WITH THREE BREAKS
 Xclk vdda 0 phi1 phi2 en rst c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb clk2x pd clock_driver
 Xbias vdda 0 pd ibn_ota ibn_cas ibn_s2 ibp_ota ibp_cas vcm_in vcm_out bias
-Xin vdda 0 inp inn ap an i1 i1b i2 i2b rsts rstsb input_chopper
-Xcap vdda 0 ap an fp fn vgp vgn vcm_in rstv rstvb capacitor_array
-Xfb vdda 0 xp xn fp fn c1 c1b c2 c2b rsts rstsb feedback_chopper
-Xota vdda 0 vgp vgn o1p o1n c1 c1b c2 c2b ibn_ota ibn_cas ibp_ota ibp_cas vbl_x ota_amp
-Xcmfb1 vdda 0 o1p o1n vbl_y ibp_ota cmfb1
+
+* DIFFERENTIAL LOOP AND CMFB2, BROKEN OUTSIDE THE CORE
+Xcore vdda 0 inp inn xp xn o1p o1n vgp vgn c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb
++ ibn_ota ibn_cas ibp_ota ibp_cas vcm_in core
 Xs2 vdda 0 o1p o1n outp outn rsts rstsb vbp_x stage2_amp
 Xcmfb2 vdda 0 outp outn vcm_out ibn_s2 vbp_y cmfb2
 Xload outp outn 0 output_load
 Rholdp vgp vcm_in 1T
 Rholdn vgn vcm_in 1T
-Gdcp vgp 0 fn fp 1p
-Gdcn vgn 0 fp fn 1p
+Gdcp vgp 0 xp xn 1p
+Gdcn vgn 0 xn xp 1p
+
+* CMFB1, BROKEN INSIDE THE FIRST STAGE
+* A schematic copy, with the wire estimates of the core's blocks at their ports.
+Xin_s vdda 0 inp inn ap_s an_s i1 i1b i2 i2b rsts rstsb input_chopper
+Xcap_s vdda 0 ap_s an_s fp_s fn_s vgp_s vgn_s vcm_in rstv rstvb capacitor_array
+Xfb_s vdda 0 outp_s outn_s fp_s fn_s c1 c1b c2 c2b rsts rstsb feedback_chopper
+Xota_s vdda 0 vgp_s vgn_s o1p_s o1n_s c1 c1b c2 c2b ibn_ota ibn_cas ibp_ota ibp_cas vbl_x ota_amp
+Xcmfb1_s vdda 0 o1p_s o1n_s vbl_y ibp_ota cmfb1
+Xs2_s vdda 0 o1p_s o1n_s outp_s outn_s vcm_out ibn_s2 rsts rstsb stage2
+Xload_s outp_s outn_s 0 output_load
+Xwires_s 0 inp inn ap_s an_s fp_s fn_s outp_s outn_s vgp_s vgn_s o1p_s o1n_s vbl_x core_wires
+Rholdp_s vgp_s vcm_in 1T
+Rholdn_s vgn_s vcm_in 1T
+Gdcp_s vgp_s 0 fn_s fp_s 1p
+Gdcn_s vgn_s 0 fp_s fn_s 1p
 
 * Injection sources: y is the driving side, x the loaded side, T = -v(y)/v(x).
 Vdp outp xp dc 0 ac 0
@@ -47,10 +61,12 @@ foreach phase 1 2
   if $phase = 2
     alter Vphi1 dc = 0
     alter Vphi2 dc = $supply
+    alter Gdcp gain = -1p
+    alter Gdcn gain = -1p
   end
   op
   let idd = -i(vdd)
-  if idd < 20u
+  if idd < 40u
     echo "bias did not start: supply current" $&idd
     quit 1
   end

@@ -181,13 +181,41 @@ def powerdown(folder):
 
 
 def loop(folder):
-    margins = {"pm_deg": [], "cmfb_pm_deg": []}
+    margins = {"differential": [], "cmfb1": [], "cmfb2": []}
     for phase in (1, 2):
-        for name, figure in (("differential", "pm_deg"), ("cmfb1", "cmfb_pm_deg"), ("cmfb2", "cmfb_pm_deg")):
+        for name in margins:
             path = os.path.join(folder, f"loop_{name}_{phase}")
             data = read_table(path, ["frequency", "re", "im"])
-            margins[figure].append(phase_margin(data["frequency"], data["re"] + 1j * data["im"]))
-    return {figure: min(values) for figure, values in margins.items()}
+            margins[name].append(phase_margin(data["frequency"], data["re"] + 1j * data["im"]))
+    return {
+        "pm_deg": min(margins["differential"]),
+        "cmfb_pm_deg": min(margins["cmfb1"] + margins["cmfb2"]),
+        "cmfb1_pm_deg": min(margins["cmfb1"]),
+        "cmfb2_pm_deg": min(margins["cmfb2"]),
+    }
+
+
+def step_overshoot(time, value, step_time, stop):
+    """Overshoot in percent of a step that starts at step_time, settled over the last tenth of the run."""
+    length = stop - step_time
+    if length <= 0 or not (time[0] < step_time - 2e-6 and stop <= time[-1]):
+        raise MeasureError("the step window lies outside the run")
+    before = window_average(time, value, step_time - 2e-6, step_time)
+    final = window_average(time, value, stop - length / 10, stop)
+    change = final - before
+    if abs(change) < 1e-6:
+        raise MeasureError("the step moved the signal by less than 1 uV")
+    after = (time >= step_time) & (time <= stop)
+    if change > 0:
+        peak = value[after].max()
+    else:
+        peak = value[after].min()
+    return max(0.0, 100 * (peak - final) / change)
+
+
+def cmstep(folder):
+    data = read_table(os.path.join(folder, "cmstep.dat"), ["time", "o1_cm"])
+    return {"overshoot_pct": step_overshoot(data["time"], data["o1_cm"], 25e-6, 45e-6)}
 
 
 def startup(folder):
@@ -203,7 +231,7 @@ def startup(folder):
 
 BENCHES = {
     "function": function, "gain": gain, "cmgain": cmgain, "psrr": psrr, "psrr_hf": psrr_hf,
-    "offset": offset, "powerdown": powerdown, "loop": loop, "startup": startup,
+    "offset": offset, "powerdown": powerdown, "cmstep": cmstep, "loop": loop, "startup": startup,
 }
 
 

@@ -175,3 +175,79 @@ def test_missing_column_fails(tmp_path):
 
 def test_unknown_bench_is_a_usage_error():
     assert measure.main(["measure.py", "no_such_bench"]) == 2
+
+
+# DC GAIN AT A COMMON MODE
+def test_cmgain_reads_the_step_between_the_two_inputs(tmp_path):
+    time = np.linspace(0, 180e-6, 9001)
+    vd = np.where(time < 100.05e-6, 0.2, -0.2) + triangle(time, 0.01)
+    write_table(tmp_path / "cmgain.dat", {"time": time, "vd": vd})
+    assert measure.cmgain(str(tmp_path))["gain_db"] == pytest.approx(40.0, abs=1e-3)
+
+
+def test_cmgain_halved_step_reads_6_db_less(tmp_path):
+    time = np.linspace(0, 180e-6, 9001)
+    vd = np.where(time < 100.05e-6, -0.1, 0.1)
+    write_table(tmp_path / "cmgain.dat", {"time": time, "vd": vd})
+    assert measure.cmgain(str(tmp_path))["gain_db"] == pytest.approx(40.0 - 20 * math.log10(2), abs=1e-3)
+
+
+def test_cmgain_short_run_fails(tmp_path):
+    time = np.linspace(0, 150e-6, 101)
+    write_table(tmp_path / "cmgain.dat", {"time": time, "vd": np.zeros_like(time)})
+    with pytest.raises(measure.MeasureError):
+        measure.cmgain(str(tmp_path))
+
+
+# STEP OVERSHOOT
+def second_order_step(time, start, zeta, omega):
+    t = np.clip(time - start, 0, None)
+    damped = omega * math.sqrt(1 - zeta**2)
+    phase = math.acos(zeta)
+    return 1 - np.exp(-zeta * omega * t) * np.sin(damped * t + phase) / math.sqrt(1 - zeta**2)
+
+
+def test_overshoot_of_a_known_second_order_step():
+    time = np.linspace(0, 45e-6, 45001)
+    zeta = 0.42
+    value = 0.6 + 4e-3 * second_order_step(time, 25e-6, zeta, 2 * math.pi * 1e6)
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2))
+    assert measure.step_overshoot(time, value, 25e-6, 45e-6) == pytest.approx(expected, rel=0.02)
+
+
+def test_overshoot_of_a_falling_step_has_the_same_sign():
+    time = np.linspace(0, 45e-6, 45001)
+    value = 0.6 - 4e-3 * second_order_step(time, 25e-6, 0.3, 2 * math.pi * 1e6)
+    expected = 100 * math.exp(-math.pi * 0.3 / math.sqrt(1 - 0.3**2))
+    assert measure.step_overshoot(time, value, 25e-6, 45e-6) == pytest.approx(expected, rel=0.02)
+
+
+def test_overshoot_of_a_first_order_step_is_zero():
+    time = np.linspace(0, 45e-6, 45001)
+    value = 0.6 + 4e-3 * (1 - np.exp(-np.clip(time - 25e-6, 0, None) / 1e-6))
+    assert measure.step_overshoot(time, value, 25e-6, 45e-6) == pytest.approx(0.0, abs=0.01)
+
+
+def test_overshoot_without_a_step_fails():
+    time = np.linspace(0, 45e-6, 4501)
+    with pytest.raises(measure.MeasureError):
+        measure.step_overshoot(time, np.full_like(time, 0.6), 25e-6, 45e-6)
+
+
+def test_cmstep_garbled_table_fails(tmp_path):
+    (tmp_path / "cmstep.dat").write_text("time o1_cm\n0 0.6\n1e-6 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.cmstep(str(tmp_path))
+
+
+@pytest.mark.parametrize("poles", [(20e3, 1e9), (1e9, 20e3)])
+def test_loop_keeps_each_common_mode_loop_apart(tmp_path, poles):
+    frequency = np.logspace(1, 8, 141)
+    for phase in (1, 2):
+        for name, pole in (("differential", 1e9), ("cmfb1", poles[0]), ("cmfb2", poles[1])):
+            gain = integrator_with_pole(frequency, 20e3, pole)
+            write_table(tmp_path / f"loop_{name}_{phase}", {"frequency": frequency, "re": gain.real, "im": gain.imag})
+    figures = measure.loop(str(tmp_path))
+    assert figures["cmfb1_pm_deg"] == pytest.approx(51.8 if poles[0] == 20e3 else 90, abs=0.5)
+    assert figures["cmfb2_pm_deg"] == pytest.approx(51.8 if poles[1] == 20e3 else 90, abs=0.5)
+    assert figures["cmfb_pm_deg"] == pytest.approx(51.8, abs=0.5)
