@@ -30,17 +30,19 @@ Gdcp vgp 0 xp xn 1p
 Gdcn vgn 0 xn xp 1p
 
 * CMFB1, BROKEN INSIDE THE FIRST STAGE
-* A schematic copy, with the wire estimates of the core's blocks at their ports.
+* A schematic copy, with the wire estimates of the core's blocks at their ports. Each copy has its
+* own bias, because the bias lines end in diodes inside each first stage.
+Xbias_s vdda 0 pd ibn_ota_s ibn_cas_s ibn_s2_s ibp_ota_s ibp_cas_s vcm_in_s vcm_out_s bias
 Xin_s vdda 0 inp inn ap_s an_s i1 i1b i2 i2b rsts rstsb input_chopper
-Xcap_s vdda 0 ap_s an_s fp_s fn_s vgp_s vgn_s vcm_in rstv rstvb capacitor_array
+Xcap_s vdda 0 ap_s an_s fp_s fn_s vgp_s vgn_s vcm_in_s rstv rstvb capacitor_array
 Xfb_s vdda 0 outp_s outn_s fp_s fn_s c1 c1b c2 c2b rsts rstsb feedback_chopper
-Xota_s vdda 0 vgp_s vgn_s o1p_s o1n_s c1 c1b c2 c2b ibn_ota ibn_cas ibp_ota ibp_cas vbl_x ota_amp
-Xcmfb1_s vdda 0 o1p_s o1n_s vbl_y ibp_ota cmfb1
-Xs2_s vdda 0 o1p_s o1n_s outp_s outn_s vcm_out ibn_s2 rsts rstsb stage2
+Xota_s vdda 0 vgp_s vgn_s o1p_s o1n_s c1 c1b c2 c2b ibn_ota_s ibn_cas_s ibp_ota_s ibp_cas_s vbl_x ota_amp
+Xcmfb1_s vdda 0 o1p_s o1n_s vbl_y ibp_ota_s cmfb1
+Xs2_s vdda 0 o1p_s o1n_s outp_s outn_s vcm_out_s ibn_s2_s rsts rstsb stage2
 Xload_s outp_s outn_s 0 output_load
 Xwires_s 0 inp inn ap_s an_s fp_s fn_s outp_s outn_s vgp_s vgn_s o1p_s o1n_s vbl_x core_wires
-Rholdp_s vgp_s vcm_in 1T
-Rholdn_s vgn_s vcm_in 1T
+Rholdp_s vgp_s vcm_in_s 1T
+Rholdn_s vgn_s vcm_in_s 1T
 Gdcp_s vgp_s 0 fn_s fp_s 1p
 Gdcn_s vgn_s 0 fp_s fn_s 1p
 
@@ -66,6 +68,7 @@ foreach phase 1 2
   end
   op
   let idd = -i(vdd)
+  echo "supply current" $&idd
   if idd < 40u
     echo "bias did not start: supply current" $&idd
     quit 1

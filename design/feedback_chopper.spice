@@ -22,10 +22,4 @@ XRn fsn fn vssa sky130_fd_pr__res_high_po_0p35 l=450
 Xshort_n fp rsts fn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as chopper switch
 Xshort_p fp rstsb fn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as chopper switch
 
-* ESTIMATED WIRE LOADS, REMOVE ONCE DRAWN
-Cwire_outp outp vssa 10f
-Cwire_outn outn vssa 10f
-Cwire_fp fp vssa 5f
-Cwire_fn fn vssa 5f
-
 .ends feedback_chopper

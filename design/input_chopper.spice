@@ -16,10 +16,4 @@ Xcross_n_p inn i2b ap vdda sky130_fd_pr__pfet_01v8_lvt w=8.8 l=0.35 ad=2.552 as=
 Xshort_n ap rsts an vssa sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ same as the chopper switch
 Xshort_p ap rstsb an vdda sky130_fd_pr__pfet_01v8_lvt w=8.8 l=0.35 ad=2.552 as=2.552 pd=18.18 ps=18.18 $ same as the chopper switch
 
-* ESTIMATED WIRE LOADS, REMOVE ONCE DRAWN
-Cwire_inp inp vssa 10f
-Cwire_inn inn vssa 10f
-Cwire_ap ap vssa 5f
-Cwire_an an vssa 5f
-
 .ends input_chopper

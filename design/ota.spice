@@ -28,12 +28,6 @@ XM9 pa vbl vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=6 m=3 mult=3 ad=1.74 as=1.74 
 XM10 pb vbl vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=6 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xchop vdda vssa fa fb na nb pa pb qa qb c1 c1b c2 c2b output_chopper
 
-* ESTIMATED WIRE LOADS, REMOVED ONCE DRAWN
-Cwvgp vgp vssa 20f
-Cwvgn vgn vssa 20f
-Cwo1p o1p vssa 15f
-Cwo1n o1n vssa 15f
-Cwts ts vssa 20f
 .ends
 
 .subckt cmfb1 vdda vssa o1p o1n vbl ibp_ota
@@ -52,6 +46,4 @@ XMZ vbl vbl vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 p
 XMRS vref ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 1 uA
 XMR vref vref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 1/5 of the stage2 device at 1/5 current
 
-* ESTIMATED WIRE LOADS, REMOVED ONCE DRAWN
-Cwvbl vbl vssa 10f
 .ends

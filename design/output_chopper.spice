@@ -11,13 +11,4 @@ XP2 pb c1b qb vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XP3 pa c2b qb vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP4 pb c2b qa vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ESTIMATED WIRE LOADS, REMOVED ONCE DRAWN
-Cwfa fa vssa 10f
-Cwfb fb vssa 10f
-Cwna na vssa 5f
-Cwnb nb vssa 5f
-Cwpa pa vssa 5f
-Cwpb pb vssa 5f
-Cwqa qa vssa 5f
-Cwqb qb vssa 5f
 .ends

@@ -251,3 +251,42 @@ def test_loop_keeps_each_common_mode_loop_apart(tmp_path, poles):
     assert figures["cmfb1_pm_deg"] == pytest.approx(51.8 if poles[0] == 20e3 else 90, abs=0.5)
     assert figures["cmfb2_pm_deg"] == pytest.approx(51.8 if poles[1] == 20e3 else 90, abs=0.5)
     assert figures["cmfb_pm_deg"] == pytest.approx(51.8, abs=0.5)
+
+
+# COUPLING FROM THE EXTRACTED NETLIST
+import coupling  # noqa: E402
+
+
+def test_coupling_of_a_known_netlist():
+    figures = coupling.couplings(*coupling.capacitances(os.path.join(CASES, "coupling_core.spice")))
+    assert figures["phase_imbalance_af"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["fp_vg_ff"] == pytest.approx(0.35, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [("vgp", "vgn"), ("vgn", "vgp")])
+def test_coupling_imbalance_takes_either_side(tmp_path, order):
+    netlist = tmp_path / "core.spice"
+    names = " ".join(coupling.PHASE_LINES)
+    netlist.write_text(f".subckt core vgp vgn fp fn {names}\n"
+                       f"C0 c2 {order[0]} 0.3f\nC1 c2 {order[1]} 0.1f\nC2 fn vgn 0.6f\nC3 fp vgp 0.2f\n.ends\n")
+    figures = coupling.couplings(*coupling.capacitances(str(netlist)))
+    assert figures["phase_imbalance_af"] == pytest.approx(200.0, rel=1e-6)
+    assert figures["fp_vg_ff"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_coupling_missing_net_fails(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt core vgp vgn fp\nC0 fp vgp 1f\n.ends\n")
+    with pytest.raises(coupling.CouplingError):
+        coupling.couplings(*coupling.capacitances(str(netlist)))
+
+
+def test_coupling_garbled_value_fails(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt core vgp vgn\nC0 vgp vgn lots\n.ends\n")
+    with pytest.raises(coupling.CouplingError):
+        coupling.capacitances(str(netlist))
+
+
+def test_coupling_missing_netlist_fails(tmp_path, capsys):
+    assert coupling.main(["coupling.py", str(tmp_path / "none.spice")]) == 1
