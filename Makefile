@@ -1,10 +1,20 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function unit test psrr-seeds crossings clean
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: cosim
+.PHONY: all function unit test psrr-seeds crossings layout clean
+
+all: cosim layout
 
 include rtl/Makefile.inc
+
+# Drawn core, rebuilt every time so that a changed block script is never missed
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/core.gds
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 || { tail -20 build/layout/core.log; exit 1; }
+	@test -s build/layout/core.gds || { echo "layout/core.tcl wrote no build/layout/core.gds"; exit 1; }
 
 # Main job: the whole amplifier with the sequencer at the typical corner
 function: all

@@ -225,13 +225,4 @@ Xpseudo_n2 vcm_in vgn_well vgn_well vgn_well sky130_fd_pr__pfet_01v8_lvt w=0.42 
 Xreset_p vgp rstv vcm_in vcm_in sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, isolated p-well on vcm_in
 Xreset_n vgn rstv vcm_in vcm_in sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, isolated p-well on vcm_in
 
-* ESTIMATED WIRE LOADS, REMOVE ONCE DRAWN
-* The MIM bottom plate to substrate is missing from the kit model, so it is estimated at 10 % of a unit per unit.
-Cwire_ap ap vssa 1.2p
-Cwire_an an vssa 1.2p
-Cwire_fp fp vssa 12f
-Cwire_fn fn vssa 12f
-Cwire_vgp vgp vssa 30f
-Cwire_vgn vgn vssa 30f
-
 .ends capacitor_array

@@ -16,14 +16,17 @@ set pitchy 10.6
 set ncol 12
 set nrow 17
 set pcols {1 3 4 5 9 11}
-set ncols {0 2 6 7 8 10}
+set ncols {0 2 6 7 8 10}      ;# mirror images of pcols
 set fbcols {5 6}              ;# Cfb at row 8, a spare unit at row 16
 set fbrow 8
 set sparerow 16
 set pgap 6                    ;# vgp bus in the gap above row 6
 set ngap 5                    ;# vgn bus in the gap above row 5
 
-# unit-local x of the bottom-plate tracks and the top-plate strip
+# unit-local x, left half (the right half is mirrored)
+set tab {1.45 2.35}
+set pad {1.65 2.15}
+set cut {1.7 2.1}
 set track_f {1.0 1.3}
 set track_a {1.75 2.05}
 set track_b {2.5 2.8}
@@ -31,12 +34,12 @@ set strip {6.2 7.7}
 
 proc X {i} {
     variable pitchx
-    return [expr {($i + 1) * $pitchx - 0.725}]
+    return [expr {($i + 1) * $pitchx - 0.725}]    ;# left plate edge on x = 0
 }
 
 proc Y {j} {
     variable pitchy
-    return [expr {6.0 + ($j + 1) * $pitchy}]
+    return [expr {6.0 + ($j + 1) * $pitchy}]      ;# bottom channel below
 }
 
 # internal units of 5 nm
@@ -65,31 +68,45 @@ proc stack {x y} {
     }
 }
 
-# unit-local x pair to absolute
+# unit-local x pair to absolute, mirrored in the right half of the active columns
 proc ux {i pair} {
+    variable ncol
+    variable pitchx
+    lassign $pair x1 x2
+    if {$i >= $ncol / 2 && $i < $ncol} {
+        set x1 [expr {$pitchx - $x1}]
+        set x2 [expr {$pitchx - $x2}]
+    }
     set x [X $i]
-    return [list [expr {$x + [lindex $pair 0]}] [expr {$x + [lindex $pair 1]}]]
+    return [list [expr {$x + min($x1, $x2)}] [expr {$x + max($x1, $x2)}]]
 }
 
-proc vtrack {i pair y1 y2} {
+proc urect {layer i pair y1 y2} {
     lassign [ux $i $pair] x1 x2
-    rect metal2 $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
 }
 
-# bottom-plate via in the tab, on track a
-proc tabvia {i j} {
-    set x [X $i]
+# bottom-plate tab, and its via2 on track a
+proc tab {i j} {
+    variable tab
     set y [Y $j]
-    rect metal2 [expr {$x + 1.65}] [expr {$y + 0.85}] [expr {$x + 2.15}] [expr {$y + 1.35}]
-    rect via2 [expr {$x + 1.7}] [expr {$y + 0.9}] [expr {$x + 2.1}] [expr {$y + 1.3}]
+    urect metal3 $i $tab [expr {$y + 0.7}] [expr {$y + 1.6}]
+}
+
+proc tabvia {i j} {
+    variable pad
+    variable cut
+    set y [Y $j]
+    urect metal2 $i $pad [expr {$y + 0.85}] [expr {$y + 1.35}]
+    urect via2 $i $cut [expr {$y + 0.9}] [expr {$y + 1.3}]
 }
 
 # bottom plate up to the top plate, for units tied to vssa
 proc tie {i j} {
-    set x [X $i]
+    variable cut
     set y [Y $j]
-    rect metal4 [expr {$x + 1.6}] [expr {$y + 0.8}] [expr {$x + 2.2}] [expr {$y + 1.95}]
-    rect via3 [expr {$x + 1.7}] [expr {$y + 0.9}] [expr {$x + 2.1}] [expr {$y + 1.3}]
+    urect metal4 $i {1.6 2.2} [expr {$y + 0.8}] [expr {$y + 1.95}]
+    urect via3 $i $cut [expr {$y + 0.9}] [expr {$y + 1.3}]
 }
 
 # kit device drawn at the origin, then its gate centred on (x, y)
@@ -135,19 +152,18 @@ setbox 4.075 -4.5 8.0 4.5
 erase metal3
 erase via3
 erase metal4
-rect metal3 -3.35 -4.9 -2.45 -4.0
 
 # UNIT ARRAY
 for {set j -1} {$j <= $nrow} {incr j} {
     for {set i -1} {$i <= $ncol} {incr i} {
-        setbox -4.5 -5.0 4.5 4.5
+        setbox -4.5 -4.5 4.5 4.5
         select area
         setbox 0 0 0 0
         copy to [expr {round(([X $i] + 4.8) * 200)}] [expr {round(([Y $j] + 5.6) * 200)}]
         select clear
     }
 }
-setbox -4.5 -5.0 4.5 4.5
+setbox -4.5 -4.5 4.5 4.5
 erase
 
 set top [Y $nrow]
@@ -156,6 +172,7 @@ for {set j -1} {$j <= $nrow} {incr j} {
         set ring [expr {$i < 0 || $i >= $ncol || $j < 0 || $j >= $nrow}]
         set spare [expr {$j == $sparerow && $i in $fbcols}]
         set under [expr {$j == $nrow && $i >= 0 && $i < $ncol}]
+        tab $i $j
         if {!$spare && !$under} {
             tabvia $i $j
         }
@@ -170,15 +187,14 @@ for {set j -1} {$j <= $nrow} {incr j} {
 # plate tracks run underneath.
 set ring_lo [expr {[Y -1] + 0.95}]
 set ring_hi [expr {[Y -1] + 1.25}]
-vtrack -1 $track_a $ring_lo [expr {$top + 1.25}]
-vtrack $ncol $track_a $ring_lo [expr {$top + 1.25}]
+urect metal2 -1 $track_a $ring_lo [expr {$top + 1.25}]
+urect metal2 $ncol $track_a $ring_lo [expr {$top + 1.25}]
 rect metal2 [expr {[X -1] + 1.75}] $ring_lo [expr {[X $ncol] + 2.05}] $ring_hi
 for {set i -1} {$i < $ncol} {incr i} {
     rect metal4 [expr {[X $i] + 8.4}] [expr {$top + 4.6}] [expr {[X [expr {$i + 1}]] + 1.2}] [expr {$top + 6.6}]
 }
 foreach i $fbcols {
-    lassign [ux $i $strip] x1 x2
-    rect metal4 $x1 [expr {[Y $sparerow] + 9.2}] $x2 [expr {$top + 2.0}]
+    urect metal4 $i $strip [expr {[Y $sparerow] + 9.2}] [expr {$top + 2.0}]
 }
 
 # BOTTOM PLATES
@@ -196,44 +212,43 @@ proc busvia {i pair y} {
 for {set i 0} {$i < $ncol} {incr i} {
     set bus [expr {$i in $pcols ? $abus : $anbus}]
     if {$i ni $fbcols} {
-        vtrack $i $track_a $row0 [expr {$bus + 0.25}]
+        urect metal2 $i $track_a $row0 [expr {$bus + 0.25}]
         busvia $i $track_a $bus
         continue
     }
 
     # Cfb column: track b carries the lower units past Cfb
-    set x [X $i]
     set y7 [Y [expr {$fbrow - 1}]]
     set yf [Y $fbrow]
-    vtrack $i $track_a $row0 [expr {$y7 + 1.35}]
-    rect metal2 [expr {$x + 2.05}] [expr {$y7 + 0.95}] [expr {$x + 2.8}] [expr {$y7 + 1.25}]
-    vtrack $i $track_b [expr {$y7 + 0.95}] [expr {$bus + 0.25}]
+    urect metal2 $i $track_a $row0 [expr {$y7 + 1.35}]
+    urect metal2 $i {2.05 2.8} [expr {$y7 + 0.95}] [expr {$y7 + 1.25}]
+    urect metal2 $i $track_b [expr {$y7 + 0.95}] [expr {$bus + 0.25}]
     busvia $i $track_b $bus
-    vtrack $i $track_a [expr {[Y [expr {$fbrow + 1}]] + 0.85}] [expr {$bus + 0.25}]
+
+    urect metal2 $i $track_a [expr {[Y [expr {$fbrow + 1}]] + 0.85}] [expr {$bus + 0.25}]
     busvia $i $track_a $bus
 
+    # ap and an pins, clear of fp and fn
+    urect metal2 $i {4.55 5.05} [expr {$bus - 0.25}] $ytop
+    busvia $i {4.6 5.0} $bus
+
     # feedback plate out under its own side's plates
-    rect metal2 [expr {$x + 1.0}] [expr {$yf + 0.95}] [expr {$x + 1.65}] [expr {$yf + 1.25}]
-    vtrack $i $track_f [expr {$yf + 0.95}] $ytop
+    urect metal2 $i {1.0 1.65} [expr {$yf + 0.95}] [expr {$yf + 1.25}]
+    urect metal2 $i $track_f [expr {$yf + 0.95}] $ytop
 }
 
-# an leaves on its Cfb column's track a
-vtrack 6 $track_a $anbus $ytop
-
 set busx1 [expr {[X 0] + 1.4}]
-set busx2 [expr {[X [expr {$ncol - 1}]] + 3.2}]
+set busx2 [expr {[X [expr {$ncol - 1}]] + $pitchx - 1.4}]
 rect metal3 $busx1 [expr {$anbus - 0.8}] $busx2 [expr {$anbus + 0.8}]
 rect metal3 $busx1 [expr {$abus - 0.8}] $busx2 [expr {$abus + 0.8}]
-rect metal3 [expr {[X 5] + 4.0}] [expr {$abus + 0.8}] [expr {[X 5] + 6.0}] $ytop
 
 # TOP PLATES
 # One metal4 strip per column, joined by a metal5 bus in a row gap.
 foreach i [concat $pcols $ncols] {
-    lassign [ux $i $strip] x1 x2
     set last [expr {$i in $fbcols ? $sparerow - 1 : $nrow - 1}]
-    rect metal4 $x1 [expr {[Y 0] + 1.92}] $x2 [expr {[Y $last] + 9.28}]
-    set gap [expr {$i in $pcols ? $pgap : $ngap}]
-    rect via4 [expr {$x1 + 0.1}] [expr {[Y $gap] + 10.25}] [expr {$x2 - 0.1}] [expr {[Y $gap] + 11.55}]
+    urect metal4 $i $strip [expr {[Y 0] + 1.92}] [expr {[Y $last] + 9.28}]
+    set y [Y [expr {$i in $pcols ? $pgap : $ngap}]]
+    urect via4 $i {6.3 7.6} [expr {$y + 10.25}] [expr {$y + 11.55}]
 }
 
 set xd [X [expr {$ncol + 1}]]
@@ -241,15 +256,17 @@ set xr [expr {$xd + 4.1}]             ;# reset switches
 set xp [expr {$xr + 19.5}]            ;# pseudo-resistors
 set xright [expr {$xp + 13.0}]
 set yc [expr {[Y $pgap] + 5.6}]       ;# axis between the P and N sides
+set yvgp [expr {[Y $pgap] + 10.9}]
+set yvgn [expr {[Y $ngap] + 10.9}]
 
-foreach gap [list $pgap $ngap] {
-    set y [expr {[Y $gap] + 10.9}]
-    rect metal5 [expr {[X 0] + 6.05}] [expr {$y - 0.8}] [expr {[X $ncol] + 4.45}] [expr {$y + 0.8}]
+# vg buses and exits
+# Each bus reaches as far past the left column as past the right, so both
+# halves see the same crossings.
+foreach y [list $yvgp $yvgn] {
+    rect metal5 [expr {[X -1] + 5.15}] [expr {$y - 0.8}] [expr {[X $ncol] + 4.45}] [expr {$y + 0.8}]
     rect via4 [expr {[X $ncol] + 3.0}] [expr {$y - 0.65}] [expr {[X $ncol] + 4.3}] [expr {$y + 0.65}]
     rect metal4 [expr {[X $ncol] + 2.9}] [expr {$y - 0.8}] $xright [expr {$y + 0.8}]
 }
-set yvgp [expr {[Y $pgap] + 10.9}]
-set yvgn [expr {[Y $ngap] + 10.9}]
 
 # RESET SWITCHES
 # Both share one p-well inside deep n-well, tapped to vcm_in.
@@ -260,12 +277,12 @@ rect nwell [expr {$xr - 3.085}] [expr {$yc - 4.06}] [expr {$xr - 1.655}] [expr {
 rect nwell [expr {$xr + 1.655}] [expr {$yc - 4.06}] [expr {$xr + 3.085}] [expr {$yc + 4.06}]
 rect pwell [expr {$xr - 1.655}] [expr {$yc - 4.06}] [expr {$xr + 1.655}] [expr {$yc + 4.06}]
 
-foreach {side yv} [list 1 $yvgp -1 $yvgn] {
+# gate contact toward the axis only
+foreach {side yv contacts} [list 1 $yvgp {topc 0} -1 $yvgn {botc 0}] {
     set y [expr {$yc + $side * 2.2}]
-    set gate [expr {$side > 0 ? {topc 0} : {botc 0}}]
-    device nfet_01v8 nmos $xr $y [concat {w 0.42 l 0.15 viagr 100} $gate]
+    device nfet_01v8 nmos $xr $y [concat {w 0.42 l 0.15 viagr 100} $contacts]
     rect metal1 [expr {$xr - 0.8}] [expr {$y - 0.18}] [expr {$xr - 0.105}] [expr {$y + 0.18}]
-    rect metal1 [expr {$xr - 0.8}] [expr {min($y, $yv)}] [expr {$xr - 0.5}] [expr {max($y, $yv)}]
+    rect metal1 [expr {$xr - 0.8}] $y [expr {$xr - 0.5}] $yv
     stack [expr {$xr - 0.65}] $yv
     rect metal1 [expr {$xr + 0.105}] [expr {$y - 0.18}] [expr {$xr + 0.875}] [expr {$y + 0.18}]
 }
@@ -275,14 +292,18 @@ rect nsubdiff [expr {$xr + 1.9}] [expr {$yc - 3.3}] [expr {$xr + 2.5}] [expr {$y
 rect nsubdiffcont [expr {$xr + 2.1}] [expr {$yc - 3.1}] [expr {$xr + 2.3}] [expr {$yc + 3.1}]
 rect locali [expr {$xr + 2.0}] [expr {$yc - 3.2}] [expr {$xr + 2.4}] [expr {$yc + 3.2}]
 rect viali [expr {$xr + 2.115}] [expr {$yc - 3.0}] [expr {$xr + 2.285}] [expr {$yc + 3.0}]
-rect metal1 [expr {$xr + 1.7}] 0 [expr {$xr + 2.7}] [expr {$yc + 3.2}]
+
+# LINES TO THE BOTTOM EDGE
+# The vdda, rstv and vcm_in lines run on past the axis and under the vgp
+# line as far as they do under vgn, so both sides see the same crossings.
+rect metal1 [expr {$xr + 1.7}] 0 [expr {$xr + 2.7}] [expr {$yc + 6.5}]
 
 # rstv
 rect metal1 [expr {$xr - 0.145}] [expr {$yc - 1.83}] [expr {$xr + 0.145}] [expr {$yc + 1.83}]
 rect metal1 [expr {$xr - 3.75}] [expr {$yc - 0.2}] [expr {$xr + 0.145}] [expr {$yc + 0.2}]
 contact {metal1 metal2} [expr {$xr - 3.4}] $yc 0.2
 rect via1 [expr {$xr - 3.6}] [expr {$yc - 0.2}] [expr {$xr - 3.2}] [expr {$yc + 0.2}]
-rect metal2 [expr {$xr - 3.7}] 0 [expr {$xr - 3.1}] $yc
+rect metal2 [expr {$xr - 3.7}] 0 [expr {$xr - 3.1}] [expr {$yc + 6.5}]
 
 # vcm_in
 set xv [expr {$xr + 7.6}]
@@ -290,11 +311,11 @@ rect metal1 [expr {$xr + 0.7}] [expr {$yc - 2.2}] [expr {$xr + 0.9}] [expr {$yc 
 contact {metal1 metal2} [expr {$xr + 0.8}] $yc 0.2
 rect via1 [expr {$xr + 0.6}] [expr {$yc - 0.2}] [expr {$xr + 1.0}] [expr {$yc + 0.2}]
 rect metal2 [expr {$xr + 0.8}] [expr {$yc - 0.2}] $xv [expr {$yc + 0.2}]
-rect metal2 [expr {$xv - 0.3}] 0 [expr {$xv + 0.3}] [expr {$yc + 3.15}]
+rect metal2 [expr {$xv - 0.3}] 0 [expr {$xv + 0.3}] [expr {$yc + 6.5}]
 
 # PSEUDO-RESISTORS
 # Each side's pair shares one n-well, tied to the middle node.
-foreach {side yv} [list 1 $yvgp -1 $yvgn] {
+foreach side {1 -1} {
     set yvg [expr {$yc + $side * 5.55}]
     set ycm [expr {$yc + $side * 2.9}]
     rect nwell [expr {$xp - 10.98}] [expr {$yc + $side * 1.595}] [expr {$xp + 10.98}] [expr {$yc + $side * 6.855}]
@@ -302,7 +323,7 @@ foreach {side yv} [list 1 $yvgp -1 $yvgn] {
         device pfet_01v8_lvt pmoslvt $xp $y {w 0.42 l 20 viagr 100}
         rect metal1 [expr {$xp + 9.9}] [expr {$y - 0.645}] [expr {$xp + 10.85}] [expr {$y + 0.645}]
     }
-    rect metal1 [expr {$xp + 10.5}] [expr {min($yvg, $ycm)}] [expr {$xp + 10.85}] [expr {max($yvg, $ycm)}]
+    rect metal1 [expr {$xp + 10.5}] $yvg [expr {$xp + 10.85}] $ycm
 
     rect metal1 [expr {$xr + 5.7}] [expr {$yvg - 0.18}] [expr {$xp - 10.03}] [expr {$yvg + 0.18}]
     stack [expr {$xr + 6.0}] $yvg
@@ -334,16 +355,19 @@ proc pin {name layer order x1 y1 x2 y2} {
     port make $order
 }
 
+proc toppin {name order i pair} {
+    variable ytop
+    lassign [ux $i $pair] x1 x2
+    pin $name metal2 $order $x1 [expr {$ytop - 0.5}] $x2 $ytop
+}
+
 set xs [X $ncol]
-lassign [ux 5 $track_f] fpx1 fpx2
-lassign [ux 6 $track_f] fnx1 fnx2
-lassign [ux 6 $track_a] anx1 anx2
 pin vdda metal1 1 [expr {$xr + 1.7}] 0 [expr {$xr + 2.7}] 1.0
 pin vssa metal2 2 [expr {$xs + 1.6}] 0 [expr {$xs + 3.6}] 1.0
-pin ap metal3 3 [expr {[X 5] + 4.0}] [expr {$ytop - 0.5}] [expr {[X 5] + 6.0}] $ytop
-pin an metal2 4 $anx1 [expr {$ytop - 0.5}] $anx2 $ytop
-pin fp metal2 5 $fpx1 [expr {$ytop - 0.5}] $fpx2 $ytop
-pin fn metal2 6 $fnx1 [expr {$ytop - 0.5}] $fnx2 $ytop
+toppin ap 3 5 {4.55 5.05}
+toppin an 4 6 {4.55 5.05}
+toppin fp 5 5 $track_f
+toppin fn 6 6 $track_f
 pin vgp metal4 7 [expr {$xright - 1.0}] [expr {$yvgp - 0.8}] $xright [expr {$yvgp + 0.8}]
 pin vgn metal4 8 [expr {$xright - 1.0}] [expr {$yvgn - 0.8}] $xright [expr {$yvgn + 0.8}]
 pin vcm_in metal2 9 [expr {$xv - 0.3}] 0 [expr {$xv + 0.3}] 1.0
