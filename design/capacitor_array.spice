@@ -209,14 +209,15 @@ Xcfb_p vgp fp sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 $ one 120 fF unit
 Xcfb_n vgn fn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 $ one 120 fF unit
 
 * PSEUDO-RESISTORS
-* Each side is one back-to-back pair of diode-connected lvt PMOS in an n-well tied to its middle node.
+* Each side is one back-to-back pair of diode-connected lvt PMOS in an n-well tied to vcm_in.
+* The well leaks about 1 pA to the substrate at 85 C, and on vcm_in that current comes from a driven node instead of flowing through the pair into vg.
 * The lvt device is used because the standard pfet is junction-limited near 300 GOhm at ff_hot. A second
 * pair in series would leave two more nodes near 1e16 Ohm at ss_cold, which doubles the transient time.
-Xpseudo_p1 vgp vgp_well vgp_well vgp_well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets 2 GOhm at ff_hot
-Xpseudo_p2 vcm_in vgp_well vgp_well vgp_well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpseudo_p1 vgp vgp_well vgp_well vcm_in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets 2 GOhm at ff_hot
+Xpseudo_p2 vcm_in vgp_well vgp_well vcm_in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-Xpseudo_n1 vgn vgn_well vgn_well vgn_well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xpseudo_n2 vcm_in vgn_well vgn_well vgn_well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpseudo_n1 vgn vgn_well vgn_well vcm_in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpseudo_n2 vcm_in vgn_well vgn_well vcm_in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RESET SWITCHES
 * rstvb is left unused. A dummy would add its junctions to the largest leakage already on vg.

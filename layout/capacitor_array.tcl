@@ -314,16 +314,24 @@ rect metal2 [expr {$xr + 0.8}] [expr {$yc - 0.2}] $xv [expr {$yc + 0.2}]
 rect metal2 [expr {$xv - 0.3}] 0 [expr {$xv + 0.3}] [expr {$yc + 6.5}]
 
 # PSEUDO-RESISTORS
-# Each side's pair shares one n-well, tied to the middle node.
+# Each side's pair shares one n-well. The well and both guard rings are tied to
+# vcm_in, so the well leakage comes from a driven node and not through the pair
+# into vg. The middle node must stay clear of the ring metal1 on the right.
 foreach side {1 -1} {
     set yvg [expr {$yc + $side * 5.55}]
     set ycm [expr {$yc + $side * 2.9}]
     rect nwell [expr {$xp - 10.98}] [expr {$yc + $side * 1.595}] [expr {$xp + 10.98}] [expr {$yc + $side * 6.855}]
     foreach y [list $yvg $ycm] {
         device pfet_01v8_lvt pmoslvt $xp $y {w 0.42 l 20 viagr 100}
-        rect metal1 [expr {$xp + 9.9}] [expr {$y - 0.645}] [expr {$xp + 10.85}] [expr {$y + 0.645}]
+        rect metal1 [expr {$xp + 9.9}] [expr {$y - 0.645}] [expr {$xp + 10.3}] [expr {$y + 0.645}]
     }
+
+    # middle node
+    rect metal1 [expr {$xp + 9.9}] $yvg [expr {$xp + 10.3}] $ycm
+
+    # guard rings
     rect metal1 [expr {$xp + 10.5}] $yvg [expr {$xp + 10.85}] $ycm
+    rect mcon [expr {$xp - 10.8}] [expr {$ycm - 0.085}] [expr {$xp - 10.63}] [expr {$ycm + 0.085}]
 
     rect metal1 [expr {$xr + 5.7}] [expr {$yvg - 0.18}] [expr {$xp - 10.03}] [expr {$yvg + 0.18}]
     stack [expr {$xr + 6.0}] $yvg
