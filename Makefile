@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all function unit test psrr-seeds crossings layout clean
+.PHONY: all function unit test psrr-seeds crossings noise-table layout clean
 
 all: cosim layout
 
@@ -37,6 +37,14 @@ test: all unit
 # PSRR over five more mismatch draws at the typical corner
 psrr-seeds: all
 	signoff sim signoff/chopamp.toml psrr --samples 5 | tee build/psrr-seeds.log
+
+# Noise contributors at ss_hot, schematic and extracted core
+noise-table: all
+	@for view in schematic extracted; do \
+		flag=$$( [ $$view = schematic ] && echo --schematic ); \
+		signoff sim signoff/chopamp.toml noise --corner ss_hot $$flag --out build/noise_table/$$view > build/noise_table_$$view.log 2>&1 || { cat build/noise_table_$$view.log; exit 1; }; \
+		echo "$$view core:"; cat build/noise_table/$$view/spec/noise/ss_hot/noise_contributors.md; echo; \
+	done
 
 # Each block's shortest bench at the crossed corners, two runs at a time
 CROSSED_CORNERS := fs_cold fs_hot sf_cold sf_hot ff_cold ff_hot_1v62 ss_hot_rc_low

@@ -41,6 +41,7 @@ def capacitances(path):
     except OSError as error:
         raise CouplingError(f"cannot read {path}: {error}") from error
     pairs = {}
+    units = {}
     nets = set()
     with handle:
         for line in logical_lines(handle):
@@ -49,6 +50,9 @@ def capacitances(path):
                 continue
             if fields[0][0] in "Xx" or fields[0].lower().startswith(".subckt"):
                 nets.update(field for field in fields[1:] if "=" not in field)
+            if fields[0][0] in "Xx" and any("cap_mim" in field for field in fields):
+                key = (fields[1], fields[2])
+                units[key] = units.get(key, 0) + 1
             if fields[0][0] not in "Cc":
                 continue
             if len(fields) < 4:
@@ -59,21 +63,30 @@ def capacitances(path):
             pairs[key] = pairs.get(key, 0.0) + value_of(fields[3])
     if not pairs:
         raise CouplingError(f"{path} holds no capacitor")
-    return pairs, nets
+    return pairs, units, nets
 
 
 def between(pairs, first, second):
     return pairs.get(tuple(sorted((first, second))), 0.0)
 
 
-def couplings(pairs, nets):
-    needed = PHASE_LINES + ["vgp", "vgn", "fp", "fn"]
+def couplings(pairs, units, nets):
+    """Largest phase-line imbalance between vgp and vgn, and the feedback plate's coupling to vg
+    beyond what a matched input unit carries, since that part scales Cin and Cfb alike."""
+    needed = PHASE_LINES + ["vgp", "vgn", "fp", "fn", "ap", "an"]
     missing = [net for net in needed if net not in nets]
     if missing:
         raise CouplingError(f"the netlist has no net {', '.join(missing)}")
     imbalance = max(abs(between(pairs, line, "vgp") - between(pairs, line, "vgn")) for line in PHASE_LINES)
-    feedback = max(between(pairs, "fp", "vgp"), between(pairs, "fn", "vgn"))
-    return {"phase_imbalance_af": imbalance * 1e18, "fp_vg_ff": feedback * 1e15}
+    excess = []
+    for top, feedback, source in (("vgp", "fp", "ap"), ("vgn", "fn", "an")):
+        input_units = units.get((top, source), 0)
+        feedback_units = units.get((top, feedback), 0)
+        if input_units == 0 or feedback_units == 0:
+            raise CouplingError(f"the netlist has no MIM unit from {top} to {source} or to {feedback}")
+        per_unit = between(pairs, top, source) / input_units
+        excess.append(between(pairs, top, feedback) - feedback_units * per_unit)
+    return {"phase_imbalance_af": imbalance * 1e18, "fp_vg_ff": abs(max(excess, key=abs)) * 1e15}
 
 
 def main(argv):

@@ -36,9 +36,14 @@ if idd < 20u
   echo "bias did not start: supply current" $&idd
   quit 1
 end
-noise v(outp,outn) Vsig lin 3 49k 51k
+set noise_detailed
+noise v(outp,outn) Vsig lin 3 49k 51k 1
 setplot noise1
 let vn_nv = inoise_spectrum[1]*1e9
 print vn_nv
+
+* every device's share, for the contribution table
+set filetype=ascii
+write noise_detail.raw
 .endc
 .end

@@ -260,18 +260,40 @@ import coupling  # noqa: E402
 def test_coupling_of_a_known_netlist():
     figures = coupling.couplings(*coupling.capacitances(os.path.join(CASES, "coupling_core.spice")))
     assert figures["phase_imbalance_af"] == pytest.approx(50.0, rel=1e-6)
+    # vgp side: 5.85 fF less half of 11 fF; vgn side: 5.3 fF less half of 11 fF
     assert figures["fp_vg_ff"] == pytest.approx(0.35, rel=1e-6)
+
+
+def core_with(top_bottom_lines):
+    names = " ".join(coupling.PHASE_LINES)
+    units = ("X0 vgp ap mim cap_mim_m3_1\nX1 vgp ap cap_mim_m3_1\nX2 vgn an cap_mim_m3_1\nX3 vgn an cap_mim_m3_1\n"
+             "X4 vgp fp cap_mim_m3_1\nX5 vgn fn cap_mim_m3_1\n")
+    return f".subckt core vgp vgn ap an fp fn {names}\n{units}{top_bottom_lines}.ends\n"
 
 
 @pytest.mark.parametrize("order", [("vgp", "vgn"), ("vgn", "vgp")])
 def test_coupling_imbalance_takes_either_side(tmp_path, order):
     netlist = tmp_path / "core.spice"
-    names = " ".join(coupling.PHASE_LINES)
-    netlist.write_text(f".subckt core vgp vgn fp fn {names}\n"
-                       f"C0 c2 {order[0]} 0.3f\nC1 c2 {order[1]} 0.1f\nC2 fn vgn 0.6f\nC3 fp vgp 0.2f\n.ends\n")
+    netlist.write_text(core_with(f"C0 c2 {order[0]} 0.3f\nC1 c2 {order[1]} 0.1f\n"
+                                 "C2 ap vgp 8f\nC3 an vgn 8f\nC4 fn vgn 4.6f\nC5 fp vgp 4.2f\n"))
     figures = coupling.couplings(*coupling.capacitances(str(netlist)))
     assert figures["phase_imbalance_af"] == pytest.approx(200.0, rel=1e-6)
     assert figures["fp_vg_ff"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_coupling_feedback_below_the_unit_counts_as_its_size(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(core_with("C2 ap vgp 8f\nC3 an vgn 8f\nC4 fn vgn 3.3f\nC5 fp vgp 4.0f\n"))
+    figures = coupling.couplings(*coupling.capacitances(str(netlist)))
+    assert figures["fp_vg_ff"] == pytest.approx(0.7, rel=1e-6)
+
+
+def test_coupling_without_feedback_units_fails(tmp_path):
+    netlist = tmp_path / "core.spice"
+    names = " ".join(coupling.PHASE_LINES)
+    netlist.write_text(f".subckt core vgp vgn ap an fp fn {names}\nX0 vgp ap cap_mim_m3_1\nC0 fp vgp 1f\n.ends\n")
+    with pytest.raises(coupling.CouplingError):
+        coupling.couplings(*coupling.capacitances(str(netlist)))
 
 
 def test_coupling_missing_net_fails(tmp_path):
@@ -290,3 +312,67 @@ def test_coupling_garbled_value_fails(tmp_path):
 
 def test_coupling_missing_netlist_fails(tmp_path, capsys):
     assert coupling.main(["coupling.py", str(tmp_path / "none.spice")]) == 1
+
+
+# NOISE CONTRIBUTIONS
+import noise_table  # noqa: E402
+
+
+def write_raw(path, vectors, points=3):
+    names = list(vectors)
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{i}\t{name}\tvoltage-density" for i, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        for i, name in enumerate(names):
+            prefix = f" {point}" if i == 0 else ""
+            lines.append(f"{prefix}\t{vectors[name][point]:.12e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def known_spectrum():
+    # gain 100; the sink gives 30 nV and the pair 40 nV at the input, so 50 nV in all
+    return {
+        "frequency": [49e3, 50e3, 51e3],
+        "inoise_spectrum": [50e-9, 50e-9, 50e-9],
+        "onoise.m.xcore.x7.msky130_fd_pr__nfet_01v8": [3e-6, 3e-6, 3e-6],
+        "onoise.m.xcore.x7.msky130_fd_pr__nfet_01v8.id": [2.9e-6, 2.9e-6, 2.9e-6],
+        "onoise_r.xdet.rp": [4e-6, 4e-6, 4e-6],
+        "onoise_r.xdet.rp_thermal": [4e-6, 4e-6, 4e-6],
+        "onoise_spectrum": [5e-6, 5e-6, 5e-6],
+    }
+
+
+def test_noise_table_refers_each_device_to_the_input(tmp_path):
+    write_raw(tmp_path / "noise.raw", known_spectrum())
+    vectors = noise_table.read_raw(str(tmp_path / "noise.raw"))
+    devices = {"xcore.x7": "nfet_01v8 sink"}
+    frequency, total, rows = noise_table.contributions(vectors, 1, devices)
+    assert frequency == 50e3
+    assert total == pytest.approx(50e-9)
+    assert [group for _, _, group in rows] == ["xdet.rp", "nfet_01v8 sink"]
+    assert rows[0][0] == pytest.approx(40e-9) and rows[0][1] == pytest.approx(0.64)
+    assert rows[1][0] == pytest.approx(30e-9) and rows[1][1] == pytest.approx(0.36)
+
+
+def test_noise_table_names_extracted_devices_by_their_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core vssa fa ibn\nX7 fa ibn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=16\n"
+                       "X8 vgp ap sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75\n.ends\n")
+    devices = noise_table.extracted_devices(str(netlist), "xcore")
+    assert devices == {"xcore.x7": "nfet_01v8 fa/vssa g=ibn"}
+
+
+def test_noise_table_short_raw_file_fails(tmp_path):
+    vectors = known_spectrum()
+    write_raw(tmp_path / "noise.raw", vectors)
+    text = (tmp_path / "noise.raw").read_text().splitlines()
+    (tmp_path / "noise.raw").write_text("\n".join(text[:-3]) + "\n")
+    with pytest.raises(noise_table.TableError):
+        noise_table.read_raw(str(tmp_path / "noise.raw"))
+
+
+def test_noise_table_missing_raw_file_fails(tmp_path):
+    with pytest.raises(noise_table.TableError):
+        noise_table.read_raw(str(tmp_path / "none.raw"))
