@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all function unit test psrr-seeds crossings noise-table layout clean
+.PHONY: all function unit test psrr-seeds crossings noise-table layout layout-plot clean
 
 all: cosim layout
 
@@ -15,6 +15,11 @@ layout:
 	@rm -f build/layout/core.gds
 	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 || { tail -20 build/layout/core.log; exit 1; }
 	@test -s build/layout/core.gds || { echo "layout/core.tcl wrote no build/layout/core.gds"; exit 1; }
+
+# Picture of the drawn core for the README, with KLayout's Python module
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout-plot: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds core doc/core_layout.png
 
 # Main job: the whole amplifier with the sequencer at the typical corner
 function: all

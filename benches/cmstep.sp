@@ -21,15 +21,15 @@ Xcore vdda 0 inp inn outp outn o1p o1n vgp vgn c1 c1b c2 c2b i1 i1b i2 i2b rstv 
 Xs2 vdda 0 o1p o1n outp outn vcm_out ibn_s2 rsts rstsb stage2
 Xload outp outn 0 output_load
 
-* 100 nA into each side at 25 us
-Istep_p 0 o1p pwl(0 0 25u 0 25.01u 100n)
-Istep_n 0 o1n pwl(0 0 25u 0 25.01u 100n)
+* 100 nA into each side at 20 us
+Istep_p 0 o1p pwl(0 0 20u 0 20.01u 100n)
+Istep_n 0 o1n pwl(0 0 20u 0 20.01u 100n)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 45u 0 10n
+tran 10n 35u 0 50n
 let o1_cm = (v(o1p) + v(o1n))/2
 wrdata cmstep.dat o1_cm
 .endc

@@ -159,8 +159,8 @@ def psrr(folder):
 
 def psrr_hf(folder):
     data = read_table(os.path.join(folder, "psrr_hf.dat"), ["time", "vd"])
-    quiet = window_average(data["time"], data["vd"], 60e-6, 100e-6)
-    bounced = window_average(data["time"], data["vd"], 140e-6, 180e-6)
+    quiet = window_average(data["time"], data["vd"], 80e-6, 100e-6)
+    bounced = window_average(data["time"], data["vd"], 140e-6, 160e-6)
     if abs(bounced - quiet) < RESOLUTION:
         raise MeasureError("the output moved less than the deck resolves")
     return {"psrr_db": 20 * math.log10(20e-3 / (abs(bounced - quiet) / NOMINAL_GAIN))}
@@ -169,9 +169,10 @@ def psrr_hf(folder):
 def offset(folder):
     data = read_table(os.path.join(folder, "offset.dat"), ["time", "vd"])
     time, vd = data["time"], data["vd"]
+    # one chopper period, 88 us after the reset ends
     return {
-        "offset_uv": window_average(time, vd, 100e-6, 140e-6) / NOMINAL_GAIN * 1e6,
-        "ripple_mv": peak_to_peak(time, vd, 100e-6, 140e-6) * 1e3,
+        "offset_uv": window_average(time, vd, 80e-6, 100e-6) / NOMINAL_GAIN * 1e6,
+        "ripple_mv": peak_to_peak(time, vd, 80e-6, 100e-6) * 1e3,
     }
 
 
@@ -215,7 +216,7 @@ def step_overshoot(time, value, step_time, stop):
 
 def cmstep(folder):
     data = read_table(os.path.join(folder, "cmstep.dat"), ["time", "o1_cm"])
-    return {"overshoot_pct": step_overshoot(data["time"], data["o1_cm"], 25e-6, 45e-6)}
+    return {"overshoot_pct": step_overshoot(data["time"], data["o1_cm"], 20e-6, 35e-6)}
 
 
 def startup(folder):

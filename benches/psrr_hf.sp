@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 alterparam MC_MM_SWITCH=1
 reset
-tran 10n 180u 0 20n
+tran 10n 160u 0 20n
 let vd = v(outp) - v(outn)
 wrdata psrr_hf.dat vd
 .endc

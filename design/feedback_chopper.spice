@@ -15,7 +15,7 @@ Xdirect_n_p outn c2b fsn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.121
 * SETTLING RESISTORS
 * The input charge reaches vg through the detector's 5 kOhm against about 15 pF, some 76 ns after
 * the feedback charge. These resistors delay the feedback charge by the same time constant.
-XRp fsp fp vssa sky130_fd_pr__res_high_po_0p35 l=450 $ 560 kOhm against Cfb and its bottom plate, 76 ns
+XRp fsp fp vssa sky130_fd_pr__res_high_po_0p35 l=450 $ about 410 kOhm, length set where the gain centres
 XRn fsn fn vssa sky130_fd_pr__res_high_po_0p35 l=450
 
 * RESET SHORT

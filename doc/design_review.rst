@@ -72,3 +72,53 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Costs ripple margin at 85 C
      - A project row holds the offset bench's ripple below 300 mV less the largest leakage shift that the ``vg_leakage`` row allows, multiplied by pi GBW / fch at ff_hot.
      - Project row ``ripple_with_leakage``.
+   * - R8
+     - With the detector's common mode at 0.8 V and ss_cold, the gain read 39.64 dB and at 0.9 V 36.5 dB, because the standard PMOS halves of the input switches were off near mid-rail at 1.62 V.
+     - Product failure for a detector above 0.75 V
+     - Both halves of every input switch are lvt, the NMOS 4.4/0.15 and the PMOS 8.8/0.35. The stated input common-mode range is 0.1 to 1.0 V.
+     - Project rows ``gain_cm_low`` and ``gain_cm_high`` (cmgain bench, +-2 mV DC steps at 0.1 V and 1.0 V, every corner).
+   * - R9
+     - The feedback charge reached vg tens of nanoseconds before the input charge, which comes through the detector's 5 kOhm, so the loop re-settled after every chopper edge and the period average sat 1.5 % low.
+     - Costs most of the gain margin
+     - A res_high_po_0p35 of 450 um (about 410 kOhm) in series with each feedback capacitor delays the feedback charge by the input path's time constant.
+     - Rows ``gain``, ``function`` and ``function_tt`` on the extracted core; the README gives the gain before and after.
+   * - R10
+     - The noise sat at 32.1 of 35 nV/rtHz at ss_hot before any wiring at vg, and most of it came from the NMOS sinks of the folded branches.
+     - Likely miss on the extracted core
+     - vg runs on the top plates and leaves the array beside the OTA, 6 um from the pair. The noise bench writes ngspice's per-device contributions, and ``make noise-table`` prints them at ss_hot for the schematic and the extracted core. The extracted core meets the row, so the sinks were left as they are.
+     - Rows ``noise`` and ``core_noise`` on the extracted core; the README's contribution table.
+   * - R11
+     - The pseudo-resistor n-wells were tied to their middle node, so each well's junction leakage to the substrate, about 1 pA at 85 C, flowed into vg through the outer device of 40 to 90 GOhm.
+     - Product failure at 85 C (6.3 mV at ss_hot against 0.3 mV)
+     - The leak bench adds the kit's n-well diode at each drawn well's area and perimeter, 10 % apart between the sides. It showed the failure, so the wells are now tied to vcm_in, which supplies their leakage without passing it through either pseudo-resistor.
+     - Project row ``vg_leakage`` (leak bench, a DC figure on the schematic, at every corner).
+   * - R12
+     - CMFB1's loop break lay inside the first stage, which the extracted core flattens.
+     - A stability figure with the wrong source
+     - The CMFB1 break stays a schematic copy with its wire estimates in a file beside the benches, and says so. A common-mode current step into o1p and o1n with the extracted core shows CMFB1's settling.
+     - Row ``cmfb_pm`` (CMFB1 from the schematic copy, CMFB2 around the extracted core); project row ``cmfb1_step``.
+   * - R13
+     - A phase line coupling 0.28 fF more to vgp than to vgn gives 21 uV of offset at 1.8 V.
+     - Could take the offset margin
+     - Phase lines run beside their complements in metal4 tracks above the choppers, the OTA's phase lines come down at its far side behind vssa shields, and vg stays between the array and the OTA.
+     - Project row ``phase_coupling`` in ``signoff/core.toml`` (at most 50 aF); row ``offset`` on the extracted core.
+   * - R14
+     - An fp or fn route beside the top plates would add to Cfb and move the gain by 0.07 dB a femtofarad.
+     - Could fail the gain rows
+     - fp and fn leave under their own side's Cin bottom plates on metal2, and the Cfb units are drawn and wired exactly as the Cin units. Each kit unit carries about 5.6 fF of its own fringe between its plates, which scales Cin and Cfb alike, so the row counts the coupling beyond what a matched input unit carries.
+     - Project row ``feedback_coupling`` in ``signoff/core.toml`` (at most 0.5 fF).
+   * - R15
+     - The loop bench never instantiated the core and the leak bench used the capacitor array alone, so neither would see the extraction.
+     - Two locked rows on an unextracted netlist
+     - The differential loop and CMFB2 break at the core's outp and outn, around an instance of the core. The leak bench stays a DC bench on the schematic and says so.
+     - Rows ``loop_pm`` and ``cmfb_pm``.
+   * - R16
+     - A layout fault without a build step, or a script that writes absolute paths, would never be caught.
+     - A fault check that cannot work
+     - ``make layout`` rebuilds the core from the scripts on every call with relative paths. The planted layout fault leaves off the via that joins the input routes to the array's pins, and LVS catches it.
+     - The faults check of ``signoff/core.toml``.
+   * - R17
+     - The flat extracted core lengthens every run.
+     - CI time
+     - The pair is drawn as four units of four fingers a side. The common-mode rows use a 180 us DC-gain bench instead of the 1.1 ms sine.
+     - The README's CI wall time and core count.

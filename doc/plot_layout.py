@@ -6,7 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 
-def render(gds, cell, png, width=1200, window=None):
+def render(gds, cell, png, width=900, window=None):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -131,7 +131,7 @@ def test_loop_takes_the_worst_phase(tmp_path, poles):
 
 # BENCH FILES
 def test_offset_bench_refers_to_the_input(tmp_path):
-    time = np.linspace(0, 140e-6, 14001)
+    time = np.linspace(0, 100e-6, 10001)
     write_table(tmp_path / "offset.dat", {"time": time, "vd": -1e-3 + triangle(time, 0.05)})
     figures = measure.offset(str(tmp_path))
     assert figures["offset_uv"] == pytest.approx(-10, abs=0.05)
@@ -145,7 +145,7 @@ def test_gain_bench_of_a_known_gain(tmp_path):
 
 
 def test_psrr_hf_refuses_an_output_that_never_moved(tmp_path):
-    time = np.linspace(0, 180e-6, 1801)
+    time = np.linspace(0, 160e-6, 1601)
     write_table(tmp_path / "psrr_hf.dat", {"time": time, "vd": np.full(time.shape, 1e-3)})
     with pytest.raises(measure.MeasureError):
         measure.psrr_hf(str(tmp_path))

@@ -91,3 +91,38 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: with standard devices the feedback-chopper switches reached 4 MOhm at mid-rail at ss_cold.
 - Cause: at 1.62 V and -40 C neither the standard NMOS nor the PMOS is well on near 0.8 V.
 - Fix: lvt NMOS of 0.42/0.15 with lvt PMOS of 0.42/0.35, 85 kOhm at worst over 0.5 to 1.2 V, about 10 ns on Cfb.
+
+## Gain lost above a 0.75 V detector common mode
+- Failure: at ss_cold the gain read 39.64 dB with the detector's common mode at 0.8 V (schematic, before any change here).
+- Cause: the standard PMOS halves of the input switches are off near mid-rail at 1.62 V, and the lvt NMOS alone loses its drive to the body effect.
+- Fix: lvt PMOS halves. At 4.4/0.35 the gain read 39.72 dB at 0.8 V and ss_cold, at 8.8/0.35 39.90 dB, and with the NMOS widened to 4.4/0.15 as well 39.96 dB (cmgain bench, schematic).
+
+## Feedback settling resistor too long at first
+- Failure: with 600 um of res_high_po_0p35 in series with each Cfb the DC gain read 40.01 to 40.05 dB over the corners (cmgain bench, schematic).
+- Cause: the feedback path then settled slower than the input path through the detector, so the error after each edge changed sign.
+- Fix: 450 um, which gave 39.98 to 40.00 dB on the schematic.
+
+## Well leakage through the pseudo-resistor
+- Failure: with the kit's n-well diode added to the leak bench, vg moved by 6.27 mV at ss_hot, 8.09 mV at sf_hot and 6.27 mV at ss with low resistors at 85 C, against 0.3 mV.
+- Cause: each pseudo-resistor's n-well was tied to its middle node, so about 1 pA of well leakage at 85 C flowed into vg's side through the outer device of 40 to 90 GOhm.
+- Fix: both wells are tied to vcm_in, which supplies that current directly. The drawn wells are 115.5 um2 each.
+
+## Loop bench at half current
+- Failure: the first cut of the loop bench with a schematic copy for the CMFB1 break stopped at ss_cold and the cold crossed corners with "bias did not start".
+- Cause: both copies of the first stage hung on one set of bias lines, and each first stage ends those lines in its own diodes, so each copy took half the bias current.
+- Fix: the schematic copy has its own bias block.
+
+## Empty noise contribution table
+- Failure: the first noise table listed no device.
+- Cause: ngspice keeps the per-device noise vectors only when the noise command is given a points-per-summary count, even with noise_detailed set.
+- Fix: the noise bench asks for a summary at every point.
+
+## Core LVS with two phase lines shorted
+- Failure: the first core layout failed LVS with c1 and c2b shorted.
+- Cause: the port stub of c1 was placed 3 um right of its own OTA pin, which is exactly where the c2b drop from the OTA rose to its track.
+- Fix: the port stubs of the phase lines start past the last of the OTA's phase pins.
+
+## Planted circuit fault out of reach after drawing
+- Failure: the planted fault patched design/feedback_chopper.spice alone. Once the core is simulated from its extraction that schematic no longer reaches any bench, and the settling resistors had also changed the lines the patch expected.
+- Cause: a fault in a drawn block must reach its layout.
+- Fix: the same kind of slip, with the feedback chopper's phases swapped, now patches the schematic and the layout script alike and is built with `make layout`.
