@@ -32,7 +32,7 @@ Rrdy rdy 0 1meg
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 300u 0 200n
+tran 20n 300u 0 500n
 let vd = v(outp) - v(outn)
 let p = -v(vdda)*i(Vdd)
 let vg_cm = (v(xdut.vgp) + v(xdut.vgn))/2 - v(xdut.vcm_in)

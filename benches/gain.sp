@@ -21,7 +21,7 @@ Xload outp outn 0 output_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 1.1m 0 200n
+tran 20n 1.1m 0 500n
 let vd = v(outp) - v(outn)
 wrdata gain.dat vd
 .endc

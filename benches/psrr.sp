@@ -22,7 +22,7 @@ set wr_vecnames
 * one fixed draw of device mismatch: a matched circuit rejects supply ripple by symmetry alone
 alterparam MC_MM_SWITCH=1
 reset
-tran 20n 1.1m 0 200n
+tran 20n 1.1m 0 500n
 let vd = v(outp) - v(outn)
 wrdata psrr.dat vd
 .endc
