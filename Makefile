@@ -59,7 +59,7 @@ crossings: all
 	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
 		xargs -P 2 -n 2 sh -c 'signoff sim signoff/crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; grep -h "^row\|^$$0 " build/crossings/$$0_$$1.log'
 	@grep -h "^row" build/crossings/*.log | sort > build/crossings/rows.txt
-	@echo; grep -c ", met " build/crossings/rows.txt | sed 's/^/rows met: /'; grep -v ", met" build/crossings/rows.txt || true
+	@echo; grep -c ", met" build/crossings/rows.txt | sed 's/^/rows met: /'; grep -v ", met" build/crossings/rows.txt || true
 
 clean:
 	rm -rf build
