@@ -26,30 +26,91 @@ The gain holds for a detector common mode from 0.1 V to 1.0 V at every corner, b
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the CI run of this revision on a clean clone (2026-12-20, `bash .ci/run`), which runs `signoff run` on both configurations. The core is its extracted layout in every row of `signoff/chopamp.toml`, and stage2, bias and clock_driver are schematics with estimated wire loads and junction areas. Offset and ripple take 30 fixed-seed mismatch samples at each corner, and the PSRR decks draw one fixed mismatch sample. Noise is a .noise estimate with the choppers static, standing for the chopped baseband floor. The model and sequencer rows are not built yet and stand in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Gain at 1 kHz | 39.7 to 40.3 dB | 39.964 dB (39.964 to 39.995) | ff_hot | extracted core |
+| Residual offset, abs(mean) + 3 sigma | 50 uV | 23.0 uV | ss_cold | extracted core, 30 samples |
+| Ripple at 50 kHz, every sample | 300 mV | 174 mV | ff_hot | extracted core, 30 samples |
+| Noise at 50 kHz, choppers static | 35 nV/rtHz | 31.99 nV/rtHz | ss_hot | extracted core, .noise estimate |
+| Noise of the core's own configuration (core_noise) | 35 nV/rtHz | 31.99 nV/rtHz | ss_hot | extracted core, .noise estimate |
+| PSRR, 20 mV at 1 kHz | 70 dB | 106.6 dB | ss_cold | extracted core, one mismatch sample |
+| Wake-up, en 0.5 us after a phase edge | 100 us | 72.5 us | ss_hot | extracted core |
+| Wake-up, en 0.1 us before a phase edge | 100 us | 63 us | ss_hot | extracted core |
+| Active power | 130 uW | 85.2 uW | tt | extracted core |
+| Power-down current | 500 nA | 17.9 nA | ff_hot | extracted core |
+| DC gain of the whole amplifier with the sequencer | 39.7 to 40.3 dB | 39.969 dB (39.969 to 40.008) | ff_hot | extracted core |
+| Phase margin, differential loop | 60 deg | 89.3 deg | ss_cold | extracted core |
+| Phase margin, CMFB2 | 45 deg | 116.8 deg | ff_hot | extracted core |
+| Phase margin, CMFB1 | 45 deg | 105.8 deg | ff_hot | schematic copy with wire estimates |
+| Bias start-up, current and vcm_in within 5 % | 20 us | 5.3 us | ss_hot | schematic |
+| Residual offset (stretch) | 10 uV | 23.0 uV, missed | ss_cold | extracted core, 30 samples |
+| PSRR, 10 MHz square-wave bounce (stretch) | 40 dB | 121 dB | ss_hot | extracted core, one mismatch sample |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Gain with the detector's common mode at 0.1 V (gain_cm_low) | 39.7 to 40.3 dB | 39.970 dB | ff_hot | extracted core |
+| Gain with the detector's common mode at 1.0 V (gain_cm_high) | 39.7 to 40.3 dB | 39.965 dB | ss_cold | extracted core |
+| Ripple after wake-up with the 2 mV input (wake_ripple) | 300 mV | 7.5 mV | ss_cold | extracted core |
+| vg common mode against vcm_in after wake-up (vg_common_mode) | 20 mV | 0.36 mV | ss_cold | extracted core |
+| Ripple of every offset sample with room for the leakage shift (ripple_with_leakage) | 235 mV | 174 mV | ff_hot | extracted core, 30 samples |
+| Leakage shift between vgp and vgn (vg_leakage) | 0.3 mV | 4e-15 mV | tt | schematic, DC |
+| Overshoot of the o1 common mode after a 100 nA step (cmfb1_step) | 23 % | 0.008 % | ss_cold | extracted core |
+| Phase-line coupling imbalance between vgp and vgn (phase_coupling) | 50 aF | 0 aF | all | extraction |
+| fp to vgp coupling beyond a matched input unit (feedback_coupling) | 0.5 fF | 0.146 fF | all | extraction |
+
+The leak figure is a DC bench on the schematic of the capacitor array. It adds the kit's n-well diode at each drawn pseudo-resistor well (115.5 um2, 54.4 um), 10 % apart between the sides. Those wells are tied to vcm_in, so their 0.12 pA difference at 85 C is supplied by vcm_in and reaches neither virtual ground, and every junction on vg sits at zero bias.
+
+Before the feedback settling resistors, the gain at 1 kHz read 39.82 dB at ss_hot and the ripple after wake-up 18.1 mV, both on the schematic (`signoff run signoff/chopamp.toml` of 2026-12-19). With them, the extracted core reads 39.964 to 39.995 dB at 1 kHz and 6.0 to 7.5 mV of ripple after wake-up with the 2 mV input, over the four corners.
 
 ## The drawn core
 
 ![Drawn core](doc/core_layout.png)
 
-The core measures CORE_SIZE (CORE_AREA um2, from `signoff run signoff/core.toml`). The capacitor array takes the lower left, with the OTA to its right so that vgp and vgn run 6 um from the array's top-plate buses to the pair's gates. The two choppers sit above the array, and the phase lines run in metal4 tracks along the top, each beside its complement.
+The core measures 314.8 by 312.6 um (98,399 um2, from `signoff run signoff/core.toml`). The capacitor array takes the lower left, with the OTA to its right so that vgp and vgn run 6 um from the array's top-plate buses to the pair's gates. The two choppers sit above the array, and the phase lines run in metal4 tracks along the top, each beside its complement.
 
 - Cin and Cfb share one array of 12 by 17 units with a ring of dummies. Each column belongs to one side, in a pattern whose column positions sum alike for both, and the two Cfb units sit at the centre. Every unit, Cfb included, has the same bottom-plate tab and top-plate strap.
 - vg is carried on metal5 buses over the top plates and leaves on metal4. fp and fn run on metal2 under their own side's Cin bottom plates.
 - The input pair is four units of four 18.75/2 fingers a side, in BAAB over ABBA rows in one n-well tied to the tail, with shorted dummies at both ends. Sinks, loads and tail are unit rows with dummies.
 - The reset switches share an isolated p-well on vcm_in inside a deep n-well on vdda. The pseudo-resistor n-wells are tied to vcm_in, so their junction leakage never flows through the pseudo-resistors.
 
-COUPLING_TEXT
+The extraction holds no capacitance between any phase line and vgp or vgn, so the phase_coupling row reads 0 aF. Each kit MIM unit carries about 5.6 fF of fringe between its plates, the same for Cfb as for every Cin unit, so the feedback_coupling row counts only what the Cfb unit carries beyond a matched input unit: 0.146 fF on each side.
 
 `make layout` builds `build/layout/core.gds` from the scripts, and `make layout-plot` redraws the picture above with `doc/plot_layout.py`.
 
 ## Noise contributors
 
-NOISE_TABLE
+The noise bench keeps ngspice's per-device noise, and `make noise-table` lists the largest shares at 50 kHz and ss_hot, referred to the input. Run of 2026-12-20 on this revision:
+
+| Device | Schematic, nV/rtHz | Extracted core, nV/rtHz | Share of power |
+|---|---|---|---|
+| NMOS sinks of the folded branches, each side | 15.58 | 15.70 | 24 % each |
+| Input pair, each side | 10.97 | 11.06 | 12 % each |
+| Detector, 5 kOhm each side | 9.94 | 9.94 | 10 % each |
+| PMOS loads, each side | 5.54 | 5.61 | 3 % each |
+| NMOS halves of the phase-1 input switches, each side | 2.74 | 2.83 | 0.8 % each |
+| Total | 31.78 | 31.99 | |
+
+The sinks set half of the floor. The extracted core adds 0.2 nV/rtHz, so they were left as they are, and their gm against the pair's remains the lever if more margin is needed.
 
 ## Crossed corners
 
-CROSSINGS_TEXT
+The specification's ranges allow corners beyond the four signed-off ones. `make crossings` runs each block's shortest bench once at each of them: startup (bias), powerdown, leak (capacitor array), noise, loop (first and second stage), cmstep (CMFB1), cmgain at both ends of the input range and function (clock driver and sequencer). Run of 2026-12-20, extracted core:
+
+| Corner | Process | Supply | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| fs_cold, sf_cold | fs, sf | 1.62 V | -40 C | typical |
+| fs_hot, sf_hot | fs, sf | 1.62 V | 85 C | typical |
+| ff_cold | ff | 1.98 V | -40 C | typical |
+| ff_hot_1v62 | ff | 1.62 V | 85 C | high |
+| ss_hot_rc_low | ss | 1.62 V | 85 C | low |
+
+All 112 row results were met. The worst figures over these corners were 39.95 dB of DC gain, 39.93 dB at a 1.0 V common mode, 32.39 nV/rtHz of noise (ff_hot_1v62), 89.3 deg and 105.3 deg of phase margin, 74 us of wake-up (ff_hot_1v62), 33.1 nA in power-down (fs_hot) and 4.7 us of bias start-up.
+
+The first pass of the same target failed two ways. The leak row read 8.1 mV at sf_hot and 6.3 mV at ss_hot_rc_low, as it did at the locked ss_hot, because the pseudo-resistor wells then hung on their middle nodes. The wells now sit on vcm_in and the row vg_leakage holds the case at every locked corner. The loop bench stopped at the three cold crossings because its schematic copy of the first stage shared the bias lines with the core, which was a fault of the bench, mended before the second pass.
 
 ## Commands
 
@@ -87,7 +148,11 @@ The project needs the `signoff` command, which is installed on the machine and w
 
 The planted faults are patches under `tests/faults/`. One swaps the feedback chopper's phases in its schematic and its layout script, which `signoff/chopamp.toml` catches on function_tt. The other leaves off the via between the input routes and the array's pins in `layout/core.tcl`, which LVS catches in `signoff/core.toml`.
 
-CI_TEXT
+| Run | Wall time | CPU time | Cores |
+|---|---|---|---|
+| `bash .ci/run` on a clean clone: install, build, 45 unit tests, both configurations with their faults | 16 min 6 s | 97 min | 8 |
+
+One offset run with the extracted core took 25 to 29 s, and one gain run 133 s of ngspice with the 500 ns step, each measured beside two other runs. CI has not been timed on a two-core machine, where the same CPU time would take about 50 minutes.
 
 ## Tools
 
