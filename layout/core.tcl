@@ -55,8 +55,12 @@ foreach {block names} {
     lassign [box values] x1 y1 x2 y2
     set sizes($block) [list [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
     foreach name $names {
+        box values 0 0 0 0
         findlabel $name
         lassign [box values] x1 y1 x2 y2
+        if {$x2 == 0 && $y2 == 0} {
+            error "$block has no label $name"
+        }
         set pins($block,$name) [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
     }
 }
