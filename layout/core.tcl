@@ -178,8 +178,8 @@ lassign [pin ota vgn] - y
 terminal vgn metal3 10 [expr {$xj + 0.4}] [expr {$y - 0.2}] [expr {$xj + 1.0}] [expr {$y + 0.2}]
 
 # INPUT AND FEEDBACK CAPACITOR PINS
-# ap and an on metal3 at the lower levels; fp and fn on metal2 at the upper
-# level, so every crossing is between metal2 and metal3.
+# ap and an on metal3, fp and fn on metal2, with fp above the others, so
+# every crossing is between metal2 and metal3.
 set base [expr {$ay + $array_h}]
 foreach {net level} {ap 2.5 an 4.5} {
     lassign [pin input_chopper $net] x1 y1
