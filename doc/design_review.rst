@@ -120,5 +120,5 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R17
      - The flat extracted core lengthens every run.
      - CI time
-     - The pair is drawn as four units of four fingers a side. The common-mode rows use a 180 us DC-gain bench instead of the 1.1 ms sine. The offset bench averages one chopper period ending at 100 us, and the long transients take a 500 ns maximum step. CI then took 97 CPU-minutes on 8 cores, a little over the 90 planned.
+     - The pair is drawn as four units of four fingers a side. The common-mode rows use a 180 us DC-gain bench instead of the 1.1 ms sine. The offset bench averages one chopper period ending at 100 us, and the long transients take a 500 ns maximum step. Two runs of CI on a clean clone then took 66 and 97 CPU-minutes on 8 cores, against the 90 planned.
      - The README's CI wall time and core count.

@@ -150,9 +150,9 @@ The planted faults are patches under `tests/faults/`. One swaps the feedback cho
 
 | Run | Wall time | CPU time | Cores |
 |---|---|---|---|
-| `bash .ci/run` on a clean clone: install, build, 45 unit tests, both configurations with their faults | 16 min 6 s | 97 min | 8 |
+| `bash .ci/run` on a clean clone: install, build, 45 unit tests, both configurations with their faults | 10 min 36 s | 66 min | 8 |
 
-One offset run with the extracted core took 25 to 29 s, and one gain run 133 s of ngspice with the 500 ns step, each measured beside two other runs. CI has not been timed on a two-core machine, where the same CPU time would take about 50 minutes.
+An earlier run of the same benches on a clean clone took 16 min 6 s and 97 CPU-minutes, with identical figures. The cause of the difference was not looked into. One offset run with the extracted core took 25 to 29 s, and one gain run 133 s of ngspice with the 500 ns step, each measured beside two other runs. CI has not been timed on a two-core machine, where the same CPU time would take 35 to 50 minutes.
 
 ## Tools
 
