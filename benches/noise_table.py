@@ -64,12 +64,6 @@ def extracted_devices(netlist, instance):
     return devices
 
 
-def group_of(path, devices):
-    if path in devices:
-        return devices[path]
-    return path
-
-
 def contributions(vectors, index, devices):
     """Input-referred density of each device group at one frequency, in V/rtHz, largest first."""
     for name in ("onoise_spectrum", "inoise_spectrum", "frequency"):
@@ -87,7 +81,7 @@ def contributions(vectors, index, devices):
             path = name[len("onoise_r."):]
         else:
             continue
-        group = group_of(path, devices)
+        group = devices.get(path, path)
         power[group] = power.get(group, 0.0) + (values[index] / gain) ** 2
     total = (vectors["inoise_spectrum"][index]) ** 2
     rows = sorted(((math.sqrt(p), p / total, group) for group, p in power.items()), reverse=True)

@@ -70,14 +70,14 @@ Before the feedback settling resistors, the gain at 1 kHz read 39.82 dB at ss_ho
 
 ![Drawn core](doc/core_layout.png)
 
-The core measures 314.8 by 312.6 um (98,399 um2, from `signoff run signoff/core.toml`). The capacitor array takes the lower left, with the OTA to its right so that vgp and vgn run 6 um from the array's top-plate buses to the pair's gates. The two choppers sit above the array, and the phase lines run in metal4 tracks along the top, each beside its complement.
+The core measures 314.8 by 312.6 um (98,399 um2, from `signoff/core.toml` in the CI run named under Results). The capacitor array takes the lower left, with the OTA to its right so that vgp and vgn run 6 um from the array's top-plate buses to the pair's gates. The two choppers sit above the array, and the phase lines run in metal4 tracks along the top, each beside its complement.
 
 - Cin and Cfb share one array of 12 by 17 units with a ring of dummies. Each column belongs to one side, in a pattern whose column positions sum alike for both, and the two Cfb units sit at the centre. Every unit, Cfb included, has the same bottom-plate tab and top-plate strap.
 - vg is carried on metal5 buses over the top plates and leaves on metal4. fp and fn run on metal2 under their own side's Cin bottom plates.
 - The input pair is four units of four 18.75/2 fingers a side, in BAAB over ABBA rows in one n-well tied to the tail, with shorted dummies at both ends. Sinks, loads and tail are unit rows with dummies.
 - The reset switches share an isolated p-well on vcm_in inside a deep n-well on vdda. The pseudo-resistor n-wells are tied to vcm_in, so their junction leakage never flows through the pseudo-resistors.
 
-The extraction holds no capacitance between any phase line and vgp or vgn, so the phase_coupling row reads 0 aF. Each kit MIM unit carries about 5.6 fF of fringe between its plates, the same for Cfb as for every Cin unit, so the feedback_coupling row counts only what the Cfb unit carries beyond a matched input unit: 0.146 fF on each side.
+In that run's extracted netlist there is no capacitance between any phase line and vgp or vgn, so the phase_coupling row reads 0 aF. Each kit MIM unit carries about 5.6 fF of fringe between its plates, the same for Cfb as for every Cin unit, so the feedback_coupling row counts only what the Cfb unit carries beyond a matched input unit: 0.146 fF on each side.
 
 `make layout` builds `build/layout/core.gds` from the scripts, and `make layout-plot` redraws the picture above with `doc/plot_layout.py`.
 

@@ -131,3 +131,13 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: the first whole run of `signoff run signoff/chopamp.toml` with the core extracted took 23 min 43 s on 8 cores and 131 CPU-minutes, against a plan of about 90 core-minutes for the whole of CI.
 - Cause: the flat extracted core has 264 devices where the schematic had many m-multiplied instances, so each run spends about 8 s expanding the kit's subcircuits and 3 ms a Newton iteration loading devices. An offset run took 25 to 29 s and a gain run 228 s, alone on the machine beside two other runs.
 - Fix: the offset bench ends at 100 us and averages one chopper period from 80 us, which moved the worst sample by 0.04 uV at ss_cold. The 10 MHz bounce runs 60 us instead of 80 us, and the long transients take a 500 ns maximum step, which moved the gain by 2e-6 dB, the offset by 2e-4 uV and the PSRR by 0.1 dB at tt. A gain run then took 133 s, and CI on a clean clone 66 to 97 CPU-minutes.
+
+## Metal3 minimum area in the feedback chopper
+- Failure: the first cut of the feedback chopper's layout failed Magic's met3.6 and KLayout's m3.6 (metal3 minimum area).
+- Cause: the via stacks that bring rsts and rstsb down from metal4 left metal3 pads smaller than the minimum area.
+- Fix: larger metal3 pads at those stacks.
+
+## Latch-up spacing in the input pair
+- Failure: the first cut of the OTA's layout failed the latch-up rule LU.3 (15 um to a well tap) in the input pair.
+- Cause: the pair's fingers are 18.75 um long, and the n-well was tapped only at the outer ends.
+- Fix: a local-interconnect tap to ts runs down the middle of the pair's gate channel.
