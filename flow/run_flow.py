@@ -1,0 +1,122 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = os.path.join(ROOT, "flow", "config.mk")
+CORNER_TIMING = os.path.join(ROOT, "flow", "corner_timing.tcl")
+WORK = os.path.join(ROOT, "build", "flow")
+CORNERS = ["slow", "fast"]
+LARGEST_SLACK_NS = 1.0e3  # an unconstrained design reports an infinite slack
+
+
+class FlowError(Exception):
+    pass
+
+
+def route_violations(path):
+    """Routing DRC errors plus nets that break the antenna rule, from the detailed route metrics."""
+    try:
+        with open(path) as handle:
+            metrics = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise FlowError(f"cannot read the route metrics {path}: {error}")
+    if not isinstance(metrics, dict):
+        raise FlowError(f"{path} holds no metrics")
+    total = 0
+    for key in ["detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets"]:
+        value = metrics.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise FlowError(f"{path} gives {key} as {value!r}")
+        total += value
+    return total
+
+
+def corner_slack(text, name):
+    """The one 'NAME value' line that corner_timing.tcl prints, in ns."""
+    values = re.findall(rf"^{name} (\S+)$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise FlowError(f"expected one {name} line, found {len(values)}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise FlowError(f"{name} reads {values[0]!r}")
+    if not math.isfinite(value) or abs(value) > LARGEST_SLACK_NS:
+        raise FlowError(f"{name} of {value} ns means an unconstrained path")
+    return value
+
+
+def worst(slacks):
+    if not slacks:
+        raise FlowError("no corner was timed")
+    return min(slacks.values())
+
+
+def run(command, log, env=None):
+    with open(log, "w") as handle:
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env, cwd=ROOT)
+    if result.returncode != 0:
+        with open(log) as handle:
+            sys.stdout.write("".join(handle.readlines()[-30:]))
+        raise FlowError(f"{command[0]} stopped with status {result.returncode}, see {log}")
+
+
+def make_variable(make, name):
+    text = subprocess.run(make + ["-s", f"print-{name}"], capture_output=True, text=True, cwd=ROOT).stdout
+    match = re.search(rf"^{name}: (\S+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise FlowError(f"the flow gives no single {name}")
+    return match.group(1)
+
+
+def main():
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    make = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", "NUM_CORES=2"]
+
+    # CLEAN BUILD
+    shutil.rmtree(WORK, ignore_errors=True)
+    os.makedirs(WORK)
+    start = time.monotonic()
+    run(make + ["finish"], os.path.join(WORK, "flow.log"))
+    print(f"flow finished in {time.monotonic() - start:.0f} s")
+
+    # ROUTING
+    logs = os.path.join(WORK, "logs", "sky130hd", "sequencer", "base")
+    results = os.path.join(WORK, "results", "sky130hd", "sequencer", "base")
+    violations = route_violations(os.path.join(logs, "5_2_route.json"))
+
+    # TIMING AT EACH CORNER
+    setup = {}
+    hold = {}
+    for corner in CORNERS:
+        env = dict(os.environ)
+        env.update({
+            "SEQUENCER_ODB": os.path.join(results, "6_final.odb"),
+            "SEQUENCER_FINAL_SDC": os.path.join(results, "6_final.sdc"),
+            "SEQUENCER_SPEF": os.path.join(results, "6_final.spef"),
+            "SEQUENCER_LIBERTY": make_variable(make, f"{corner.upper()}_LIB_FILES"),
+        })
+        log = os.path.join(WORK, f"timing_{corner}.log")
+        run(["openroad", "-no_init", "-exit", CORNER_TIMING], log, env)
+        with open(log) as handle:
+            text = handle.read()
+        setup[corner] = corner_slack(text, "setup_slack_ns")
+        hold[corner] = corner_slack(text, "hold_slack_ns")
+        print(f"{corner} corner: setup slack {setup[corner]:.4f} ns, hold slack {hold[corner]:.4f} ns")
+
+    print(f"route_violations = {violations}")
+    print(f"setup_slack_ns = {worst(setup):.4f}")
+    print(f"hold_slack_ns = {worst(hold):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        print(f"flow: {error}")
+        sys.exit(1)

@@ -1,0 +1,136 @@
+// Reset test of the sequencer, counting unknown outputs from power-up through en toggles.
+`timescale 1ns / 1ps
+
+module sequencer_reset_tb;
+
+    localparam realtime HALF_PERIOD = 5000.0;      // ns, clk2x rises every 10 us
+    localparam realtime RAMP = 2000.0;             // ns, en unknown while the supply ramps
+    localparam realtime TIMEOUT = 5.0e6;           // ns
+
+    logic clk2x = 1'b0;
+    logic en = 1'b0;                               // low from power-up, with no edge at time 0
+    logic en_ramp;                                 // unknown until RAMP, then follows en
+    logic rst;
+    logic rdy;
+    logic rst_ramp;
+    logic rdy_ramp;
+
+    sequencer powered (
+        .en(en),
+        .clk(clk2x),
+        .rst(rst),
+        .rdy(rdy)
+    );
+
+    sequencer ramped (
+        .en(en_ramp),
+        .clk(clk2x),
+        .rst(rst_ramp),
+        .rdy(rdy_ramp)
+    );
+
+    always #(HALF_PERIOD) clk2x = ~clk2x;
+
+    initial begin
+        #(RAMP);
+        forever begin
+            en_ramp = en;
+            @(en);
+        end
+    end
+
+    // SAMPLING
+    int x_outputs = 0;
+    int samples = 0;
+    int ready_samples = 0;
+
+    function automatic int unknown(input logic value);
+        return (value !== 1'b0 && value !== 1'b1) ? 1 : 0;
+    endfunction
+
+    task automatic sample(input string event_name);
+        int found;
+
+        found = unknown(rst) + unknown(rdy) + unknown(rst_ramp) + unknown(rdy_ramp);
+        samples++;
+        if (rdy === 1'b1)
+            ready_samples++;
+        if (found > 0)
+            $display("unknown at %0.3f ns after %s: rst %b rdy %b, ramped rst %b rdy %b",
+                     $realtime, event_name, rst, rdy, rst_ramp, rdy_ramp);
+        x_outputs += found;
+    endtask
+
+    always @(posedge clk2x) #0.001 sample("a clk2x rise");
+    always @(negedge clk2x) #0.001 sample("a clk2x fall");
+    always @(en) #0.001 sample("an en toggle");
+
+    // EN TOGGLES
+    // A negative offset counts back from the following edge.
+    task automatic at_rise(input realtime offset);
+        @(posedge clk2x);
+        #(offset >= 0 ? offset : 2 * HALF_PERIOD + offset);
+    endtask
+
+    task automatic at_fall(input realtime offset);
+        @(negedge clk2x);
+        #(offset >= 0 ? offset : 2 * HALF_PERIOD + offset);
+    endtask
+
+    initial begin
+        repeat (3) @(posedge clk2x);
+
+        at_rise(-1.0);
+        en = 1'b1;
+        repeat (14) @(posedge clk2x);
+        #1.0 en = 1'b0;
+
+        at_rise(1.0);
+        en = 1'b1;
+        repeat (5) @(posedge clk2x);
+        at_fall(-1.0);
+        en = 1'b0;
+
+        at_rise(0.0);
+        en = 1'b1;
+        repeat (12) @(posedge clk2x);
+        en = 1'b0;
+
+        at_fall(-1.0);
+        en = 1'b1;
+        at_fall(1.0);
+        en = 1'b0;
+
+        repeat (4) begin
+            at_rise(-0.5);
+            en = 1'b1;
+            #1.0 en = 1'b0;
+        end
+
+        at_fall(0.0);
+        en = 1'b1;
+        repeat (12) @(posedge clk2x);
+        #0.002 en = 1'b0;
+        #0.001 en = 1'b1;
+
+        repeat (20) begin
+            #3000.0 en = ~en;
+        end
+
+        en = 1'b1;
+        repeat (16) @(posedge clk2x);
+        #1.0 en = 1'b0;
+        repeat (2) @(posedge clk2x);
+
+        $display("samples: %0d, with rdy high: %0d", samples, ready_samples);
+        $display("x_outputs = %0d", x_outputs);
+        $finish;
+    end
+
+    initial begin
+        #(TIMEOUT);
+        $display("reset test still running at %0.0f ns, no count given", $realtime);
+        $finish;
+    end
+
+endmodule
