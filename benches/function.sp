@@ -37,6 +37,8 @@ let vd = v(outp) - v(outn)
 let p = -v(vdda)*i(Vdd)
 let vg_cm = (v(xdut.vgp) + v(xdut.vgn))/2 - v(xdut.vcm_in)
 let en = v(en)
-wrdata function.dat vd p vg_cm en
+let rst = v(rst)
+let rdy = v(rdy)
+wrdata function.dat vd p vg_cm en rst rdy
 .endc
 .end
