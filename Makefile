@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all function unit test psrr-seeds crossings noise-table layout layout-plot clean
+.PHONY: all function unit test psrr-seeds crossings noise-table layout layout-plot datasheet-plots clean
 
 all: cosim layout
 
@@ -20,6 +20,12 @@ layout:
 PYTHON_EXE ?= /opt/eda/bin/python3
 layout-plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds core doc/core_layout.png
+
+# Datasheet plots from the folder of the last `make test`, with a Python that has matplotlib
+PLOT_PYTHON ?= python3
+datasheet-plots:
+	@test -f build/signoff/chopamp/report.json || { echo "run make test first"; exit 1; }
+	$(PLOT_PYTHON) doc/plot_datasheet.py build/signoff/chopamp doc
 
 # Main job: the whole amplifier with the sequencer at the typical corner
 function: all

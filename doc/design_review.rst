@@ -122,3 +122,23 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - CI time
      - The pair is drawn as four units of four fingers a side. The common-mode rows use a 180 us DC-gain bench instead of the 1.1 ms sine. The offset bench averages one chopper period ending at 100 us, and the long transients take a 500 ns maximum step. Two runs of CI on a clean clone then took 66 and 97 CPU-minutes on 8 cores, against the 90 planned.
      - The README's CI wall time and core count.
+   * - R18
+     - With en high at power-up, the synchroniser and the count start at whatever state the flip-flops take. In Icarus the count stays unknown, and the int casts read it as 0, so the sequencer holds reset until en falls. In silicon the count can start anywhere, and rdy can rise before the amplifier has settled.
+     - Wrong rdy at power-up
+     - en is the sequencer's only clear, so en must be low while vdda comes up. The datasheet states this as an operating condition. A power-on reset was not added.
+     - ``seq_reset`` starts one sequencer with en low from time 0 and one with en unknown until 2 us, then low.
+   * - R19
+     - The Dicke record takes a reference window at the start of each calibration period and 99 later windows. Over those 99 offsets the 1/f term collects 10.25 k_f^2 of variance, against the 2 ln 100 = 9.21 k_f^2 of the ideal band-pass that the prediction uses.
+     - The model reads about 5.5 % above the prediction at every corner
+     - None. The prediction is the specification's formula, and the record follows the calibration it describes. The bias and the record's statistical error (2.0 % at 400 periods) are stated beside the figure.
+     - Row ``model_rms`` (20 %).
+   * - R20
+     - At ff_hot the pseudo-resistors' noise falls as 1/f^2 up to about 1.5 kHz, and the transistors' flicker falls as about f^-0.92. A fit of k_w + k_f^2/f from 10 Hz gives a negative white term at ff_hot.
+     - A model that cannot be built at one corner
+     - The fit takes 1 kHz to 10 kHz, about half the slowest closed-loop bandwidth, with the 1/f corner near its middle. At ff_hot k_w then reads 24.7 nV/rtHz against 29.3 nV/rtHz at 50 kHz, because k_f takes some of the pseudo-resistor noise. The model stops if the fit misses the spectrum by more than 20 % in its band.
+     - Rows ``model_gain`` and ``model_rms``; project row ``model_noise_tt``.
+   * - R21
+     - ngspice simulates no noise with the choppers running, so k_f is the static amplifier's 1/f term, which chopping moves to 50 kHz.
+     - Overstates the model's low-frequency noise
+     - The model carries k_f as fitted, so its records and the prediction are an upper bound for the chopped amplifier. k_w stands for the chopped baseband floor. Both are stated in the model's note and the datasheet.
+     - Row ``model_rms``; the datasheet's list of what was not verified.

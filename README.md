@@ -18,7 +18,7 @@ The input chopper turns the detector's DC output into a 50 kHz square wave ahead
          +--------------------------------------------------------------------------------+
 ```
 
-Each block is one SPICE subcircuit under `design/`, and `design/chopamp.spice` is the top level. The sequencer is `rtl/sequencer.sv`. The core is drawn in Magic by one Tcl script a block under `layout/`, and `layout/core.tcl` places and wires them.
+Each block is one SPICE subcircuit under `design/`, and `design/chopamp.spice` is the top level. The sequencer is `rtl/sequencer.sv`. The core is drawn in Magic by one Tcl script a block under `layout/`, and `layout/core.tcl` places and wires them. The real-number model is `model/chopamp_model.sv`, described in `doc/model.md`, and the datasheet is `doc/datasheet.md`.
 
 ## Input range
 
@@ -26,7 +26,7 @@ The gain holds for a detector common mode from 0.1 V to 1.0 V at every corner, b
 
 ## Results
 
-Every figure below comes from the CI run of this revision on a clean clone (2026-12-20, `bash .ci/run`), which runs `signoff run` on both configurations. The core is its extracted layout in every row of `signoff/chopamp.toml`, and stage2, bias and clock_driver are schematics with estimated wire loads and junction areas. Offset and ripple take 30 fixed-seed mismatch samples at each corner, and the PSRR decks draw one fixed mismatch sample. Noise is a .noise estimate with the choppers static, standing for the chopped baseband floor. The model and sequencer rows are not built yet and stand in `signoff/pending`.
+Every figure below comes from the CI run of this revision on a clean clone (2026-12-20, `bash .ci/run`), which runs `signoff run` on both configurations. The core is its extracted layout in every row of `signoff/chopamp.toml`, and stage2, bias and clock_driver are schematics with estimated wire loads and junction areas. Offset and ripple take 30 fixed-seed mismatch samples at each corner, and the PSRR decks draw one fixed mismatch sample. Noise is a .noise estimate with the choppers static, standing for the chopped baseband floor. The model rows compare the real-number model, whose parameters come from block runs of the same netlists at the same corner, with the transistors. The sequencer rows come from Icarus and from the stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -47,6 +47,13 @@ Every figure below comes from the CI run of this revision on a clean clone (2026
 | Bias start-up, current and vcm_in within 5 % | 20 us | 5.3 us | ss_hot | schematic |
 | Residual offset (stretch) | 10 uV | 23.0 uV, missed | ss_cold | extracted core, 30 samples |
 | PSRR, 10 MHz square-wave bounce (stretch) | 40 dB | 121 dB | ss_hot | extracted core, one mismatch sample |
+| Model gain against the transistors at 1 kHz | 0.2 dB | 0.018 dB | ss_cold | model against extracted core |
+| Dicke record rms against sqrt(k_w^2/tau + 2 k_f^2 ln(t_c/tau)) | 20 % | 7.7 % | ff_hot | model, 400 periods, fit of the extracted core's .noise |
+| Sequencer bench, failed checks | 0 | 0 | Icarus | model at tt around the RTL |
+| Sequencer outputs unknown from power-up | 0 | 0 | Icarus | RTL |
+| Sequencer routing violations | 0 | 0 | OpenROAD | sky130hd, routed |
+| Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 4.29 ns | slow | OpenROAD at a 20 ns clock |
+| Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.163 ns | fast | OpenROAD at a 20 ns clock |
 
 The project's own rows, from the same run:
 
@@ -61,6 +68,7 @@ The project's own rows, from the same run:
 | Overshoot of the o1 common mode after a 100 nA step (cmfb1_step) | 23 % | 0.008 % | ss_cold | extracted core |
 | Phase-line coupling imbalance between vgp and vgn (phase_coupling) | 50 aF | 0 aF | all | extraction |
 | fp to vgp coupling beyond a matched input unit (feedback_coupling) | 0.5 fF | 0.146 fF | all | extraction |
+| White input noise k_w that the model carries (model_noise_tt) | 35 nV/rtHz | 28.5 nV/rtHz | tt | fit of the extracted core's .noise |
 
 The leak figure is a DC bench on the schematic of the capacitor array. It adds the kit's n-well diode at each drawn pseudo-resistor well (115.5 um2, 54.4 um), 10 % apart between the sides. Those wells are tied to vcm_in, so their 0.12 pA difference at 85 C is supplied by vcm_in and reaches neither virtual ground, and every junction on vg sits at zero bias.
 
@@ -134,6 +142,7 @@ make test
 | `make noise-table` | the noise bench at ss_hot, schematic and extracted core, with each device's share |
 | `make crossings` | each block's shortest bench at the crossed corners of `signoff/crossings/crossings.toml` |
 | `make layout-plot` | the picture of the drawn core |
+| `make datasheet-plots` | the datasheet's plots from the folder of the last `make test`, with a Python that has matplotlib (`PLOT_PYTHON`) |
 
 ## Sign-off
 
@@ -141,12 +150,19 @@ The project needs the `signoff` command, which is installed on the machine and w
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| `signoff/chopamp.toml` | models | every row of the specification and the project's own rows, with the core extracted and stage2, bias and clock_driver as schematics; the circuit fault |
+| `signoff/chopamp.toml` | models | every row of the specification and the project's own rows, with the core extracted and stage2, bias and clock_driver as schematics; the model, sequencer and flow benches; the circuit, model and logic faults |
 | `signoff/core.toml` | analog | DRC, LVS and extraction of the core, core_noise on the extracted core, the coupling rows and the area; the layout fault |
 
 `signoff/chopamp.limits.toml` and `signoff/core.limits.toml` are exact copies of the locked limits and are never edited.
 
-The planted faults are patches under `tests/faults/`. One swaps the feedback chopper's phases in its schematic and its layout script, which `signoff/chopamp.toml` catches on function_tt. The other leaves off the via between the input routes and the array's pins in `layout/core.tcl`, which LVS catches in `signoff/core.toml`.
+The planted faults are patches under `tests/faults/`:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `swapped_feedback_phases.patch` | the feedback chopper's phases swapped in its schematic and its layout script | function_tt in `signoff/chopamp.toml` |
+| `narrow_bias_resistor.patch` | the beta multiplier's resistor drawn 0.35 um wide instead of 0.69 um, so every bias current nearly halves | model_noise_tt in `signoff/chopamp.toml` (a trial run read 40.8 nV/rtHz) |
+| `early_release.patch` | the sequencer's release compare one edge short, so rst falls at the first counted edge | seq_bench in `signoff/chopamp.toml` |
+| `missing_input_via.patch` | no via between the input routes and the array's pins in `layout/core.tcl` | LVS in `signoff/core.toml` |
 
 | Run | Wall time | CPU time | Cores |
 |---|---|---|---|
@@ -156,4 +172,4 @@ An earlier run of the same benches on a clean clone took 16 min 6 s and 97 CPU-m
 
 ## Tools
 
-ngspice 45 with d_cosim and Icarus Verilog 13, Magic 8.3 and Netgen for layout, extraction and LVS, KLayout for the kit's DRC deck and the layout picture, the SKY130A kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`. `.ci/run` installs what Debian and PyPI serve and checks that the machine's own tools are present.
+ngspice 45 with d_cosim and Icarus Verilog 13, Magic 8.3 and Netgen for layout, extraction and LVS, KLayout for the kit's DRC deck and the layout picture, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys's slang front end and OpenROAD for the sequencer, the SKY130A kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`. The datasheet's plots need matplotlib, which CI does not install because CI does not draw them. `.ci/run` installs what Debian and PyPI serve and checks that the machine's own tools are present.

@@ -141,3 +141,13 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: the first cut of the OTA's layout failed the latch-up rule LU.3 (15 um to a well tap) in the input pair.
 - Cause: the pair's fingers are 18.75 um long, and the n-well was tapped only at the outer ends.
 - Fix: a local-interconnect tap to ts runs down the middle of the pair's gate channel.
+
+## Noise fit band at ff_hot
+- Failure: the first fit of k_w and k_f, over 10 Hz to 10 kHz, gave a negative white term at ff_hot, and at tt it missed the spectrum by 15 %.
+- Cause: at ff_hot the pseudo-resistors' noise at vg falls as 1/f^2 up to about 1.5 kHz (52 uV/rtHz at 1 Hz), and the input pair's flicker falls as about f^-0.92 rather than 1/f.
+- Fix: the fit takes 1 kHz to 10 kHz, where both terms show and the form misses the tt spectrum by 2 %.
+
+## Model fault that broke the amplifier
+- Failure: the first candidate for the circuit fault that moves the model, one unit instead of two in the bias sink that sets the OTA's tail, left 19.4 dB of static gain and a 0.5 Hz bandwidth, so it planted a dead amplifier rather than a moved figure.
+- Cause: the tail halved while the folded branches' sinks kept their current, so the PMOS loads could not carry the difference.
+- Fix: the fault narrows the beta multiplier's resistor instead. Every bias current then halves together, the gain stays at 39.95 dB, and the model's k_w moves from 28.5 to 40.8 nV/rtHz at tt.
