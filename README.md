@@ -55,6 +55,8 @@ Every figure below comes from the CI run of this revision on a clean clone (2026
 | Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 4.29 ns | slow | OpenROAD at a 20 ns clock |
 | Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.163 ns | fast | OpenROAD at a 20 ns clock |
 
+The residual offset misses the stretch goal because of the unchopped cascode pairs of the first stage. Their mismatch predicts a sigma of 7.0 uV at tt, against 6.9 uV measured, as `doc/failures.md` records. No attempt was made to reduce it.
+
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Source |
@@ -166,9 +168,9 @@ The planted faults are patches under `tests/faults/`:
 
 | Run | Wall time | CPU time | Cores |
 |---|---|---|---|
-| `bash .ci/run` on a clean clone: install, build, 45 unit tests, both configurations with their faults | 10 min 36 s | 66 min | 8 |
+| `bash .ci/run` on a clean clone: install, build, 104 unit tests, both configurations with their faults | 5 min 58 s | 31 min | 8 |
 
-An earlier run of the same benches on a clean clone took 16 min 6 s and 97 CPU-minutes, with identical figures. The cause of the difference was not looked into. One offset run with the extracted core took 25 to 29 s, and one gain run 133 s of ngspice with the 500 ns step, each measured beside two other runs. CI has not been timed on a two-core machine, where the same CPU time would take 35 to 50 minutes.
+Before the model, sequencer and flow benches were added, clean-clone runs of the other benches took 8 min 44 s to 16 min 6 s and 53 to 97 CPU-minutes, with identical figures. The cause of that spread was not looked into, and the last run's lower CPU time is recorded as measured. In trial runs of each bench alone on 2026-12-20, one gain run took 44 s at tt, the model bench about 1.5 minutes a corner, the sequencer bench 18 s, and the flow about 80 s on two cores. CI has not been timed on a two-core machine, where the 31 CPU-minutes of the last run would take at least 16 minutes.
 
 ## Tools
 

@@ -69,7 +69,7 @@ en powers the bias and the clock driver up at once. The sequencer synchronises e
 
 ## Electrical characteristics
 
-All figures come from `make test` on this revision on 2026-12-20 (`signoff run` on both configurations), the same benches that CI runs. "Extracted" means the drawn first stage from its extracted netlist, with the other blocks as schematics. Offset and ripple take 30 fixed-seed mismatch samples at each corner. The PSRR decks draw one fixed mismatch sample.
+All figures come from `make test` on this revision on 2026-12-20 (`signoff run` on both configurations), and the CI run on a clean clone the same day gave identical figures. "Extracted" means the drawn first stage from its extracted netlist, with the other blocks as schematics. Offset and ripple take 30 fixed-seed mismatch samples at each corner. The PSRR decks draw one fixed mismatch sample.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ All figures come from `make test` on this revision on 2026-12-20 (`signoff run` 
 | Phase margin, CMFB1 and CMFB2, worse of the two (deg) | 45 | 105.9 | 106.2 | 107.1 | 105.8 | CMFB1 schematic copy, CMFB2 extracted |
 | Bias start-up (us) | 20 | 3.2 | 4.3 | 5.3 | 2.3 | schematic |
 
-The residual offset misses the stretch goal of 10 uV at every corner. Its cause has not been analysed.
+The residual offset misses the stretch goal of 10 uV at every corner. It comes from the two cascode pairs of the first stage, which sit outside the output chopper. At tt their threshold differences have a sigma of 0.97 mV (NMOS 20/2) and 2.07 mV (PMOS 20/1) at their 3 uA, and 10 mV in series with one cascode gate moves the offset by 67.7 uV (NMOS) and 11.7 uV (PMOS). Together that predicts a sigma of 7.0 uV, against 6.9 uV from the 30 samples at tt. These figures come from scratch runs at tt on 2026-12-20 (30 mismatch samples of the two pairs alone, and the offset bench on the schematic with the series source), which are not kept in the project.
 
 The core measures 314.8 by 312.6 um (98,399 um2), with zero DRC errors in Magic's and KLayout's decks and an LVS match of 264 devices, from `signoff/core.toml` in the same run.
 

@@ -151,3 +151,8 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: the first candidate for the circuit fault that moves the model, one unit instead of two in the bias sink that sets the OTA's tail, left 19.4 dB of static gain and a 0.5 Hz bandwidth, so it planted a dead amplifier rather than a moved figure.
 - Cause: the tail halved while the folded branches' sinks kept their current, so the PMOS loads could not carry the difference.
 - Fix: the fault narrows the beta multiplier's resistor instead. Every bias current then halves together, the gain stays at 39.95 dB, and the model's k_w moves from 28.5 to 40.8 nV/rtHz at tt.
+
+## Residual offset above the stretch goal
+- Failure: the residual offset reads 23.0 uV (abs(mean) + 3 sigma, ss_cold, extracted core) against the stretch goal of 10 uV.
+- Cause: the unchopped cascode pairs. At tt their threshold differences have a sigma of 0.97 mV (NMOS 20/2) and 2.07 mV (PMOS 20/1) at 3 uA, and 10 mV in series with one cascode gate moves the offset by 67.7 uV and 11.7 uV, on the schematic. That predicts a sigma of 7.0 uV, against 6.9 uV from the 30 samples at tt. These were scratch runs, not kept.
+- Fix: none. About five times the cascode area, or a chopper around the cascodes, would be needed. The row is a stretch row and gates nothing.
