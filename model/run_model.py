@@ -45,31 +45,28 @@ def includes(env):
 
 
 # DECKS
-def static_deck(env):
-    return f"""* model: static-chopper block runs at {env["SIGNOFF_CORNER"]}
-{includes(env)}
+def bench_deck(env, bench, control=None):
+    """A deck of benches/ with the corner's header and netlist in place of its includes, so that
+    the model compares with exactly the circuit that the bench runs. control replaces its .control."""
+    with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
+        lines = handle.read().splitlines()
+    body, dropped = [], 0
+    for line in lines[1:]:
+        if line.lower().startswith(".include"):
+            dropped += 1
+            continue
+        if control is not None and line.lower().startswith(".control"):
+            break
+        body.append(line)
+    if dropped != 2:
+        raise StepError(f"benches/{bench}.sp has {dropped} includes, where its top level and fixture were expected")
+    if control is not None:
+        body += [control.strip(), ".end"]
+    return "\n".join([f"* model: {bench} bench at {env['SIGNOFF_CORNER']}", includes(env), top_level(), *body]) + "\n"
 
-* Rhold and Gdc hold vg and close the loop at DC as in the noise bench, with the choppers static in phase 1.
-Vdd vdda 0 {{vdd}}
-Vphi1 phi1 0 {{vdd}}
-Vphi2 phi2 0 0
-Ven en 0 {{vdd}}
-Vrst rst 0 0
-Vcm cm 0 0.5
-Vsig sp cm dc 0 ac 1
-Xdet sp cm inp inn 0 detector
 
-Xclk vdda 0 phi1 phi2 en rst c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb clk2x pd clock_driver
-Xbias vdda 0 pd ibn_ota ibn_cas ibn_s2 ibp_ota ibp_cas vcm_in vcm_out bias
-Xcore vdda 0 inp inn outp outn o1p o1n vgp vgn c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb
-+ ibn_ota ibn_cas ibp_ota ibp_cas vcm_in core
-Xs2 vdda 0 o1p o1n outp outn vcm_out ibn_s2 rsts rstsb stage2
-Rholdp vgp vcm_in 1T noisy=0
-Rholdn vgn vcm_in 1T noisy=0
-Gdcp vgp 0 outp outn 1p
-Gdcn vgn 0 outn outp 1p
-Xload outp outn 0 output_load
-
+# The noise bench's circuit, with the choppers static, gives the pass band and the spectrum.
+STATIC_CONTROL = """
 .control
 set num_threads=1
 set wr_singlescale
@@ -91,7 +88,6 @@ noise v(outp,outn) Vsig dec 10 0.1 1meg
 setplot noise1
 wrdata static_noise.dat inoise_spectrum
 .endc
-.end
 """
 
 
@@ -107,37 +103,6 @@ def top_level():
             if inside and word.startswith(".ends"):
                 return "\n".join(lines)
     raise StepError("design/chopamp.spice holds no subcircuit chopamp")
-
-
-def transient_deck(env):
-    return f"""* model: chopped transistor transient at 1 kHz, {env["SIGNOFF_CORNER"]}
-{includes(env)}
-{top_level()}
-
-Vdd vdda 0 {{vdd}}
-Xclock phi1 phi2 0 chopper_clock vhigh={{vdd}}
-Ven en 0 pwl(0 0 1u 0 1.002u {{vdd}})
-Vrst rst 0 pwl(0 {{vdd}} 12u {{vdd}} 12.002u 0)
-
-Vcm cm 0 0.5
-Bsp sp 0 v=v(cm)+0.5*v(sig)
-Bsn sn 0 v=v(cm)-0.5*v(sig)
-Vsig sig 0 sin(0 {TONE_PEAK:g} {TONE_HZ:g})
-Xdet sp sn inp inn 0 detector
-
-Xdut vdda 0 inp inn outp outn phi1 phi2 en rst clk2x chopamp
-Xload outp outn 0 output_load
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 20n 1.1m 0 500n
-let vd = v(outp) - v(outn)
-wrdata transistor_gain.dat vd
-.endc
-.end
-"""
 
 
 # RUNS
@@ -185,7 +150,7 @@ def pass_band(frequency, gain):
 
 
 def static_runs(folder, env):
-    text = ngspice(folder, "static", static_deck(env))
+    text = ngspice(folder, "static", bench_deck(env, "noise", STATIC_CONTROL))
     out_dc = printed(text, "out_dc", "the static deck")
     ac = measure.read_table(os.path.join(folder, "static_ac.dat"), ["frequency", "gain"])
     gain, bandwidth = pass_band(ac["frequency"], ac["gain"])
@@ -219,8 +184,8 @@ def tone_gain(path):
 
 
 def transient_run(folder, env, gain):
-    ngspice(folder, "transient", transient_deck(env))
-    transistor_gain, table = tone_gain(os.path.join(folder, "transistor_gain.dat"))
+    ngspice(folder, "transient", bench_deck(env, "gain"))
+    transistor_gain, table = tone_gain(os.path.join(folder, "gain.dat"))
     mean = measure.window_average(table["time"], table["vd"], *TONE_WINDOW)
     return transistor_gain, mean / gain
 

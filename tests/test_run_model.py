@@ -1,6 +1,5 @@
 import math
 import os
-import shutil
 import sys
 
 import numpy as np
@@ -14,9 +13,6 @@ import run_model  # noqa: E402
 
 FREQUENCY = np.logspace(-1, 6, 141)
 PARAMS = {"gain": 100.0, "bandwidth_hz": 20e3, "offset_v": -2e-6, "k_w": 30e-9, "k_f": 1.6e-6}
-
-icarus_only = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-
 
 def band_pass(gain, low, high):
     s = 1j * FREQUENCY
@@ -57,13 +53,40 @@ def test_top_level_without_includes():
     assert ".include" not in text
 
 
+# DECKS FROM THE BENCHES
+ENV = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice", "SIGNOFF_CORNER": "ss_hot"}
+
+
+def test_gain_deck_is_the_gain_bench_with_the_corner_netlist():
+    deck = run_model.bench_deck(ENV, "gain")
+    assert '.include "/run/header.spice"' in deck and '.include "/run/cells.spice"' in deck
+    assert "design/chopamp.spice" not in deck and "$ROOT" not in deck
+    assert "Xdut vdda 0 inp inn outp outn phi1 phi2 en rst clk2x chopamp" in deck
+    assert "wrdata gain.dat vd" in deck and deck.rstrip().endswith(".end")
+
+
+def test_static_deck_takes_the_noise_circuit_and_its_own_control():
+    deck = run_model.bench_deck(ENV, "noise", run_model.STATIC_CONTROL)
+    assert "Gdcp vgp 0 outp outn 1p" in deck
+    assert "wrdata static_ac.dat gain" in deck
+    assert "noise_detail.raw" not in deck
+    assert deck.count(".control") == 1 and deck.rstrip().endswith(".end")
+
+
+def test_bench_without_its_includes_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "bare.sp").write_text("* bare\nV1 a 0 1\n.end\n")
+    monkeypatch.setattr(run_model, "ROOT", str(tmp_path))
+    with pytest.raises(run_model.StepError):
+        run_model.bench_deck(ENV, "bare")
+
+
 def test_missing_printed_value_fails():
     with pytest.raises(run_model.StepError):
         run_model.printed("rms_error_pct = 2.0\n", "rms_v", "dicke_tb")
 
 
 # MODEL IN ICARUS
-@icarus_only
 def test_model_gain_is_a_single_pole(tmp_path):
     run_model.write_params(str(tmp_path), "test", PARAMS)
     run_model.icarus(str(tmp_path), "gain_tb")
@@ -71,7 +94,6 @@ def test_model_gain_is_a_single_pole(tmp_path):
     assert 20 * math.log10(gain) == pytest.approx(40 - 10 * math.log10(1 + (1 / 20) ** 2), abs=1e-3)
 
 
-@icarus_only
 @pytest.mark.parametrize("k_w, k_f, factor", [(30e-9, 0.0, 1.0), (0.0, 1.6e-6, 1.057)])
 def test_dicke_record_of_known_coefficients(tmp_path, k_w, k_f, factor):
     # 30 periods leave about 5 % of statistical error. The record collects 5.7 % more

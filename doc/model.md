@@ -34,7 +34,7 @@ The noise uses a fixed SEED and keeps running while en is low, so a record does 
 | K_W | V/rtHz | static-chopper .noise | fit of S = k_w^2 + k_f^2/f from 1 kHz to 10 kHz |
 | K_F | V | static-chopper .noise | same fit |
 
-The static-chopper deck is built like the noise bench: the choppers are held in phase 1, Rhold (1 TOhm, noiseless) holds vg at vcm_in, and Gdc (1 pS) closes the loop at DC. The chopped transient is the gain bench: 2 mV peak at 1 kHz, 1.1 ms with a 500 ns maximum step, and its gain is the tone amplitude of `benches/measure.py` over 100 us to 1.1 ms. Both decks include the corner's models and the extracted core from signoff, so no schematic of the core is simulated.
+The static-chopper deck is the noise bench's circuit with its own .control: the choppers are held in phase 1, Rhold (1 TOhm, noiseless) holds vg at vcm_in, and Gdc (1 pS) closes the loop at DC. The chopped transient is the gain bench: 2 mV peak at 1 kHz, 1.1 ms with a 500 ns maximum step, and its gain is the tone amplitude of `benches/measure.py` over 100 us to 1.1 ms. Both decks include the corner's models and the extracted core from signoff, so no schematic of the core is simulated.
 
 The parameter file `chopamp_params.svh` is written into the run folder. It holds `localparam real` values named MODEL_GAIN, MODEL_BANDWIDTH_HZ, MODEL_OFFSET_V, MODEL_K_W and MODEL_K_F, and a testbench includes it inside its module.
 
@@ -108,6 +108,6 @@ The bench is the command `python3 model/run_model.py` with the cells core, stage
 | fit_low_hz, fit_high_hz, fit_residual_pct | the fit band and the fit's largest miss in it |
 | rms_uv, rms_stat_err_pct, rms_predicted_uv | the record rms, its statistical error and the prediction |
 
-The run folder keeps every deck and log, the .ac and .noise tables, `noise_fit.dat` (spectrum, fitted curve and band, for plots), `transistor_gain.dat`, `model_gain.dat`, the first five periods of the Dicke record in `dicke_record.dat`, and the parameter file. The script exits non-zero when ngspice reports an error or exits non-zero, when a table or printed value is missing, when the fit fails, and when Icarus fails.
+The run folder keeps every deck and log, the .ac and .noise tables, `noise_fit.dat` (spectrum, fitted curve and band, for plots), `gain.dat` (the transistor transient), `model_gain.dat`, the first five periods of the Dicke record in `dicke_record.dat`, and the parameter file. The script exits non-zero when ngspice reports an error or exits non-zero, when a table or printed value is missing, when the fit fails, and when Icarus fails.
 
 The unit tests (`make unit`) feed the fit spectra with known k_w and k_f, and run the gain testbench and a 30-period record in Icarus with known parameters.
