@@ -162,7 +162,7 @@ The planted faults are patches under `tests/faults/`:
 | Patch | Slip | Caught by |
 |---|---|---|
 | `swapped_feedback_phases.patch` | the feedback chopper's phases swapped in its schematic and its layout script | function_tt in `signoff/chopamp.toml` |
-| `narrow_bias_resistor.patch` | the beta multiplier's resistor drawn 0.35 um wide instead of 0.69 um, so every bias current nearly halves | model_noise_tt in `signoff/chopamp.toml` (a trial run read 40.8 nV/rtHz) |
+| `narrow_bias_resistor.patch` | the beta multiplier's resistor drawn 0.35 um wide instead of 0.69 um, so every bias current nearly halves | model_noise_tt in `signoff/chopamp.toml` (a trial `signoff sim` of the model bench at tt on 2026-12-20, in a patched copy, read 40.8 nV/rtHz, model fitted to the extracted core) |
 | `early_release.patch` | the sequencer's release compare one edge short, so rst falls at the first counted edge | seq_bench in `signoff/chopamp.toml` |
 | `missing_input_via.patch` | no via between the input routes and the array's pins in `layout/core.tcl` | LVS in `signoff/core.toml` |
 

@@ -60,6 +60,8 @@ rdy     ______________________________________________________________/---------
 
 en powers the bias and the clock driver up at once. The sequencer synchronises en to clk2x and releases rst at the second counted clk2x edge, 10 to 20 us after en, which is always after the bias has started (5.3 us at worst). rdy rises ten edges (100 us) after the release. A low en powers the amplifier down and clears rst high and rdy low at once, with no clock.
 
+The times below come from the `make test` run of 2026-12-20 that the electrical characteristics name.
+
 | Event | After en rises | Source |
 |---|---|---|
 | Bias current and vcm_in within 5 % | 2.3 to 5.3 us | row ``startup``, schematic |
@@ -120,7 +122,7 @@ The plots are drawn by `doc/plot_datasheet.py` from the folder of that run (`mak
 
 ## Real-number model
 
-`model/chopamp_model.sv` models the amplifier as a gain, a single pole at the closed-loop bandwidth, an input-referred offset and an input noise with the density k_w^2 + k_f^2/f, from a seeded generator. en low or rst high holds its output at zero. The model bench takes every parameter from block runs of the transistors at the same corner: the gain and bandwidth from the static-chopper .ac, k_w and k_f from the static-chopper .noise, and the offset from the chopped 1 kHz transient.
+`model/chopamp_model.sv` models the amplifier as a gain, a single pole at the closed-loop bandwidth, an input-referred offset and an input noise with the density k_w^2 + k_f^2/f, from a seeded generator. en low or rst high holds its output at zero. The model bench takes every parameter from block runs of the transistors at the same corner: the gain and bandwidth from the static-chopper .ac, k_w and k_f from the static-chopper .noise, and the offset from the chopped 1 kHz transient. The table comes from the model bench in the same `make test` run, the model against the extracted core.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -141,7 +143,7 @@ The model's noise stands for two things. k_w is the white floor of the static-ch
 
 ## Sequencer
 
-The sequencer's self-checking testbench runs it around the model in Icarus with parameters from static block runs at tt, and reports no failed check: rst released at the second counted edge, rdy ten edges later, a low en clearing both at once, en pulses inside the count, and the model's output within 2 mV of its settled value when rdy rises. Its reset test saw no unknown output from power-up on. Through the stock OpenROAD flow for sky130hd it routes with no violation, with 4.29 ns of setup slack and 0.163 ns of hold slack, the worse of the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate, at a 20 ns clock against the real 10 us.
+In the same `make test` run, the sequencer's self-checking testbench ran it around the model in Icarus with parameters from static block runs at tt, and reported no failed check: rst released at the second counted edge, rdy ten edges later, a low en clearing both at once, en pulses inside the count, and the model's output within 2 mV of its settled value when rdy rises. Its reset test saw no unknown output from power-up on. Through the stock OpenROAD flow for sky130hd it routes with no violation, with 4.29 ns of setup slack and 0.163 ns of hold slack, the worse of the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate, at a 20 ns clock against the real 10 us.
 
 ## Not verified
 
