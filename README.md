@@ -168,9 +168,9 @@ The planted faults are patches under `tests/faults/`:
 
 | Run | Wall time | CPU time | Cores |
 |---|---|---|---|
-| `bash .ci/run` on a clean clone: install, build, 104 unit tests, both configurations with their faults | 5 min 58 s | 31 min | 8 |
+| `bash .ci/run` on a clean clone: install, build, 107 unit tests, both configurations with their faults | 7 min 28 s | 40 min | 8 |
 
-Before the model, sequencer and flow benches were added, clean-clone runs of the other benches took 8 min 44 s to 16 min 6 s and 53 to 97 CPU-minutes, with identical figures. The cause of that spread was not looked into, and the last run's lower CPU time is recorded as measured. In trial runs of each bench alone on 2026-12-20, one gain run took 44 s at tt, the model bench about 1.5 minutes a corner, the sequencer bench 18 s, and the flow about 80 s on two cores. CI has not been timed on a two-core machine, where the 31 CPU-minutes of the last run would take at least 16 minutes.
+Two earlier clean-clone runs with the same benches and 104 unit tests took 5 min 58 s (31 CPU-minutes) and 7 min 6 s (39 CPU-minutes), with identical figures. Before the model, sequencer and flow benches were added, clean-clone runs of the other benches took 8 min 44 s to 16 min 6 s and 53 to 97 CPU-minutes, with identical figures. The cause of that spread was not looked into. In trial runs of each bench alone on 2026-12-20, one gain run took 44 s at tt, the model bench about 1.5 minutes a corner, the sequencer bench 18 s, and the flow about 80 s on two cores. CI has not been timed on a two-core machine, where the 40 CPU-minutes of the last run would take at least 20 minutes.
 
 ## Tools
 
