@@ -226,4 +226,8 @@ Xpseudo_n2 vcm_in vgn_well vgn_well vcm_in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=
 Xreset_p vgp rstv vcm_in vcm_in sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, isolated p-well on vcm_in
 Xreset_n vgn rstv vcm_in vcm_in sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, isolated p-well on vcm_in
 
+* ANTENNA DIODE
+* In the substrate outside the deep n-well, so rstv at 0 V leaves it at zero bias.
+Xant_rstv vssa rstv sky130_fd_pr__diode_pw2nd_05v5 area=2.025e11 perim=1.8e6   $ kit minimum, allows 845 against 577 on the rstv line
+
 .ends capacitor_array

@@ -305,6 +305,10 @@ contact {metal1 metal2} [expr {$xr - 3.4}] $yc 0.2
 rect via1 [expr {$xr - 3.6}] [expr {$yc - 0.2}] [expr {$xr - 3.2}] [expr {$yc + 0.2}]
 rect metal2 [expr {$xr - 3.7}] 0 [expr {$xr - 3.1}] [expr {$yc + 6.5}]
 
+# rstv antenna diode, in the substrate below the deep n-well
+device diode_pw2nd_05v5 ndiode [expr {$xr - 3.4}] [expr {$yc - 7.2}] {}
+rect metal1 [expr {$xr - 3.55}] [expr {$yc - 7.2}] [expr {$xr - 3.25}] $yc
+
 # vcm_in
 set xv [expr {$xr + 7.6}]
 rect metal1 [expr {$xr + 0.7}] [expr {$yc - 2.2}] [expr {$xr + 0.9}] [expr {$yc + 2.2}]

@@ -199,6 +199,18 @@ proc ::ota_layout::tracks {} {
     }
 }
 
+# Kit diode drawn at the origin, then moved so its junction is centred on (x, y).
+proc ::ota_layout::diode {x y} {
+    ::sky130::sky130_fd_pr__diode_pw2nd_05v5_draw [::sky130::sky130_fd_pr__diode_pw2nd_05v5_defaults]
+    box values -3um -3um 3um 3um
+    select area
+    set dx [expr {round(($x + $::ota_layout::origin) * 200.0)}]
+    set dy [expr {round(($y + $::ota_layout::origin) * 200.0)}]
+    move e [um [expr {$dx / 200.0}]]
+    move n [um [expr {$dy / 200.0}]]
+    select clear
+}
+
 proc ::ota_layout::pin {name number layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.5 0 0 0 c $layer
@@ -411,6 +423,25 @@ proc ::ota_layout::draw {} {
     foreach net {o1p o1n} {lappend ::ota_layout::span(nmos/sd,$net) [expr {$width - 0.2}]}
     tracks
 
+    # ANTENNA DIODES
+    # One diode on c1 and one on c2 right of the NMOS quad, each joined on metal1
+    # to its net's last gate stub. The c2 stub rises past the c1 track, so its
+    # wire clears the c1 stub on the way.
+    set diode_x 126.6
+    set quad_y [expr {$pair_y + 4.9}]
+    foreach {net dy} {c1 3.8 c2 6.8} {
+        set stub [lindex [lsort -real $::ota_layout::span(nmos/g,$net)] end]
+        set y [expr {$quad_y + $dy}]
+        diode $diode_x $y
+        if {$net eq "c1"} {
+            rect m1 [expr {$stub - 0.13}] [expr {$y - 0.15}] [expr {$diode_x + 0.15}] [expr {$y + 0.15}]
+        } else {
+            set track $::ota_layout::track(nmos/g,$net)
+            rect m1 [expr {$stub - 0.13}] [expr {$track - 0.13}] [expr {$diode_x + 0.15}] [expr {$track + 0.13}]
+            rect m1 [expr {$diode_x - 0.15}] $y [expr {$diode_x + 0.15}] [expr {$track + 0.13}]
+        }
+    }
+
     # PINS
     pin vdda 1 m2 58.9 [expr {$height - 1.2}] 60.1 $height
     via2 59.5 [expr {$height - 0.6}]
@@ -442,6 +473,8 @@ proc ::ota_layout::draw {} {
     puts "ota bounding box [select bbox]"
     select clear
 
+    # the diode generator leaves its own box on the cell
+    property FIXED_BBOX ""
     cellname filepath ota build/layout
     save
     if {$drc_state} {drc on}
