@@ -10,7 +10,6 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
 CORNER_TIMING = os.path.join(ROOT, "flow", "corner_timing.tcl")
-WORK = os.path.join(ROOT, "build", "flow")
 CORNERS = ["slow", "fast"]
 LARGEST_SLACK_NS = 1.0e3  # an unconstrained design reports an infinite slack
 
@@ -74,20 +73,29 @@ def make_variable(make, name):
     return match.group(1)
 
 
+def work_folder(environ):
+    """The flow's folder inside the SIGNOFF_DIR of this run."""
+    run_dir = environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        raise FlowError("SIGNOFF_DIR is not set; run the flow through signoff, which gives each run its folder")
+    return os.path.join(os.path.abspath(run_dir), "flow")
+
+
 def main():
+    work = work_folder(os.environ)
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-    make = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", "NUM_CORES=2"]
+    make = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=2"]
 
     # CLEAN BUILD
-    shutil.rmtree(WORK, ignore_errors=True)
-    os.makedirs(WORK)
+    shutil.rmtree(work, ignore_errors=True)
+    os.makedirs(work)
     start = time.monotonic()
-    run(make + ["finish"], os.path.join(WORK, "flow.log"))
+    run(make + ["finish"], os.path.join(work, "flow.log"))
     print(f"flow finished in {time.monotonic() - start:.0f} s")
 
     # ROUTING
-    logs = os.path.join(WORK, "logs", "sky130hd", "sequencer", "base")
-    results = os.path.join(WORK, "results", "sky130hd", "sequencer", "base")
+    logs = os.path.join(work, "logs", "sky130hd", "sequencer", "base")
+    results = os.path.join(work, "results", "sky130hd", "sequencer", "base")
     violations = route_violations(os.path.join(logs, "5_2_route.json"))
 
     # TIMING AT EACH CORNER
@@ -101,7 +109,7 @@ def main():
             "SEQUENCER_SPEF": os.path.join(results, "6_final.spef"),
             "SEQUENCER_LIBERTY": make_variable(make, f"{corner.upper()}_LIB_FILES"),
         })
-        log = os.path.join(WORK, f"timing_{corner}.log")
+        log = os.path.join(work, f"timing_{corner}.log")
         run(["openroad", "-no_init", "-exit", CORNER_TIMING], log, env)
         with open(log) as handle:
             text = handle.read()

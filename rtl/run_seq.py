@@ -1,18 +1,21 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SEQUENCER = os.path.join(ROOT, "rtl", "sequencer.sv")
 MODEL = os.path.join(ROOT, "model", "chopamp_model.sv")
+RESET_TB = os.path.join(ROOT, "rtl", "sequencer_reset_tb.sv")
+FLOW_CONFIG = os.path.join(ROOT, "flow", "config.mk")
 PARAMS = "chopamp_params.svh"
+NETLIST = os.path.join("results", "sky130hd", "sequencer", "base", "1_2_yosys.v")
 
-# testbench, its sources, the figure it prints
-BENCHES = [
-    ("sequencer_tb", [os.path.join(ROOT, "rtl", "sequencer_tb.sv"), SEQUENCER, MODEL], "failures"),
-    ("sequencer_reset_tb", [os.path.join(ROOT, "rtl", "sequencer_reset_tb.sv"), SEQUENCER], "x_outputs"),
-]
+# The kit's cell models, with one unit of delay a cell so that a clock edge
+# does not race the flops it feeds.
+CELL_MODELS = ["primitives.v", "sky130_fd_sc_hd.v"]
+CELL_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
 
 
 class BenchError(Exception):
@@ -42,6 +45,27 @@ def run(command, what, log=None):
     return result.stdout
 
 
+def simulate(name, sources, work, options=()):
+    image = os.path.join(work, name + ".vvp")
+    top = os.path.splitext(os.path.basename(sources[0]))[0]
+    run(["iverilog", "-g2012", *options, "-I", work, "-s", top, "-o", image] + sources, f"iverilog on {name}")
+    return run(["vvp", "-n", image], f"vvp on {name}", os.path.join(work, name + ".log"))
+
+
+def synthesise(work):
+    """The sequencer through the flow's own synthesis step, in a folder of this run."""
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    synth = os.path.join(work, "synth")
+    shutil.rmtree(synth, ignore_errors=True)
+    os.makedirs(synth)
+    run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW_CONFIG}", f"WORK_HOME={synth}", "NUM_CORES=2", "synth"],
+        "the flow's synthesis", os.path.join(work, "synth.log"))
+    netlist = os.path.join(synth, NETLIST)
+    if not os.path.isfile(netlist):
+        raise BenchError(f"the flow's synthesis wrote no {netlist}")
+    return netlist
+
+
 def main():
     work = os.environ.get("SIGNOFF_DIR")
     if not work:
@@ -56,13 +80,32 @@ def main():
     if not os.path.isfile(params):
         raise BenchError(f"the params step wrote no {params}")
 
-    # COMPILE AND RUN
-    for name, sources, figure_name in BENCHES:
-        image = os.path.join(work, name + ".vvp")
-        run(["iverilog", "-g2012", "-Wall", "-I", work, "-s", name, "-o", image] + sources, f"iverilog on {name}")
-        output = run(["vvp", "-n", image], f"vvp on {name}", os.path.join(work, name + ".log"))
-        sys.stdout.write(output)
-        figure(output, figure_name)
+    # SELF-CHECKING BENCH
+    output = simulate("sequencer_tb", [os.path.join(ROOT, "rtl", "sequencer_tb.sv"), SEQUENCER, MODEL], work,
+                      ["-Wall"])
+    sys.stdout.write(output)
+    figure(output, "failures")
+
+    # RESET TEST ON THE RTL AND ON THE SYNTHESISED NETLIST
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    models = [os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog", name) for name in CELL_MODELS]
+    missing = [path for path in models if not os.path.isfile(path)]
+    if missing:
+        raise BenchError(f"no cell models at {', '.join(missing)}")
+    netlist = synthesise(work)
+    runs = [
+        ("rtl", simulate("sequencer_reset_tb", [RESET_TB, SEQUENCER], work, ["-Wall"])),
+        ("netlist", simulate("sequencer_reset_netlist", [RESET_TB, netlist] + models, work, CELL_DEFINES)),
+    ]
+    total = 0
+    for view, output in runs:
+        count = figure(output, "x_outputs")
+        for line in output.splitlines():
+            if not line.startswith("x_outputs = "):
+                print(f"{view}: {line}")
+        print(f"{view}: {count} unknown outputs or missing rdy rises")
+        total += count
+    print(f"x_outputs = {total}")
 
 
 if __name__ == "__main__":

@@ -14,9 +14,15 @@ module sequencer #(
     localparam int TOTAL_EDGES = RELEASE_EDGES + READY_EDGES;
     localparam int COUNT_BITS = $clog2(TOTAL_EDGES + 1);
 
+    // Compares are made on 4-state vectors, so an unknown count gives unknown outputs.
+    localparam logic [COUNT_BITS-1:0] RELEASE_AT = COUNT_BITS'(RELEASE_EDGES - 1);
+    localparam logic [COUNT_BITS-1:0] READY_AT = COUNT_BITS'(TOTAL_EDGES - 1);
+
     logic [1:0] sync;
     logic [COUNT_BITS-1:0] count;  // edges after the synchroniser
     logic [COUNT_BITS-1:0] edges;  // edges seen before the current one
+    logic rst_held;
+    logic rdy_held;
 
     // edges reads sync[0] so that rst can fall at edge 2. rst then acts as a second
     // synchroniser stage beside sync[1], which is safe with a 10 us clock period.
@@ -29,7 +35,7 @@ module sequencer #(
             count <= '0;
         end else begin
             sync <= {sync[0], 1'b1};
-            if (sync[1] && !rdy)
+            if (sync[1] && !rdy_held)
                 count <= count + 1'b1;
         end
     end
@@ -37,12 +43,17 @@ module sequencer #(
     // OUTPUTS
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            rst <= 1'b1;
-            rdy <= 1'b0;
+            rst_held <= 1'b1;
+            rdy_held <= 1'b0;
         end else begin
-            rst <= (int'(edges) < RELEASE_EDGES - 1);
-            rdy <= (int'(edges) >= TOTAL_EDGES - 1);
+            rst_held <= edges < RELEASE_AT;
+            rdy_held <= edges >= READY_AT;
         end
     end
+
+    // en also gates the outputs directly. At power-up with en already low the
+    // registers see no reset edge until the first clock, and rst must hold from the start.
+    assign rst = rst_held || !en;
+    assign rdy = rdy_held && en;
 
 endmodule

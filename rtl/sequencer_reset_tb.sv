@@ -40,9 +40,13 @@ module sequencer_reset_tb;
     end
 
     // SAMPLING
+    // An instance's outputs count while its own en is known, so the ramped one
+    // is not counted before RAMP.
     int x_outputs = 0;
     int samples = 0;
     int ready_samples = 0;
+    int rdy_rises = 0;
+    int ramped_rdy_rises = 0;
 
     function automatic int unknown(input logic value);
         return (value !== 1'b0 && value !== 1'b1) ? 1 : 0;
@@ -51,7 +55,11 @@ module sequencer_reset_tb;
     task automatic sample(input string event_name);
         int found;
 
-        found = unknown(rst) + unknown(rdy) + unknown(rst_ramp) + unknown(rdy_ramp);
+        found = 0;
+        if (!unknown(en))
+            found += unknown(rst) + unknown(rdy);
+        if (!unknown(en_ramp))
+            found += unknown(rst_ramp) + unknown(rdy_ramp);
         samples++;
         if (rdy === 1'b1)
             ready_samples++;
@@ -61,9 +69,34 @@ module sequencer_reset_tb;
         x_outputs += found;
     endtask
 
+    initial #0.001 sample("power-up");
     always @(posedge clk2x) #0.001 sample("a clk2x rise");
     always @(negedge clk2x) #0.001 sample("a clk2x fall");
     always @(en) #0.001 sample("an en toggle");
+    always @(rst, rdy, rst_ramp, rdy_ramp) #0.001 sample("an output change");
+
+    // READY RISES
+    // Only a clean step from 0 to 1 counts, so an rdy that never leaves X has none.
+    logic rdy_before;
+    logic ramped_rdy_before;
+
+    // an output that settles at time 0 may do so before the watchers below start
+    initial #0.001 begin
+        rdy_before = rdy;
+        ramped_rdy_before = rdy_ramp;
+    end
+
+    always @(rdy) begin
+        if (rdy === 1'b1 && rdy_before === 1'b0)
+            rdy_rises++;
+        rdy_before = rdy;
+    end
+
+    always @(rdy_ramp) begin
+        if (rdy_ramp === 1'b1 && ramped_rdy_before === 1'b0)
+            ramped_rdy_rises++;
+        ramped_rdy_before = rdy_ramp;
+    end
 
     // EN TOGGLES
     // A negative offset counts back from the following edge.
@@ -122,7 +155,14 @@ module sequencer_reset_tb;
         #1.0 en = 1'b0;
         repeat (2) @(posedge clk2x);
 
-        $display("samples: %0d, with rdy high: %0d", samples, ready_samples);
+        // an rdy that never rises counts as one more failure
+        $display("samples: %0d, with rdy high: %0d, rdy rises: %0d, ramped rdy rises: %0d",
+                 samples, ready_samples, rdy_rises, ramped_rdy_rises);
+        if (rdy_rises == 0)
+            $display("rdy never rose");
+        if (ramped_rdy_rises == 0)
+            $display("ramped rdy never rose");
+        x_outputs += (rdy_rises == 0) + (ramped_rdy_rises == 0);
         $display("x_outputs = %0d", x_outputs);
         $finish;
     end

@@ -118,15 +118,46 @@ def test_worst_takes_the_least_in_either_order():
         run_flow.worst({})
 
 
-# RESET TEST SEES AN UNCLEARED OUTPUT
-def test_reset_test_counts_an_uncleared_rdy(tmp_path):
+# RUN FOLDER OF THE FLOW
+def test_flow_works_under_each_runs_folder(tmp_path):
+    first = run_flow.work_folder({"SIGNOFF_DIR": str(tmp_path / "a")})
+    second = run_flow.work_folder({"SIGNOFF_DIR": str(tmp_path / "b")})
+    assert first == str(tmp_path / "a" / "flow")
+    assert first != second
+
+
+@pytest.mark.parametrize("environ", [{}, {"SIGNOFF_DIR": ""}])
+def test_flow_without_run_folder_fails(environ):
+    with pytest.raises(run_flow.FlowError):
+        run_flow.work_folder(environ)
+
+
+# RESET TEST ON ALTERED SEQUENCERS
+def reset_count(tmp_path, old="", new=""):
     with open(os.path.join(ROOT, "rtl", "sequencer.sv")) as handle:
         source = handle.read()
-    broken = source.replace("            rdy <= 1'b0;\n", "")
-    assert broken != source
+    broken = source.replace(old, new) if old else source
+    assert (broken != source) == bool(old)
     (tmp_path / "sequencer.sv").write_text(broken)
     image = str(tmp_path / "reset.vvp")
     subprocess.run(["iverilog", "-g2012", "-o", image, os.path.join(ROOT, "rtl", "sequencer_reset_tb.sv"),
                     str(tmp_path / "sequencer.sv")], check=True)
     output = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, check=True).stdout
-    assert run_seq.figure(output, "x_outputs") > 0
+    return run_seq.figure(output, "x_outputs")
+
+
+def test_reset_test_counts_an_uncleared_rdy(tmp_path):
+    assert reset_count(tmp_path, "            rdy_held <= 1'b0;\n", "") > 0
+
+
+def test_reset_test_counts_an_uncleared_counter(tmp_path):
+    assert reset_count(tmp_path, "            count <= '0;\n", "") > 0
+
+
+def test_reset_test_counts_an_rdy_that_never_rises(tmp_path):
+    # both instances stay known and low, so each adds exactly one
+    assert reset_count(tmp_path, "rdy_held <= edges >= READY_AT;", "rdy_held <= 1'b0;") == 2
+
+
+def test_reset_test_passes_the_sequencer(tmp_path):
+    assert reset_count(tmp_path) == 0
