@@ -51,8 +51,8 @@ module sequencer #(
         end
     end
 
-    // en also gates the outputs directly. At power-up with en already low the
-    // registers see no reset edge until the first clock, and rst must hold from the start.
+    // en also gates the outputs, so they are known from power-up with en low. The
+    // registers start unknown, and with no edge on en they wait for the first clock.
     assign rst = rst_held || !en;
     assign rdy = rdy_held && en;
 

@@ -80,7 +80,7 @@ module sequencer_reset_tb;
     logic rdy_before;
     logic ramped_rdy_before;
 
-    // an output that settles at time 0 may do so before the watchers below start
+    // An output that settles at time 0 may do so before the watchers below start.
     initial #0.001 begin
         rdy_before = rdy;
         ramped_rdy_before = rdy_ramp;
@@ -155,7 +155,7 @@ module sequencer_reset_tb;
         #1.0 en = 1'b0;
         repeat (2) @(posedge clk2x);
 
-        // an rdy that never rises counts as one more failure
+        // An rdy that never rises counts as one more.
         $display("samples: %0d, with rdy high: %0d, rdy rises: %0d, ramped rdy rises: %0d",
                  samples, ready_samples, rdy_rises, ramped_rdy_rises);
         if (rdy_rises == 0)
