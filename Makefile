@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all function unit test psrr-seeds crossings noise-table layout layout-plot datasheet-plots clean
+.PHONY: all function unit test psrr-seeds thd-corners clock-range source-range crossings noise-table layout layout-plot datasheet-plots clean
 
 all: cosim layout
 
@@ -48,6 +48,28 @@ test: all unit
 # PSRR over five more mismatch draws at the typical corner
 psrr-seeds: all
 	signoff sim signoff/chopamp.toml psrr --samples 5 | tee build/psrr-seeds.log
+
+# Distortion at the corners that the row thd leaves to this target
+thd-corners: all
+	@mkdir -p build
+	@signoff sim signoff/chopamp.toml thd --corner tt,ss_hot,ff_hot -j 2 --out build/thd_corners > build/thd-corners.log 2>&1; \
+		status=$$?; cat build/thd-corners.log; exit $$status
+
+# Gain and ripple at 40 and 60 kHz, the ends of the stated clock range
+CLOCK_PERIODS := 25u,16.6667u
+clock-range: all
+	@mkdir -p build
+	@signoff sim signoff/chopamp.toml gain --corner tt,ff_hot --at clock_period=$(CLOCK_PERIODS) -j 2 \
+		--out build/clock_range/gain > build/clock-range-gain.log 2>&1; status=$$?; cat build/clock-range-gain.log; \
+		[ $$status -eq 0 ] || exit $$status; \
+		signoff sim signoff/chopamp.toml offset --corner tt,ff_hot --at clock_period=$(CLOCK_PERIODS) --samples 30 -j 2 \
+		--out build/clock_range/offset > build/clock-range-offset.log 2>&1; status=$$?; cat build/clock-range-offset.log; exit $$status
+
+# Gain with 5 and 10 kOhm of source resistance at ss_cold
+source-range: all
+	@mkdir -p build
+	@signoff sim signoff/chopamp.toml gain --corner ss_cold --at rsource=5k,10k -j 2 --out build/source_range \
+		> build/source-range.log 2>&1; status=$$?; cat build/source-range.log; exit $$status
 
 # Noise contributors at ss_hot, schematic and extracted core
 noise-table: all

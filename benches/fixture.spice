@@ -1,17 +1,17 @@
 * DETECTOR
-* Square-law detector outputs as 5 kOhm and 2 pF per side.
-.subckt detector sp sn inp inn vssa
-Rp sp inp 5k
-Rn sn inn 5k
+* Square-law detector outputs as 5 kOhm (unless rsource is given) and 2 pF per side.
+.subckt detector sp sn inp inn vssa rsource=5k
+Rp sp inp {rsource}
+Rn sn inn {rsource}
 Cp inp vssa 2p
 Cn inn vssa 2p
 .ends
 
 * CHOPPER CLOCK
-* 50 kHz, two phases non-overlapping by 20 ns, 2 ns edges, through 100 Ohm.
-.subckt chopper_clock phi1 phi2 vssa vhigh=1.8
-V1 p1 vssa pulse(0 {vhigh} 20n 2n 2n 9.976u 20u)
-V2 p2 vssa pulse(0 {vhigh} 10.02u 2n 2n 9.976u 20u)
+* 50 kHz unless period is given, two phases non-overlapping by 20 ns, 2 ns edges, through 100 Ohm.
+.subckt chopper_clock phi1 phi2 vssa vhigh=1.8 period=20u
+V1 p1 vssa pulse(0 {vhigh} 20n 2n 2n {period/2-24n} {period})
+V2 p2 vssa pulse(0 {vhigh} {period/2+20n} 2n 2n {period/2-24n} {period})
 R1 p1 phi1 100
 R2 p2 phi2 100
 .ends

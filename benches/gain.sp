@@ -2,8 +2,11 @@
 .include design/chopamp.spice
 .include $ROOT/benches/fixture.spice
 
+.param clock_period=20u
+.param rsource=5k
+
 Vdd vdda 0 {vdd}
-Xclock phi1 phi2 0 chopper_clock vhigh={vdd}
+Xclock phi1 phi2 0 chopper_clock vhigh={vdd} period={clock_period}
 Ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 Vrst rst 0 pwl(0 {vdd} 12u {vdd} 12.002u 0)
 
@@ -12,7 +15,7 @@ Vcm cm 0 0.5
 Bsp sp 0 v=v(cm)+0.5*v(sig)
 Bsn sn 0 v=v(cm)-0.5*v(sig)
 Vsig sig 0 sin(0 2m 1k)
-Xdet sp sn inp inn 0 detector
+Xdet sp sn inp inn 0 detector rsource={rsource}
 
 Xdut vdda 0 inp inn outp outn phi1 phi2 en rst clk2x chopamp
 Xload outp outn 0 output_load

@@ -66,6 +66,21 @@ def rising_edge(time, value, level):
     return float(time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]))
 
 
+def clock_period(time, phase):
+    """Mean spacing of the rising edges of a chopper phase."""
+    level = (phase.max() + phase.min()) / 2
+    above = phase >= level
+    crossings = np.nonzero(~above[:-1] & above[1:])[0]
+    if crossings.size < 3 or phase.max() - phase.min() < 0.5:
+        raise MeasureError("the chopper phase does not toggle")
+    edges = time[crossings] + (level - phase[crossings]) * (time[crossings + 1] - time[crossings]) / (
+        phase[crossings + 1] - phase[crossings])
+    spacing = np.diff(edges)
+    if spacing.max() - spacing.min() > 0.01 * spacing.mean():
+        raise MeasureError("the chopper phase is not periodic")
+    return float(spacing.mean())
+
+
 def wake_time(time, value, start, settled, tolerance, stop, period=CHOPPER_PERIOD, step=0.5e-6):
     """Time from start until the period average stays within tolerance of settled."""
     ends = np.arange(start + period, stop + step / 2, step)
@@ -91,6 +106,21 @@ def tone_amplitude(time, value, frequency, start, stop):
     in_phase = window_average(time, value * np.sin(phase), start, stop)
     quadrature = window_average(time, value * np.cos(phase), start, stop)
     return 2 * math.hypot(in_phase, quadrature)
+
+
+def distortion_db(time, value, frequency, start, stop, highest=5):
+    """Harmonics 2 to highest against the fundamental, each found as tone_amplitude finds a tone.
+
+    The window holds whole periods of the tone, so the chopper ripple, at a multiple of the
+    tone's frequency, drops out as well."""
+    fundamental = tone_amplitude(time, value, frequency, start, stop)
+    if fundamental < RESOLUTION:
+        raise MeasureError("the output holds no fundamental")
+    harmonics = [tone_amplitude(time, value, k * frequency, start, stop) for k in range(2, highest + 1)]
+    total = math.sqrt(sum(amplitude**2 for amplitude in harmonics))
+    if total < RESOLUTION:
+        raise MeasureError("the harmonics are smaller than the deck resolves")
+    return 20 * math.log10(total / fundamental)
 
 
 def last_exit(time, value, final, band):
@@ -149,6 +179,28 @@ def cmgain(folder):
     return {"gain_db": 20 * math.log10(abs(high - low) / 4e-3)}
 
 
+def swing(folder):
+    data = read_table(os.path.join(folder, "swing.dat"), ["time", "vd", "vo_cm"])
+    time = data["time"]
+    windows = {"high": (80e-6, 100e-6), "zero": (160e-6, 180e-6), "low": (240e-6, 260e-6)}
+    vd = {step: window_average(time, data["vd"], *window) for step, window in windows.items()}
+    cm = {step: window_average(time, data["vo_cm"], *window) for step, window in windows.items()}
+    if abs(vd["high"] - vd["low"]) < RESOLUTION:
+        raise MeasureError("the output did not follow the input steps")
+    outputs = [cm[step] + sign * vd[step] / 2 for step in ("high", "low") for sign in (1, -1)]
+    return {
+        "swing_gain_db": 20 * math.log10(abs(vd["high"] - vd["low"]) / 20e-3),
+        "swing_cm_mv": max(abs(cm["high"] - cm["zero"]), abs(cm["low"] - cm["zero"])) * 1e3,
+        "out_high_v": max(outputs),
+        "out_low_v": min(outputs),
+    }
+
+
+def thd(folder):
+    data = read_table(os.path.join(folder, "thd.dat"), ["time", "vd"])
+    return {"thd_db": distortion_db(data["time"], data["vd"], 1e3, 200e-6, 1.2e-3)}
+
+
 def psrr(folder):
     data = read_table(os.path.join(folder, "psrr.dat"), ["time", "vd"])
     amplitude = tone_amplitude(data["time"], data["vd"], 1e3, 100e-6, 1.1e-3)
@@ -167,12 +219,14 @@ def psrr_hf(folder):
 
 
 def offset(folder):
-    data = read_table(os.path.join(folder, "offset.dat"), ["time", "vd"])
+    data = read_table(os.path.join(folder, "offset.dat"), ["time", "vd", "phi1"])
     time, vd = data["time"], data["vd"]
-    # one chopper period, 88 us after the reset ends
+    # the last chopper period of the run, which ends 88 us after the reset
+    stop = 100e-6
+    start = stop - clock_period(time, data["phi1"])
     return {
-        "offset_uv": window_average(time, vd, 80e-6, 100e-6) / NOMINAL_GAIN * 1e6,
-        "ripple_mv": peak_to_peak(time, vd, 80e-6, 100e-6) * 1e3,
+        "offset_uv": window_average(time, vd, start, stop) / NOMINAL_GAIN * 1e6,
+        "ripple_mv": peak_to_peak(time, vd, start, stop) * 1e3,
     }
 
 
@@ -231,7 +285,7 @@ def startup(folder):
 
 
 BENCHES = {
-    "function": function, "gain": gain, "cmgain": cmgain, "psrr": psrr, "psrr_hf": psrr_hf,
+    "function": function, "gain": gain, "cmgain": cmgain, "swing": swing, "thd": thd, "psrr": psrr, "psrr_hf": psrr_hf,
     "offset": offset, "powerdown": powerdown, "cmstep": cmstep, "loop": loop, "startup": startup,
 }
 

@@ -2,8 +2,10 @@
 .include design/chopamp.spice
 .include $ROOT/benches/fixture.spice
 
+.param clock_period=20u
+
 Vdd vdda 0 {vdd}
-Xclock phi1 phi2 0 chopper_clock vhigh={vdd}
+Xclock phi1 phi2 0 chopper_clock vhigh={vdd} period={clock_period}
 Ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 Vrst rst 0 pwl(0 {vdd} 12u {vdd} 12.002u 0)
 Vcm cm 0 0.5
@@ -18,6 +20,7 @@ set wr_singlescale
 set wr_vecnames
 tran 20n 100u 0 500n
 let vd = v(outp) - v(outn)
-wrdata offset.dat vd
+let phi1 = v(phi1)
+wrdata offset.dat vd phi1
 .endc
 .end

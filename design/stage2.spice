@@ -29,16 +29,21 @@ Cwzn zn vssa 20f
 .ends
 
 .subckt cmfb2 vdda vssa outp outn vcm_out ibn_s2 vbp
-* DIFFERENCE PAIRS
-XMBN ibn_s2 ibn_s2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA master of the tails
-XMT1 ta ibn_s2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT2 tb ibn_s2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA1 vdda outp ta vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ lvt keeps the tails saturated
-XMA2 vbp vcm_out ta vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB1 vdda outn tb vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 vbp vcm_out tb vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* AVERAGING RESISTORS
+* The sense node draws no DC current, so the resistors load only the differential signal, against
+* about 1.2 Mohm of output resistance at ss_cold.
+XRAP outp sense vssa sky130_fd_pr__res_high_po w=0.35 l=2000    $ 1.9 Mohm, costs 4 dB of the class-A gain
+XRAN outn sense vssa sky130_fd_pr__res_high_po w=0.35 l=2000
+
+* SENSE PAIR
+XMBN ibn_s2 ibn_s2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA master of the tail
+XMT1 tail ibn_s2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ two units, 2 uA
+XMT2 tail ibn_s2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA1 vdda sense tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt keeps the tail saturated
+XMA2 vbp vcm_out tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 1:5 master of the loads
 
 * ESTIMATED WIRE LOADS, REMOVED ONCE DRAWN
+Cwsense sense vssa 20f
 Cwvbp vbp vssa 10f
 .ends

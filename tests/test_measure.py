@@ -130,12 +130,52 @@ def test_loop_takes_the_worst_phase(tmp_path, poles):
 
 
 # BENCH FILES
+def phase_line(time, period, high=1.8, edge=2e-9):
+    """phi1 of the fixture: rising 20 ns into each period, 2 ns edges."""
+    starts = np.arange(20e-9, time[-1] + period, period)
+    corners = np.stack([starts, starts + edge, starts + period / 2 - 2 * edge, starts + period / 2 - edge], 1).ravel()
+    levels = np.tile([0.0, high, high, 0.0], starts.size)
+    return np.interp(time, corners, levels)
+
+
 def test_offset_bench_refers_to_the_input(tmp_path):
     time = np.linspace(0, 100e-6, 10001)
-    write_table(tmp_path / "offset.dat", {"time": time, "vd": -1e-3 + triangle(time, 0.05)})
+    write_table(tmp_path / "offset.dat",
+                {"time": time, "vd": -1e-3 + triangle(time, 0.05), "phi1": phase_line(time, PERIOD)})
     figures = measure.offset(str(tmp_path))
     assert figures["offset_uv"] == pytest.approx(-10, abs=0.05)
     assert figures["ripple_mv"] == pytest.approx(100, rel=1e-2)
+
+
+def test_offset_window_follows_a_slow_clock(tmp_path):
+    # at 40 kHz the ripple peaks 12.5 us apart, so a 20 us window would miss part of the
+    # triangle and the window average would keep part of it
+    period = 25e-6
+    time = np.linspace(0, 100e-6, 20001)
+    ripple = 0.05 * (4 * np.abs(((time - 1e-6) / period) % 1.0 - 0.5) - 1)
+    write_table(tmp_path / "offset.dat", {"time": time, "vd": 2e-3 + ripple, "phi1": phase_line(time, period)})
+    figures = measure.offset(str(tmp_path))
+    assert figures["offset_uv"] == pytest.approx(20, abs=0.05)
+    assert figures["ripple_mv"] == pytest.approx(100, rel=1e-2)
+
+
+@pytest.mark.parametrize("period", [20e-6, 25e-6, 1e-6 / 0.06])
+def test_clock_period_of_a_phase_line(period):
+    time = np.linspace(0, 100e-6, 100001)
+    assert measure.clock_period(time, phase_line(time, period)) == pytest.approx(period, rel=1e-4)
+
+
+def test_clock_period_of_a_stuck_phase_fails():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_period(time, np.full_like(time, 1.8))
+
+
+def test_offset_without_the_phase_line_fails(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    write_table(tmp_path / "offset.dat", {"time": time, "vd": np.zeros_like(time)})
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path))
 
 
 def test_gain_bench_of_a_known_gain(tmp_path):
@@ -197,6 +237,127 @@ def test_cmgain_short_run_fails(tmp_path):
     write_table(tmp_path / "cmgain.dat", {"time": time, "vd": np.zeros_like(time)})
     with pytest.raises(measure.MeasureError):
         measure.cmgain(str(tmp_path))
+
+
+# OUTPUT SWING
+def swing_table(path, levels, modes, ripple=0.0):
+    """Differential outputs and common modes held in the three windows of the swing bench."""
+    time = np.linspace(0, 260e-6, 26001)
+    vd = np.select([time < 100.05e-6, time < 180.05e-6], levels[:2], levels[2]) + triangle(time, ripple)
+    cm = np.select([time < 100.05e-6, time < 180.05e-6], modes[:2], modes[2])
+    write_table(path, {"time": time, "vd": vd, "vo_cm": cm})
+
+
+def test_swing_of_known_steps(tmp_path):
+    swing_table(tmp_path / "swing.dat", (1.0, 0.003, -0.98), (0.74, 0.73, 0.725), ripple=0.05)
+    figures = measure.swing(str(tmp_path))
+    assert figures["swing_gain_db"] == pytest.approx(20 * math.log10(1.98 / 0.02), abs=1e-3)
+    assert figures["swing_cm_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["out_high_v"] == pytest.approx(1.24, abs=1e-4)
+    assert figures["out_low_v"] == pytest.approx(0.235, abs=1e-4)
+
+
+@pytest.mark.parametrize("modes, shift", [((0.76, 0.73, 0.72), 30.0), ((0.72, 0.73, 0.76), 30.0),
+                                          ((0.70, 0.73, 0.72), 30.0), ((0.73, 0.73, 0.71), 20.0)])
+def test_swing_takes_the_larger_common_mode_shift(tmp_path, modes, shift):
+    swing_table(tmp_path / "swing.dat", (1.0, 0.0, -1.0), modes)
+    assert measure.swing(str(tmp_path))["swing_cm_mv"] == pytest.approx(shift, abs=0.01)
+
+
+def test_swing_with_the_sign_reversed_reads_the_same_gain(tmp_path):
+    swing_table(tmp_path / "swing.dat", (-0.5, 0.0, 0.5), (0.7, 0.7, 0.7))
+    assert measure.swing(str(tmp_path))["swing_gain_db"] == pytest.approx(20 * math.log10(50), abs=1e-3)
+
+
+def test_swing_that_never_moved_fails(tmp_path):
+    swing_table(tmp_path / "swing.dat", (0.2, 0.2, 0.2), (0.7, 0.7, 0.7))
+    with pytest.raises(measure.MeasureError):
+        measure.swing(str(tmp_path))
+
+
+def test_swing_short_run_fails(tmp_path):
+    time = np.linspace(0, 200e-6, 201)
+    write_table(tmp_path / "swing.dat", {"time": time, "vd": time, "vo_cm": time})
+    with pytest.raises(measure.MeasureError):
+        measure.swing(str(tmp_path))
+
+
+def test_swing_without_the_common_mode_fails(tmp_path):
+    time = np.linspace(0, 260e-6, 261)
+    write_table(tmp_path / "swing.dat", {"time": time, "vd": time})
+    with pytest.raises(measure.MeasureError):
+        measure.swing(str(tmp_path))
+
+
+def test_swing_garbled_table_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "garbled_swing.dat"), tmp_path / "swing.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.swing(str(tmp_path))
+
+
+# DISTORTION
+def distorted_tone(time, harmonics, frequency=1e3):
+    value = 0.8 * np.sin(2 * math.pi * frequency * time) + 0.01 + triangle(time, 0.08)
+    for order, (amplitude, phase) in harmonics.items():
+        value += amplitude * np.sin(2 * math.pi * order * frequency * time + phase)
+    return value
+
+
+@pytest.mark.parametrize("harmonics, expected", [
+    ({2: (2.4e-3, 0.3), 3: (3.2e-3, 1.1)}, 20 * math.log10(4e-3 / 0.8)),
+    ({2: (0.16e-3, 0.0)}, -74.0),
+    ({3: (0.08e-3, 2.0), 5: (0.06e-3, -1.0)}, 20 * math.log10(0.1e-3 / 0.8)),
+])
+def test_distortion_of_known_harmonics_under_ripple(harmonics, expected):
+    time = np.linspace(0, 1.2e-3, 240001)
+    value = distorted_tone(time, harmonics)
+    assert measure.distortion_db(time, value, 1e3, 200e-6, 1.2e-3) == pytest.approx(expected, abs=0.05)
+
+
+def test_distortion_ignores_the_sixth_harmonic():
+    time = np.linspace(0, 1.2e-3, 240001)
+    value = distorted_tone(time, {2: (0.16e-3, 0.0), 6: (8e-3, 0.0)})
+    assert measure.distortion_db(time, value, 1e3, 200e-6, 1.2e-3) == pytest.approx(-74.0, abs=0.05)
+
+
+def test_distortion_needs_whole_periods():
+    time = np.linspace(0, 1.2e-3, 12001)
+    with pytest.raises(measure.MeasureError):
+        measure.distortion_db(time, distorted_tone(time, {2: (1e-3, 0.0)}), 1e3, 200e-6, 1.15e-3)
+
+
+def test_distortion_without_a_tone_fails():
+    time = np.linspace(0, 1.2e-3, 12001)
+    with pytest.raises(measure.MeasureError):
+        measure.distortion_db(time, np.full_like(time, 0.7), 1e3, 200e-6, 1.2e-3)
+
+
+def test_thd_bench_reads_its_table(tmp_path):
+    time = np.linspace(0, 1.2e-3, 120001)
+    write_table(tmp_path / "thd.dat", {"time": time, "vd": distorted_tone(time, {3: (0.8e-3, 0.5)})})
+    assert measure.thd(str(tmp_path))["thd_db"] == pytest.approx(-60.0, abs=0.05)
+
+
+def test_thd_short_run_fails(tmp_path):
+    time = np.linspace(0, 1.1e-3, 11001)
+    write_table(tmp_path / "thd.dat", {"time": time, "vd": distorted_tone(time, {3: (0.8e-3, 0.5)})})
+    with pytest.raises(measure.MeasureError):
+        measure.thd(str(tmp_path))
+
+
+def test_thd_garbled_table_fails(tmp_path):
+    (tmp_path / "thd.dat").write_text("time vd\n0 0.01\n1e-6 0.02 0.03\n")
+    with pytest.raises(measure.MeasureError):
+        measure.thd(str(tmp_path))
+
+
+def test_thd_missing_file_fails(tmp_path, capsys):
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    try:
+        assert measure.main(["measure.py", "thd"]) == 1
+    finally:
+        del os.environ["SIGNOFF_DIR"]
+    assert "=" not in capsys.readouterr().out
 
 
 # STEP OVERSHOOT
