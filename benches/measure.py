@@ -285,8 +285,9 @@ def startup(folder):
 
 
 BENCHES = {
-    "function": function, "gain": gain, "cmgain": cmgain, "swing": swing, "thd": thd, "psrr": psrr, "psrr_hf": psrr_hf,
-    "offset": offset, "powerdown": powerdown, "cmstep": cmstep, "loop": loop, "startup": startup,
+    "function": function, "gain": gain, "cmgain": cmgain, "swing": swing, "thd": thd, "psrr": psrr,
+    "psrr_hf": psrr_hf, "offset": offset, "powerdown": powerdown, "cmstep": cmstep, "loop": loop,
+    "startup": startup,
 }
 
 

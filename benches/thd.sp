@@ -23,7 +23,6 @@ set wr_singlescale
 set wr_vecnames
 tran 20n 1.2m 0 500n
 let vd = v(outp) - v(outn)
-let vo_cm = (v(outp) + v(outn))/2
-wrdata thd.dat vd vo_cm
+wrdata thd.dat vd
 .endc
 .end
