@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all function unit test psrr-seeds crossings noise-table layout layout-plot datasheet-plots clean
+.PHONY: all function unit test psrr-seeds ripple-loop-off crossings noise-table layout layout-plot datasheet-plots clean
 
 all: cosim layout
 
@@ -48,6 +48,10 @@ test: all unit
 # PSRR over five more mismatch draws at the typical corner
 psrr-seeds: all
 	signoff sim signoff/chopamp.toml psrr --samples 5 | tee build/psrr-seeds.log
+
+# Offset and ripple with the ripple-reduction loop held, at its worst corner, for comparison with the rows
+ripple-loop-off: all
+	signoff sim signoff/chopamp.toml offset --corner ff_hot --at rrl=0 -j 2 --out build/ripple_loop_off | tee build/ripple-loop-off.log
 
 # Noise contributors at ss_hot, schematic and extracted core
 noise-table: all

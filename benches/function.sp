@@ -8,6 +8,7 @@
 Vdd vdda 0 {vdd}
 Xclock phi1 phi2 0 chopper_clock vhigh={vdd}
 Ven en 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
+Vrrl rrl_en 0 {vdd}
 
 * +2 mV until 200 us, then -2 mV
 Vcm cm 0 0.5
@@ -15,7 +16,7 @@ Vsp sp cm pwl(0 1m 200u 1m 200.1u -1m)
 Vsn sn cm pwl(0 -1m 200u -1m 200.1u 1m)
 Xdet sp sn inp inn 0 detector
 
-Xdut vdda 0 inp inn outp outn phi1 phi2 en rst clk2x chopamp
+Xdut vdda 0 inp inn outp outn phi1 phi2 en rst rrl_en clk2x chopamp
 Xload outp outn 0 output_load
 
 * SEQUENCER

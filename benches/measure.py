@@ -7,6 +7,7 @@ import numpy as np
 CHOPPER_PERIOD = 20e-6
 NOMINAL_GAIN = 100.0
 RESOLUTION = 10e-9  # output volts; the supply decks set vntol to 1 nV
+RIPPLE_SETTLED = 5e-3  # output volts peak to peak over one chopper period
 
 
 class MeasureError(Exception):
@@ -77,6 +78,44 @@ def wake_time(time, value, start, settled, tolerance, stop, period=CHOPPER_PERIO
             last_out = end
     if last_out is not None and last_out >= ends[-1]:
         raise MeasureError("the period average is still outside the band at the end")
+    if last_out is None:
+        return float(ends[0] - start)
+    return float(last_out + step - start)
+
+
+def falling_edge(time, value, level):
+    return rising_edge(time, -value, -level)
+
+
+def crossings(time, value, level):
+    """Times at which value passes through level in either direction."""
+    above = value >= level
+    found = np.nonzero(above[:-1] != above[1:])[0]
+    return time[found] + (level - value[found]) * (time[found + 1] - time[found]) / (value[found + 1] - value[found])
+
+
+def ripple_settle_time(time, value, start, limit, edges, blank=1e-6, period=CHOPPER_PERIOD, step=0.5e-6):
+    """Time from start until the peak-to-peak over every later whole period stays within limit.
+    Samples up to blank after each phase edge are left out, because the output re-settles there
+    from the feedback chopper's charge in proportion to its own level, with or without ripple."""
+    if len(edges) == 0:
+        raise MeasureError("no phase edge in the run")
+    kept = np.ones(time.shape, dtype=bool)
+    for edge in edges:
+        kept &= ~((time >= edge) & (time < edge + blank))
+    ends = np.arange(start + period, time[-1] + step / 2, step)
+    ends = ends[ends <= time[-1]]
+    if ends.size == 0:
+        raise MeasureError("no whole period between the start and the end of the run")
+    last_out = None
+    for end in ends:
+        inside = kept & (time >= end - period) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"the period ending at {end:g} s holds no samples outside the edges")
+        if value[inside].max() - value[inside].min() > limit:
+            last_out = end
+    if last_out is not None and last_out >= ends[-1]:
+        raise MeasureError(f"the ripple is still above {limit * 1e3:g} mV pp at the end of the run")
     if last_out is None:
         return float(ends[0] - start)
     return float(last_out + step - start)
@@ -167,13 +206,20 @@ def psrr_hf(folder):
 
 
 def offset(folder):
-    data = read_table(os.path.join(folder, "offset.dat"), ["time", "vd"])
+    data = read_table(os.path.join(folder, "offset.dat"), ["time", "vd", "rst_in", "rrl_in", "phi1_in"])
     time, vd = data["time"], data["vd"]
-    # one chopper period, 88 us after the reset ends
-    return {
+    logic_high = data["rst_in"].max()
+    release = falling_edge(time, data["rst_in"], logic_high / 2)
+    edges = crossings(time, data["phi1_in"], logic_high / 2)
+    # one chopper period, 68 us after the reset ends
+    figures = {
         "offset_uv": window_average(time, vd, 80e-6, 100e-6) / NOMINAL_GAIN * 1e6,
         "ripple_mv": peak_to_peak(time, vd, 80e-6, 100e-6) * 1e3,
     }
+    # with the ripple loop held there is nothing to settle, so the figure is left out
+    if data["rrl_in"].min() > logic_high / 2:
+        figures["rrl_settle_us"] = ripple_settle_time(time, vd, release, RIPPLE_SETTLED, edges) * 1e6
+    return figures
 
 
 def powerdown(folder):

@@ -9,10 +9,11 @@ Vdd vdda 0 sin({vdd} 20m 1k)
 Xclock phi1 phi2 0 chopper_clock vhigh={vdd}
 Ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 Vrst rst 0 pwl(0 {vdd} 12u {vdd} 12.002u 0)
+Vrrl rrl_en 0 {vdd}
 Vcm cm 0 0.5
 Xdet cm cm inp inn 0 detector
 
-Xdut vdda 0 inp inn outp outn phi1 phi2 en rst clk2x chopamp
+Xdut vdda 0 inp inn outp outn phi1 phi2 en rst rrl_en clk2x chopamp
 Xload outp outn 0 output_load
 
 .control

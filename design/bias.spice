@@ -1,4 +1,4 @@
-.subckt bias vdda vssa pd ibn_ota ibn_cas ibn_s2 ibp_ota ibp_cas vcm_in vcm_out
+.subckt bias vdda vssa pd ibn_ota ibn_cas ibn_s2 ibn_rrl ibp_ota ibp_cas vcm_in vcm_out
 
 * POWER-DOWN LOGIC
 XPDP pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter, long for low leakage
@@ -40,9 +40,12 @@ XOP2 cas_top pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32
 XOPC2 ibn_cas pcas cas_top vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ two cascode units
 XOP3 s2_top pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ two units, 1 uA
 XOPC3 ibn_s2 pcas s2_top vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ two cascode units
+XOP4 rrl_top pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ two units, 1 uA
+XOPC4 ibn_rrl pcas rrl_top vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ two cascode units
 XCL1 ibn_ota pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, minimum leakage
 XCL2 ibn_cas pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, minimum leakage
 XCL3 ibn_s2 pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, minimum leakage
+XCL6 ibn_rrl pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, minimum leakage
 
 * CURRENT SINKS
 XON1 ota_bottom nbias vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2 $ two units, 1 uA
@@ -84,6 +87,7 @@ Cw4 ncas vssa 30f
 Cw5 ibn_ota vssa 50f
 Cw6 ibn_cas vssa 50f
 Cw7 ibn_s2 vssa 50f
+Cw12 ibn_rrl vssa 50f
 Cw8 ibp_ota vssa 50f
 Cw9 ibp_cas vssa 50f
 Cw10 vcm_in vssa 50f

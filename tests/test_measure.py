@@ -129,13 +129,147 @@ def test_loop_takes_the_worst_phase(tmp_path, poles):
     assert figures["cmfb_pm_deg"] == pytest.approx(90, abs=0.5)
 
 
+# RIPPLE SETTLING
+RELEASE = 12e-6
+
+
+def phase_edges(stop):
+    # the vertices of triangle() sit on the phase edges
+    return np.arange(0, stop + 1e-12, PERIOD / 2)
+
+
+def phase_line(time):
+    return np.where((time / PERIOD) % 1.0 < 0.5, 1.8, 0.0)
+
+
+def offset_table(path, vd, time, loop_on=True):
+    reset = np.where(time < RELEASE, 1.8, 0.0)
+    write_table(path, {"time": time, "vd": vd, "rst_in": reset,
+                       "rrl_in": np.full(time.shape, 1.8 if loop_on else 0.0), "phi1_in": phase_line(time)})
+
+
+def decaying_triangle(time, tau):
+    # 100 mV pp at the release
+    envelope = 0.05 * np.exp(-np.maximum(time - RELEASE, 0) / tau)
+    return envelope * triangle(time, 1.0)
+
+
+def edge_glitches(time, height, length):
+    after = (time % (PERIOD / 2)) < length
+    return np.where(after, -height, 0.0)
+
+
+def test_ripple_settle_of_a_decaying_triangle():
+    # A window starting d after a vertex spans the next two vertices and, for d under 5 us, a start
+    # value of A (1 - d / 5 us) on the far side. With A = 50 mV exp(-(t - 12 us) / 10 us) the window
+    # pp falls through 5 mV for a start at 33.34 us, so the last failing end on the 0.5 us grid is
+    # 53 us and the figure is 53.5 - 12 us.
+    time = np.linspace(0, 100e-6, 100001)
+    settle = measure.ripple_settle_time(time, decaying_triangle(time, 10e-6), RELEASE, 5e-3, phase_edges(100e-6))
+    assert settle == pytest.approx(41.5e-6, abs=0.01e-6)
+
+
+def test_ripple_settle_of_a_slower_decay():
+    # the same with tau = 20 us crosses for a start at 62.23 us
+    time = np.linspace(0, 120e-6, 120001)
+    settle = measure.ripple_settle_time(time, decaying_triangle(time, 20e-6), RELEASE, 5e-3, phase_edges(120e-6))
+    assert settle == pytest.approx(70.5e-6, abs=0.01e-6)
+
+
+def test_ripple_settle_ignores_a_constant_output():
+    time = np.linspace(0, 100e-6, 100001)
+    value = 1.0 + decaying_triangle(time, 10e-6)
+    settle = measure.ripple_settle_time(time, value, RELEASE, 5e-3, phase_edges(100e-6))
+    assert settle == pytest.approx(41.5e-6, abs=0.01e-6)
+
+
+def test_ripple_settle_leaves_out_the_edge_glitches():
+    time = np.linspace(0, 100e-6, 100001)
+    value = decaying_triangle(time, 10e-6) + edge_glitches(time, 30e-3, 0.4e-6)
+    settle = measure.ripple_settle_time(time, value, RELEASE, 5e-3, phase_edges(100e-6))
+    assert settle == pytest.approx(41.5e-6, abs=0.01e-6)
+
+
+def test_glitch_longer_than_the_blank_never_settles():
+    time = np.linspace(0, 100e-6, 100001)
+    value = decaying_triangle(time, 10e-6) + edge_glitches(time, 30e-3, 1.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_settle_time(time, value, RELEASE, 5e-3, phase_edges(100e-6))
+
+
+def test_ripple_that_never_settles_fails():
+    time = np.linspace(0, 100e-6, 100001)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_settle_time(time, triangle(time, 4e-3), RELEASE, 5e-3, phase_edges(100e-6))
+
+
+def test_ripple_that_grows_back_fails():
+    time = np.linspace(0, 100e-6, 100001)
+    value = np.where(time < 60e-6, triangle(time, 1e-3), triangle(time, 10e-3))
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_settle_time(time, value, RELEASE, 5e-3, phase_edges(100e-6))
+
+
+def test_ripple_settle_needs_a_whole_period():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_settle_time(time, np.zeros_like(time), 90e-6, 5e-3, phase_edges(100e-6))
+
+
+def test_ripple_settle_needs_phase_edges():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_settle_time(time, np.zeros_like(time), RELEASE, 5e-3, np.array([]))
+
+
+def test_crossings_find_both_directions():
+    time = np.linspace(0, 35e-6, 35001)
+    edges = measure.crossings(time, phase_line(time + 1e-9), 0.9)
+    assert edges == pytest.approx([10e-6, 20e-6, 30e-6], abs=2e-9)
+
+
 # BENCH FILES
 def test_offset_bench_refers_to_the_input(tmp_path):
     time = np.linspace(0, 100e-6, 10001)
-    write_table(tmp_path / "offset.dat", {"time": time, "vd": -1e-3 + triangle(time, 0.05)})
+    offset_table(tmp_path / "offset.dat", -1e-3 + triangle(time, 0.05), time, loop_on=False)
     figures = measure.offset(str(tmp_path))
     assert figures["offset_uv"] == pytest.approx(-10, abs=0.05)
     assert figures["ripple_mv"] == pytest.approx(100, rel=1e-2)
+
+
+def test_offset_bench_counts_the_settling_from_the_release(tmp_path):
+    time = np.linspace(0, 100e-6, 100001)
+    offset_table(tmp_path / "offset.dat", decaying_triangle(time, 10e-6), time)
+    assert measure.offset(str(tmp_path))["rrl_settle_us"] == pytest.approx(41.5, abs=0.01)
+
+
+def test_offset_bench_with_the_loop_held_has_no_settling(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    offset_table(tmp_path / "offset.dat", triangle(time, 0.05), time, loop_on=False)
+    figures = measure.offset(str(tmp_path))
+    assert "rrl_settle_us" not in figures
+    assert figures["ripple_mv"] == pytest.approx(100, rel=1e-2)
+
+
+def test_offset_bench_with_unsettled_ripple_fails(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    offset_table(tmp_path / "offset.dat", triangle(time, 0.05), time)
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path))
+
+
+def test_offset_bench_without_a_release_fails(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    write_table(tmp_path / "offset.dat", {"time": time, "vd": np.zeros_like(time), "rst_in": np.full(time.shape, 1.8),
+                                          "rrl_in": np.full(time.shape, 1.8), "phi1_in": phase_line(time)})
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path))
+
+
+def test_offset_bench_garbled_settling_table_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "garbled_ripple.dat"), tmp_path / "offset.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path))
 
 
 def test_gain_bench_of_a_known_gain(tmp_path):

@@ -61,13 +61,15 @@ def test_gain_deck_is_the_gain_bench_with_the_corner_netlist():
     deck = run_model.bench_deck(ENV, "gain")
     assert '.include "/run/header.spice"' in deck and '.include "/run/cells.spice"' in deck
     assert "design/chopamp.spice" not in deck and "$ROOT" not in deck
-    assert "Xdut vdda 0 inp inn outp outn phi1 phi2 en rst clk2x chopamp" in deck
+    assert "Xdut vdda 0 inp inn outp outn phi1 phi2 en rst rrl_en clk2x chopamp" in deck
+    assert "Vrrl rrl_en 0 {vdd}" in deck
     assert "wrdata gain.dat vd" in deck and deck.rstrip().endswith(".end")
 
 
 def test_static_deck_takes_the_noise_circuit_and_its_own_control():
     deck = run_model.bench_deck(ENV, "noise", run_model.STATIC_CONTROL)
     assert "Gdcp vgp 0 outp outn 1p" in deck
+    assert "Vrrl rrl_en 0 0" in deck and "ripple_loop" in deck
     assert "wrdata static_ac.dat gain" in deck
     assert "noise_detail.raw" not in deck
     assert deck.count(".control") == 1 and deck.rstrip().endswith(".end")
