@@ -7,7 +7,7 @@
 XMB1 ibn_rrl ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 0.5 uA unit, W/L of 1/2 so the tails need only 0.1 V
 XMB2 ibn_rrl ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ second unit, 1 uA from the bias in all
 XMPS pbs ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 0.5 uA into the PMOS master
-XMPD pbs pbs vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ PMOS unit for the Gm3 sources
+XMPD pbs pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ two 0.25 uA units, long for low noise in the Gm3 sources
 
 * SENSE CAPACITORS
 XCSP sp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8                                                  $ 0.5 pF, bottom plate on the driven output
@@ -60,13 +60,13 @@ XCCN yn vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * GM3
 * yp drives gn and yn drives gp, which makes the loop negative with the chopper order below.
-XMGT1 gs1 ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA a side, so the range is 1 uA
+XMGT1 gs1 ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA a side, so the range is 1 uA at tt and 0.75 uA at ss_cold
 XMGT2 gs2 ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG1 gn yp gs1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ lvt for tail headroom under vcm_out
 XMG2 gp yn gs2 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRG gs1 gs2 vssa sky130_fd_pr__res_high_po w=0.35 l=400                                                  $ 400 kOhm, Gm3 near 4 uS and linear to 0.25 V a side
-XMGS1 gn pbs vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ returns the 1 uA, only the difference leaves
-XMGS2 gp pbs vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGS1 gn pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ returns the 1 uA, only the difference leaves
+XMGS2 gp pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MODULATING CHOPPER
 Xmp1_n gp c1 o1p vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, little charge into o1p/o1n
