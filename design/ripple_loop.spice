@@ -35,14 +35,14 @@ XCIN xn yp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * HOLD SWITCHES
 * Closing them puts the integrator in unity feedback, so Cint holds no charge and the inputs sit at the output common mode.
-Xhp_n xp hold yn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhp_n xp hold yn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, little charge on Cint at release
 Xhp_p xp holdb yn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhn_n xn hold yp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhn_p xn holdb yp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT COMMON MODE
 * Back-to-back lvt PMOS to vcm_out hold the input common mode against junction leakage once the hold opens.
-Xpr_p1 xp xp_well xp_well vcm_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpr_p1 xp xp_well xp_well vcm_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vg, GOhm range so Cint keeps its charge
 Xpr_p2 vcm_out xp_well xp_well vcm_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpr_n1 xn xn_well xn_well vcm_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpr_n2 vcm_out xn_well xn_well vcm_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
