@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all function unit test psrr-seeds thd-corners clock-range source-range crossings noise-table layout layout-plot datasheet-plots clean
+.PHONY: all function unit test psrr-seeds thd-corners clock-range source-range ripple-loop-off crossings noise-table layout layout-plot datasheet-plots clean
 
 all: cosim layout
 
@@ -70,6 +70,10 @@ source-range: all
 	@mkdir -p build
 	@signoff sim signoff/chopamp.toml gain --corner ss_cold --at rsource=5k,10k -j 2 --out build/source_range \
 		> build/source-range.log 2>&1; status=$$?; cat build/source-range.log; exit $$status
+
+# Offset and ripple with the ripple-reduction loop held, every corner, for comparison with the rows
+ripple-loop-off: all
+	signoff sim signoff/chopamp.toml offset --corner tt,ss_cold,ss_hot,ff_hot --at rrl=0 --out build/ripple_loop_off | tee build/ripple-loop-off.log
 
 # Noise contributors at ss_hot, schematic and extracted core
 noise-table: all
