@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all function unit test psrr-seeds thd-corners clock-range source-range ripple-loop-off crossings noise-table layout layout-plot datasheet-plots clean
+.PHONY: all function unit test psrr-seeds thd-corners clock-range source-range ripple-loop-off overload crossings noise-table layout layout-plot datasheet-plots clean
 
 all: cosim layout
 
@@ -74,6 +74,10 @@ source-range: all
 # Offset and ripple with the ripple-reduction loop held, every corner, for comparison with the rows
 ripple-loop-off: all
 	signoff sim signoff/chopamp.toml offset --corner tt,ss_cold,ss_hot,ff_hot --at rrl=0 --out build/ripple_loop_off | tee build/ripple-loop-off.log
+
+# Ripple recovery after a 50 mV overload, and rrl_en switched off and on, six samples at ss_hot
+overload: all
+	signoff sim signoff/overload/overload.toml overload --corner ss_hot --out build/overload | tee build/overload.log
 
 # Noise contributors at ss_hot, schematic and extracted core
 noise-table: all

@@ -15,14 +15,14 @@ Vcm cm 0 0.5
 Xdet cm cm inp inn 0 detector
 
 * AMPLIFIER, AS IN chopamp
-Xclk vdda 0 phi1 phi2 en rst rrl_en c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb hold holdb clk2x pd clock_driver
+Xclk vdda 0 phi1 phi2 en rst rrl_en c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb hold clk2x pd clock_driver
 Xbias vdda 0 pd ibn_ota ibn_cas ibn_s2 ibn_rrl ibp_ota ibp_cas vcm_in vcm_out bias
 Xcore vdda 0 inp inn outp outn o1p o1n vgp vgn c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb
 + ibn_ota ibn_cas ibp_ota ibp_cas vcm_in core
 Xs2 vdda 0 o1p o1n outp outn vcm_out ibn_s2 rsts rstsb stage2
 * The ripple loop is held (rrl_en low) with Gm3 biased. With static choppers it would close a DC
 * feedback of Gm3 Cs / Cint around the second stage and wreck the figures.
-Xrrl vdda 0 outp outn o1p o1n c1 c1b c2 c2b hold holdb ibn_rrl vcm_out ripple_loop
+Xrrl vdda 0 outp outn o1p o1n c1 c1b c2 c2b hold ibn_rrl vcm_out ripple_loop
 Xload outp outn 0 output_load
 
 * 100 nA into each side at 20 us

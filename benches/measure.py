@@ -332,10 +332,37 @@ def startup(folder):
     return {"settle_us": (settled - pd_edge) * 1e6}
 
 
+def overload(folder):
+    data = read_table(os.path.join(folder, "overload.dat"), ["time", "vd", "vin", "rrl_in", "phi1_in"])
+    time, vd = data["time"], data["vd"]
+    logic_high = data["rrl_in"].max()
+    edges = crossings(time, data["phi1_in"], logic_high / 2)
+    period = clock_period(time, data["phi1_in"])
+    overload_end = falling_edge(time, data["vin"], data["vin"].max() / 2)
+    loop_off = falling_edge(time, data["rrl_in"], logic_high / 2)
+    loop_on = rising_edge(time, data["rrl_in"], logic_high / 2)
+    if not overload_end < loop_off < loop_on:
+        raise MeasureError("the overload, loop-off and loop-on events are out of order")
+
+    # ripple recovery after the overload, judged up to the loop-off edge
+    before_off = time <= loop_off
+    recovery = ripple_settle_time(time[before_off], vd[before_off], overload_end, RIPPLE_SETTLED, edges, period=period)
+    settled = window_average(time, vd, loop_off - period, loop_off)
+    held = window_average(time, vd, loop_on - period, loop_on)
+    final = window_average(time, vd, time[-1] - period, time[-1])
+    return {
+        "overload_recovery_us": recovery * 1e6,
+        "loop_off_ripple_mv": peak_to_peak(time, vd, loop_on - period, loop_on) * 1e3,
+        "loop_on_settle_us": ripple_settle_time(time, vd, loop_on, RIPPLE_SETTLED, edges, period=period) * 1e6,
+        "loop_off_shift_uv": abs(held - settled) / NOMINAL_GAIN * 1e6,
+        "loop_on_shift_uv": abs(final - held) / NOMINAL_GAIN * 1e6,
+    }
+
+
 BENCHES = {
     "function": function, "gain": gain, "cmgain": cmgain, "swing": swing, "thd": thd, "psrr": psrr,
     "psrr_hf": psrr_hf, "offset": offset, "powerdown": powerdown, "cmstep": cmstep, "loop": loop,
-    "startup": startup,
+    "startup": startup, "overload": overload,
 }
 
 

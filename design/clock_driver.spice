@@ -1,4 +1,4 @@
-.subckt clock_driver vdda vssa phi1 phi2 en rst rrl_en c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb hold holdb clk2x pd
+.subckt clock_driver vdda vssa phi1 phi2 en rst rrl_en c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb hold clk2x pd
 
 * All pfets have l=0.25. At 0.15 a pfet leaks about 60 nA/um at ff_hot, which
 * would take most of the power-down budget with en low.
@@ -124,13 +124,11 @@ Xrstsb_n rstsb rsts_a vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.
 Xrstsb_p rstsb rsts_a vdda vdda sky130_fd_pr__pfet_01v8 w=12.24 l=0.25 ad=3.5496 as=3.5496 pd=25.06 ps=25.06 $ 300 fF line
 
 * RIPPLE-LOOP HOLD
-* hold = rsts or not rrl_en. It follows rsts, so the integrator starts with the output short's release.
+* hold = rsts or not rrl_en. It follows rsts, and the loop adds its own release delay.
 Xhold_na hold rstsn hold_s vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 25 fF line
 Xhold_nb hold_s rrl_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 25 fF line
 Xhold_pa hold rstsn vdda vdda sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 25 fF line
 Xhold_pb hold rrl_en vdda vdda sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 25 fF line
-Xholdb_n holdb hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 25 fF line
-Xholdb_p holdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 25 fF line
 
 * ESTIMATED WIRE LOADS, TO BE REMOVED ONCE DRAWN
 Cwire_c1 c1 vssa 20f
@@ -146,7 +144,6 @@ Cwire_rstvb rstvb vssa 20f
 Cwire_rsts rsts vssa 20f
 Cwire_rstsb rstsb vssa 20f
 Cwire_hold hold vssa 20f
-Cwire_holdb holdb vssa 20f
 Cwire_clk2x clk2x vssa 10f
 Cwire_pd pd vssa 10f
 Cwire_u1 u1 vssa 5f

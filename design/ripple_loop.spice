@@ -1,7 +1,7 @@
-.subckt ripple_loop vdda vssa outp outn o1p o1n c1 c1b c2 c2b hold holdb ibn_rrl vcm_out
+.subckt ripple_loop vdda vssa outp outn o1p o1n c1 c1b c2 c2b hold ibn_rrl vcm_out
 
-* The loop is first order with tau_rrl = Cc Cint / (Gm3 Cs) = 10 pF x 2 pF / (4 uS x 0.5 pF) = 10 us at tt.
-* It scales with the MIM capacitors and with res_high_po through Gm3, so it runs about 1.2 times longer at ss.
+* The loop is first order with tau_rrl = Cc Cint / (Gm3 Cs) = 10 pF x 2 pF / (5.5 uS x 0.5 pF) = 7.3 us at tt.
+* It scales with the MIM capacitors and with res_high_po through Gm3, so it runs about 1.4 times longer at ss_cold.
 
 * BIAS MASTERS
 XMB1 ibn_rrl ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 0.5 uA unit, W/L of 1/2 so the tails need only 0.1 V
@@ -33,12 +33,32 @@ XM4 yp vbq vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps
 XCIP xp yn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                                     $ 2 pF, bottom plate on the output
 XCIN xn yp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+* DELAYED RELEASE
+* The integrator is released about 20 us after hold falls, once the output has settled from the
+* reset. Released at once, the output's settling step reaches it as 0.55 dVout Cs / Cint and with
+* 1 V out drives Gm3 near the end of its range.
+XDC dly vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                                     $ 1 pF, 0.05 uA reaches the trip in about 20 us at tt
+XDP1 dly_1 pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ five units in series, about 0.05 uA
+XDP2 dly_2 pbs dly_1 vdda sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP3 dly_3 pbs dly_2 vdda sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP4 dly_4 pbs dly_3 vdda sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP5 dly pbs dly_4 vdda sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN dly hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ empties the 1 pF within the reset
+XWN wait dly vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ long, limits the current while dly ramps through the trip
+XWP wait dly vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNA holdib hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ NOR of hold and wait
+XLNB holdib wait vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPA holdib_s hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XLPB holdib wait holdib_s vdda sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XINV holdi holdib vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ four switch gates
+XIPV holdi holdib vdda vdda sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.493 as=0.493 pd=3.98 ps=3.98
+
 * HOLD SWITCHES
 * Closing them puts the integrator in unity feedback, so Cint holds no charge and the inputs sit at the output common mode.
-Xhp_n xp hold yn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, little charge on Cint at release
-Xhp_p xp holdb yn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhn_n xn hold yp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhn_p xn holdb yp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhp_n xp holdi yn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, little charge on Cint at release
+Xhp_p xp holdib yn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhn_n xn holdi yp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhn_p xn holdib yp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT COMMON MODE
 * Back-to-back lvt PMOS to vcm_out hold the input common mode against junction leakage once the hold opens.
@@ -64,7 +84,7 @@ XMGT1 gs1 ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 a
 XMGT2 gs2 ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG1 gn yp gs1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ lvt for tail headroom under vcm_out
 XMG2 gp yn gs2 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRG gs1 gs2 vssa sky130_fd_pr__res_high_po w=0.35 l=400                                                  $ 400 kOhm, Gm3 near 4 uS and linear to 0.25 V a side
+XRG gs1 gs2 vssa sky130_fd_pr__res_high_po w=0.35 l=250                                                  $ 250 kOhm, Gm3 near 5.5 uS and linear to 0.15 V a side
 XMGS1 gn pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ returns the 1 uA, only the difference leaves
 XMGS2 gp pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -94,6 +114,9 @@ Cwo1p o1p vssa 10f
 Cwo1n o1n vssa 10f
 Cwvbq vbq vssa 10f
 Cwpbs pbs vssa 10f
+Cwdly dly vssa 5f
+Cwholdi holdi vssa 5f
+Cwholdib holdib vssa 5f
 Cwibn ibn_rrl vssa 20f
 
 .ends

@@ -672,3 +672,47 @@ def test_noise_table_short_raw_file_fails(tmp_path):
 def test_noise_table_missing_raw_file_fails(tmp_path):
     with pytest.raises(noise_table.TableError):
         noise_table.read_raw(str(tmp_path / "none.raw"))
+
+
+# OVERLOAD AND LOOP TOGGLE
+def overload_table(path, time, order=(212e-6, 312e-6, 412e-6)):
+    overload_end, loop_off, loop_on = order
+    vin = np.where((time > 100e-6) & (time < overload_end), 50e-3, 0.0)
+    rrl = np.where((time > loop_off) & (time < loop_on), 0.0, 1.8)
+    vd = 0.1 + np.where(time >= loop_off, 1e-3, 0.0) + np.where(time >= loop_on, 2e-3, 0.0)
+    vd = vd + np.where((time > 100e-6) & (time < overload_end), 1.2, 0.0)
+    # 100 mV pp decaying from the end of the overload and from the loop's return, 200 mV pp while it is off
+    vd = vd + np.where(time >= overload_end, 0.05 * np.exp(-np.maximum(time - overload_end, 0) / 10e-6), 0.0) * triangle(time, 1.0)
+    vd = vd + np.where((time > loop_off) & (time < loop_on), triangle(time, 0.1), 0.0)
+    vd = vd + np.where(time >= loop_on, 0.05 * np.exp(-np.maximum(time - loop_on, 0) / 10e-6), 0.0) * triangle(time, 1.0)
+    write_table(path, {"time": time, "vd": vd, "vin": vin, "rrl_in": rrl, "phi1_in": square_phase(time)})
+
+
+def test_overload_bench_of_known_recoveries(tmp_path):
+    # each decay starts 12 us past a phase edge, as in the settling tests, so each reads 41.5 us
+    time = np.linspace(0, 520e-6, 520001)
+    overload_table(tmp_path / "overload.dat", time)
+    figures = measure.overload(str(tmp_path))
+    assert figures["overload_recovery_us"] == pytest.approx(41.5, abs=0.01)
+    assert figures["loop_on_settle_us"] == pytest.approx(41.5, abs=0.01)
+    assert figures["loop_off_ripple_mv"] == pytest.approx(200, rel=1e-3)
+    assert figures["loop_off_shift_uv"] == pytest.approx(10, abs=0.05)
+    assert figures["loop_on_shift_uv"] == pytest.approx(20, abs=0.05)
+
+
+def test_overload_bench_with_events_out_of_order_fails(tmp_path):
+    time = np.linspace(0, 520e-6, 52001)
+    overload_table(tmp_path / "overload.dat", time, order=(412e-6, 212e-6, 312e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.overload(str(tmp_path))
+
+
+def test_overload_bench_without_its_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.overload(str(tmp_path))
+
+
+def test_overload_bench_garbled_table_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "garbled_ripple.dat"), tmp_path / "overload.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.overload(str(tmp_path))
