@@ -228,6 +228,6 @@ Xreset_n vgn rstv vcm_in vcm_in sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * ANTENNA DIODE
 * In the substrate outside the deep n-well, so rstv at 0 V leaves it at zero bias.
-Xant_rstv vssa rstv sky130_fd_pr__diode_pw2nd_05v5 area=2.025e11 perim=1.8e6   $ kit minimum, limit 845 against the 577 of the rstv line
+Xant_rstv vssa rstv sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8   $ kit minimum, limit 845 against the 577 of the rstv line
 
 .ends capacitor_array

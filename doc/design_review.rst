@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan, and again later from a second reading. The table keeps each case that held, what was done about it, and the bench, row or calculation that covers it. Rows named here are rows of ``signoff/chopamp.toml`` or of the locked limits it includes.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan, again later from a second reading, and a third time on the extracted design and the plan beyond the specification (R22 to R36). The table keeps each case that held, what was done about it, and the bench, row or calculation that covers it. Rows named here are rows of ``signoff/chopamp.toml`` or of the locked limits it includes.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,78 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Overstates the model's low-frequency noise
      - The model carries k_f as fitted, so its records and the prediction are an upper bound for the chopped amplifier. k_w stands for the chopped baseband floor. Both are stated in the model's note and the datasheet.
      - Row ``model_rms``; the datasheet's list of what was not verified.
+   * - R22
+     - At ss_cold with +-8 mV DC in, CMFB2's lvt pairs (linear over about +-0.1 V) let the low output sit near 0.66 V while the high one carried the whole swing. The output common mode moved from 0.73 to 1.06 V, and THD reached -56.8 dB at 12 mV.
+     - Costs half of the output range
+     - CMFB2 senses the output common mode at the middle of two 1.9 MOhm res_high_po resistors into one lvt pair, so the sense is linear over the whole output swing. With +-10 mV in, the common mode moves at most 4.0 mV over the four corners, against 347.8 mV at ss_cold before.
+     - Project rows ``swing_gain``, ``swing_cm`` (every corner) and ``thd`` (ss_cold); ``make thd-corners`` for the other corners.
+   * - R23
+     - At ss_cold the gain dipped to 39.935 dB at 0.8 and 0.9 V of detector common mode, between the rows at 0.1 and 1.0 V, and read 39.79 dB at 0.8 V with a 10 kOhm source.
+     - Costs margin
+     - A row at 0.85 V. The datasheet states the source resistance that keeps the gain row, from ``make source-range``.
+     - Project row ``gain_cm_mid`` (every corner).
+   * - R24
+     - With a 40 kHz clock, the worst of six mismatch samples read 242 mV pp of ripple at ff_hot without the ripple-reduction loop.
+     - Product failure for a slow clock
+     - The ripple-reduction loop, and the datasheet states the clock range from ``make clock-range``.
+     - Project row ``rrl_ripple``; ``make clock-range``, recorded in the datasheet.
+   * - R25
+     - Magic's antennacheck found five violations on the core: c1 and c2 on metal3 and metal4 at the output-chopper gates and rstv on metal2 at the reset switches.
+     - Blocks tape-out
+     - The kit's pw2nd diode at those gates, in schematic and layout.
+     - Project row ``antenna`` in ``signoff/core.toml`` (Magic's antennacheck on the built core, at most 0).
+   * - R26
+     - The kit's fill generator would put metal over the array, vg and the pair, which raises vg's capacitance by 44 %.
+     - Costs noise and gain margin after chip assembly
+     - Open. The fill-blocking layer goes in with the redrawn core.
+     - Not covered yet.
+   * - R27
+     - 37 % of the core's box is empty, the cascodes are drawn side by side and the array's mirrored units split 66/34.
+     - Costs area and small offset and gain terms
+     - Open. The core is redrawn with the whole amplifier.
+     - Not covered yet; ``core.area_um2`` records today's area.
+   * - R28
+     - The model's k_f is the static amplifier's 1/f term, which chopping moves to 50 kHz.
+     - The model's headline figure does not describe the product
+     - Open. Taken with the polarimetric pair and the chopped model.
+     - Not covered yet.
+   * - R29
+     - The model's record and its prediction use the same k_w and k_f, and every corner uses one seed, so rms_err_pct reads 7.6 % everywhere.
+     - A row that can only catch a broken generator
+     - Open. Taken with the chopped model.
+     - Not covered yet.
+   * - R30
+     - The record called Dicke is a calibrated total-power record.
+     - Misnames the figure a radiometer designer reads first
+     - Open. Taken with the chopped model.
+     - Not covered yet.
+   * - R31
+     - The reset test compared int'(edges), which turns X into 0, and sampled only at clock edges, so a sequencer without its counter clear passed.
+     - A gate that cannot fail on its case
+     - 4-state compares in the sequencer and the test, outputs watched on every change from time 0, rdy required to rise, and the test run on the RTL and on the synthesised netlist with the kit's cell models. The flow writes under the run's own folder.
+     - Row ``seq_reset``; the planted fault ``no_counter_clear.patch``, caught by it.
+   * - R32
+     - The demodulating chopper pumps 2 Cs Vos_int into the integrator at every edge, so the loop settles at 2 Vos_int pp of ripple. A small integrator pair gives near 15 mV pp in the worst of 30 samples.
+     - Blocks the loop's ripple row
+     - The integrator pair is two 60/2 NMOS (120 um2 each) with 4/20 PMOS loads, for a sigma near 0.45 mV. A 50 mV overload of 100 us is recovered without a reset, and ``make overload`` records it at ss_hot.
+     - Project row ``rrl_ripple`` (30 samples with the integrator's own mismatch, every corner); ``make overload``.
+   * - R33
+     - Five times the cascode area reads 14.8 to 19.3 uV at ss_cold, against the 10 uV stretch row.
+     - The stretch row cannot be met as planned
+     - Open. Taken with the redrawn core.
+     - Stretch row ``offset_10uv``, listed in ``signoff/pending``.
+   * - R34
+     - With tau_rrl near 20 us the ripple has not settled at rdy at the slow corners, and the release kicks the loop with the output's settling step.
+     - Blocks the ripple row at rdy
+     - tau_rrl near 7.3 us at tt, a Gm3 range of 1 uA a side at tt and 0.7 uA at ss_cold, and the integrator released about 20 us after the reset, once the output has settled. At +-10 mV in, 5 of 60 runs at ss_cold still hold 5.2 to 5.6 mV at 100 us, from the output's re-settling after each phase edge, which the loop cannot see.
+     - Project rows ``rrl_settle`` (every corner, 30 samples) and ``rrl_settle_10mv`` (ss_cold, +-10 mV in).
+   * - R35
+     - The planned rows take about 170 run-minutes, near 29 minutes of CI on 8 cores.
+     - Costs the margin of the 30-minute aim
+     - The offset bench stays at 100 us. Distortion runs at ss_cold only, and its other corners, the clock and source ranges, the overload and the loop-off runs are make targets, recorded.
+     - The CI wall time and core count that ``.ci/run`` prints and the README records.
+   * - R36
+     - The pair cannot share the whole clock driver, because each channel's input-chopper lines and reset drivers follow its own rst.
+     - Blocks the single-channel mode
+     - Open. Taken with the polarimetric pair.
+     - Not covered yet.

@@ -156,3 +156,66 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: the residual offset reads 23.0 uV (abs(mean) + 3 sigma, ss_cold, extracted core) against the stretch goal of 10 uV.
 - Cause: the unchopped cascode pairs. At tt their threshold differences have a sigma of 0.97 mV (NMOS 20/2) and 2.07 mV (PMOS 20/1) at 3 uA, and 10 mV in series with one cascode gate moves the offset by 67.7 uV and 11.7 uV, on the schematic. That predicts a sigma of 7.0 uV, against 6.9 uV from the 30 samples at tt. These were scratch runs, not kept.
 - Fix: none. About five times the cascode area, or a chopper around the cascodes, would be needed. The row is a stretch row and gates nothing.
+
+## Output common mode rode up with the signal
+- Failure: with +-10 mV DC in at ss_cold, the output common mode moved 347.8 mV from its value at zero input, with the outputs at 0.576 and 1.575 V (swing bench, extracted core).
+- Cause: CMFB2 compared each output with vcm_out in its own lvt pair, linear over about +-0.1 V, so past that the low side stopped pulling and the high side carried the whole swing.
+- Fix: two 1.9 MOhm res_high_po resistors average the outputs into one lvt pair. The shift is 0.30 mV at ss_cold and at most 4.0 mV over the four corners. The class-A stage loses about 4 dB of gain to the resistors, and the differential loop still has 65 dB at 10 Hz.
+
+## Distortion at ss_cold after the common-mode fix
+- Failure: THD at 8 mV peak and 1 kHz moved from -74.30 to -72.33 dB at ss_cold, still inside the -70 dB row.
+- Cause: not the averaging resistors (four times their value reads -72.34 dB) nor the output common mode (+-80 mV reads -73.7 and -73.5 dB). The schematic core reads -74.27 dB, and doubling the feedback chopper's switch widths reads -82.30 dB, so the switches' on-resistance, which moves with the output level at ss_cold, sets it. These were runs on copies of the decks.
+- Fix: none yet. Wider feedback-chopper switches go with the redrawn core.
+
+## Ripple-loop tails starved of headroom
+- Failure: at tt the loop's tails carried 0.84, 0.42 and 0.87 uA for 1, 0.5 and 1 uA, and Gm3's return sources pushed 0.11 uA a side into o1p and o1n with the integrator at zero.
+- Cause: bias units of nfet 2/16 left the tails 0.13 to 0.14 V under the pair's sources.
+- Fix: units of nfet 4/8 and wider pairs. The tail and return currents then match within 1 to 2.4 %.
+
+## Integrator common mode weak at ss_cold
+- Failure: the integrator's common-mode loop had a DC gain of 7.5 at ss_cold, with 0.03 V across its sense pair (schematic of the loop alone).
+- Cause: PMOS loads of 2/20 ran out of headroom at 1.62 V and -40 C.
+- Fix: loads of 4/20, with a loop gain of 45 and about 80 deg of margin.
+
+## Noise with the ripple loop above the hand estimate
+- Failure: the noise row read 33.32 nV/rtHz at ss_hot with the loop in place (rrl_en low), against 32.2 expected.
+- Cause: Gm3's two 1 uA tails sit in moderate inversion about 0.19 V under vcm_out and each adds 5.3 nV/rtHz at the input. A 0.75 uA tail would have lowered it but left Gm3 under its 0.6 uA range at ss_cold.
+- Fix: longer PMOS return sources (1/12 units), 33.27 nV/rtHz. Raising Gm3's input common mode, so that its tails can run in strong inversion, was not built.
+
+## Edge glitches in the ripple settling figure
+- Failure: with +-10 mV in at ff_hot the settling figure never settled, because 33 mV spikes followed every phase edge.
+- Cause: the output re-settles after each edge in proportion to its own level, with or without the loop.
+- Fix: the settling measure leaves out 1 us after each phase edge. The ripple rows read the plain peak-to-peak.
+
+## Ripple loop slower than its time constant at ss_cold
+- Failure: with 400 kOhm of degeneration, the worst sample at ss_cold read 4.01 mV of ripple at 100 us against 5 mV, and was still falling by a factor of about 0.6 every 10 us.
+- Cause: Gm3 at the high-resistor corner put tau_rrl near 20 us at ss_cold, against 12.5 us estimated, so the window read a loop that had not settled.
+- Fix: 250 kOhm of degeneration, for about 7.3 us at tt. The worst sample at ss_cold then reads 2.78 mV.
+
+## Ripple settling with +-10 mV in at ss_cold
+- Failure: the row rrl_settle_10mv is missed in three attempts, each over samples at +10 and -10 mV at ss_cold:
+  - first loop with the old common-mode sense: 7 of 12 runs did not settle, with 6.0 to 15.8 mV at 100 us and the high output within 6 mV of vdda;
+  - with the resistive common-mode sense: 5 of 60 runs did not settle;
+  - with the integrator released 20 us after the reset and tau_rrl near 7 us: 5 of 60 runs did not settle, with 5.2 to 5.6 mV at 100 us, and the others settled in 58 to 78 us.
+- Cause: the first two were the release kick, which drove a 0.9 V pp triangle onto the 1 V output. In the third the loop has settled, and what remains is the output's re-settling after each phase edge, about 10 mV decaying to 6 mV over every half period at 1 V out. It is there with the loop held, and it repeats with the same sign at both edges, so the demodulating chopper cannot see it.
+- Fix: none yet. The row stays in signoff/pending. It needs the feedback path to settle faster, which goes with the redrawn core.
+
+## Core LVS after the antenna diodes
+- Failure: LVS of the core failed once the diodes were placed in the OTA.
+- Cause: the diode generator left its own FIXED_BBOX on the ota cell, which moved the OTA in the core.
+- Fix: the property is cleared before the cell is saved.
+
+## Antenna check that saw three of five violations
+- Failure: Magic's antennacheck on the hierarchical core found three violations, not the five on the flat layout.
+- Cause: it checks each gate net once, from the first gate that it reaches, and on c1 and c2 that is the feedback chopper's, whose metal3 never reaches the OTA's drops.
+- Fix: the antenna bench flattens the core first.
+
+## Sequencer outputs unknown at power-up
+- Failure: the reset test, once it watched the outputs from time 0, found four unknown output values on the RTL and two on the synthesised netlist with en low from the start.
+- Cause: the output registers clear on the falling edge of en, and with en low from power-up they see no edge until the first clock.
+- Fix: en also gates the outputs (rst is held high and rdy low while en is low). The path from en to rdy through the gate leaves 0.128 ns of setup slack against the flow's 5 ns bound on en.
+
+## Antenna diodes sized in the layout's units
+- Failure: once the antenna diodes were in, the loop bench found no unity-gain crossing at ss_hot and ff_hot, with 0.98 mA from the supply at the operating point and o1p and o1n near vdda.
+- Cause: the schematic gave the diodes area=2.025e11 and perim=1.8e6, Magic's units, which ngspice reads as a diode of 2e11 um2. The bench's schematic copy of the first stage then leaked hard on c1, c2 and rstv at 85 C. The extracted core carries 0.2025 and 1.8 and was not affected.
+- Fix: the schematic gives area=0.2025 perim=1.8, in the kit's ngspice units, and LVS still matches.
