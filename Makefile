@@ -21,11 +21,12 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout-plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds core doc/core_layout.png
 
-# Datasheet plots from the folder of the last `make test`, with a Python that has matplotlib
+# Datasheet plots from the folders of the last `make test` and `make ripple-loop-off`, with a Python that has matplotlib
 PLOT_PYTHON ?= python3
 datasheet-plots:
 	@test -f build/signoff/chopamp/report.json || { echo "run make test first"; exit 1; }
-	$(PLOT_PYTHON) doc/plot_datasheet.py build/signoff/chopamp doc
+	@test -d build/ripple_loop_off/spec || { echo "run make ripple-loop-off first"; exit 1; }
+	$(PLOT_PYTHON) doc/plot_datasheet.py build/signoff/chopamp doc build/ripple_loop_off
 
 # Main job: the whole amplifier with the sequencer at the typical corner
 function: all
@@ -62,7 +63,7 @@ clock-range: all
 	@signoff sim signoff/chopamp.toml gain --corner tt,ff_hot --at clock_period=$(CLOCK_PERIODS) -j 2 \
 		--out build/clock_range/gain > build/clock-range-gain.log 2>&1; status=$$?; cat build/clock-range-gain.log; \
 		[ $$status -eq 0 ] || exit $$status; \
-		signoff sim signoff/chopamp.toml offset --corner tt,ff_hot --at clock_period=$(CLOCK_PERIODS) --samples 30 -j 2 \
+		signoff sim signoff/chopamp.toml offset --corner tt,ff_hot --at clock_period=$(CLOCK_PERIODS) --at vin=0 --samples 30 \
 		--out build/clock_range/offset > build/clock-range-offset.log 2>&1; status=$$?; cat build/clock-range-offset.log; exit $$status
 
 # Gain with 5 and 10 kOhm of source resistance at ss_cold
@@ -73,7 +74,7 @@ source-range: all
 
 # Offset and ripple with the ripple-reduction loop held, every corner, for comparison with the rows
 ripple-loop-off: all
-	signoff sim signoff/chopamp.toml offset --corner tt,ss_cold,ss_hot,ff_hot --at rrl=0 --out build/ripple_loop_off | tee build/ripple-loop-off.log
+	signoff sim signoff/chopamp.toml offset --corner tt,ss_cold,ss_hot,ff_hot --at rrl=0 --at vin=0 --out build/ripple_loop_off | tee build/ripple-loop-off.log
 
 # Ripple recovery after a 50 mV overload, and rrl_en switched off and on, six samples at ss_hot
 overload: all

@@ -1,7 +1,7 @@
 .subckt ripple_loop vdda vssa outp outn o1p o1n c1 c1b c2 c2b hold ibn_rrl vcm_out
 
-* The loop is first order with tau_rrl = Cc Cint / (Gm3 Cs) = 10 pF x 2 pF / (5.5 uS x 0.5 pF) = 7.3 us at tt.
-* It scales with the MIM capacitors and with res_high_po through Gm3, so it runs about 1.4 times longer at ss_cold.
+* The loop is first order with tau_rrl = Cc Cint / (Gm3 Cs) = 10 pF x 2 pF / (5 uS x 0.5 pF) = 8 us at tt.
+* It scales with the MIM capacitors and with res_high_po through Gm3, so it runs longer at the slow corners.
 
 * BIAS MASTERS
 XMB1 ibn_rrl ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 0.5 uA unit, W/L of 1/2 so the tails need only 0.1 V
@@ -34,10 +34,10 @@ XCIP xp yn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                             
 XCIN xn yp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * DELAYED RELEASE
-* The integrator is released about 20 us after hold falls, once the output has settled from the
-* reset. Released at once, the output's settling step reaches it as 0.55 dVout Cs / Cint and with
+* The integrator is released 10 to 20 us after hold falls (ff_hot to ss_cold), once the output has
+* mostly settled from the reset. Released at once, the output's settling step reaches it as 0.55 dVout Cs / Cint and with
 * 1 V out drives Gm3 near the end of its range.
-XDC dly vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                                     $ 1 pF, 0.05 uA reaches the trip in about 20 us at tt
+XDC dly vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                                     $ 1 pF, about 0.05 uA reaches the trip in 10 to 20 us
 XDP1 dly_1 pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ five units in series, about 0.05 uA
 XDP2 dly_2 pbs dly_1 vdda sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP3 dly_3 pbs dly_2 vdda sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -84,7 +84,7 @@ XMGT1 gs1 ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 a
 XMGT2 gs2 ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG1 gn yp gs1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ lvt for tail headroom under vcm_out
 XMG2 gp yn gs2 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRG gs1 gs2 vssa sky130_fd_pr__res_high_po w=0.35 l=250                                                  $ 250 kOhm, Gm3 near 5.5 uS and linear to 0.15 V a side
+XRG gs1 gs2 vssa sky130_fd_pr__res_high_po w=0.35 l=250                                                  $ 250 kOhm and 2/gm of the pair, Gm3 near 5 uS, linear to 0.15 V a side
 XMGS1 gn pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ returns the 1 uA, only the difference leaves
 XMGS2 gp pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -205,7 +205,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R34
      - With tau_rrl near 20 us the ripple has not settled at rdy at the slow corners, and the release kicks the loop with the output's settling step.
      - Blocks the ripple row at rdy
-     - tau_rrl near 7.3 us at tt, a Gm3 range of 1 uA a side at tt and 0.7 uA at ss_cold, and the integrator released about 20 us after the reset, once the output has settled. At +-10 mV in, 5 of 60 runs at ss_cold still hold 5.2 to 5.6 mV at 100 us, from the output's re-settling after each phase edge, which the loop cannot see.
+     - tau_rrl near 8 us at tt, a Gm3 range of 1 uA a side at tt and 0.7 uA at ss_cold, and the integrator released 10 to 20 us after the reset, once the output has mostly settled. At +-10 mV in, 5 of 60 runs at ss_cold still hold 5.2 to 5.6 mV at 100 us, from the output's re-settling after each phase edge, which the loop cannot see.
      - Project rows ``rrl_settle`` (every corner, 30 samples) and ``rrl_settle_10mv`` (ss_cold, +-10 mV in).
    * - R35
      - The planned rows take about 170 run-minutes, near 29 minutes of CI on 8 cores.

@@ -120,6 +120,29 @@ def noise(run, out):
     save(figure, out, "datasheet_noise.png")
 
 
+# RIPPLE WITH THE LOOP HELD AND RUNNING
+def ripple(run, held, out, corner="ff_hot"):
+    logs = glob.glob(os.path.join(held, f"spec/offset/{corner}_rrl_0.0_vin_0.0_sample_*/post.log"))
+    if len(logs) != 30:
+        raise SystemExit(f"expected 30 samples with the loop held at {corner}, found {len(logs)}")
+    worst = max(logs, key=lambda log: figures(log)["ripple_mv"])
+    sample = re.search(r"_sample_(\d+)/", worst).group(1)
+    running = os.path.join(run, f"spec/offset/{corner}_sample_{sample}/offset.dat")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    for axes, path, label in [(top, os.path.dirname(worst) + "/offset.dat", "rrl_en low"),
+                              (bottom, running, "rrl_en high")]:
+        data = table(path)
+        axes.plot(data["time"] * 1e6, data["vd"] * 1e3, color="black", lw=0.6)
+        axes.set_ylabel("outp - outn (mV)")
+        axes.set_title(f"{label}, {corner}, sample {sample}", fontsize=8)
+        axes.grid(alpha=0.3)
+    top.set_ylim(-150, 150)
+    bottom.set_ylim(-15, 15)
+    bottom.set_xlim(0, 100)
+    bottom.set_xlabel("time (us), reset released at 12 us")
+    save(figure, out, "datasheet_ripple.png")
+
+
 # DICKE RECORD
 def dicke(run, out):
     folder = os.path.join(run, "spec/model/tt")
@@ -143,11 +166,13 @@ def dicke(run, out):
 def main(argv):
     run = argv[1] if len(argv) > 1 else "build/signoff/chopamp"
     out = argv[2] if len(argv) > 2 else "doc"
+    held = argv[3] if len(argv) > 3 else "build/ripple_loop_off"
     wakeup(run, out)
     gain(run, out)
     noise(run, out)
     offset(run, out)
     dicke(run, out)
+    ripple(run, held, out)
 
 
 if __name__ == "__main__":

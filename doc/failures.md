@@ -190,13 +190,13 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 ## Ripple loop slower than its time constant at ss_cold
 - Failure: with 400 kOhm of degeneration, the worst sample at ss_cold read 4.01 mV of ripple at 100 us against 5 mV, and was still falling by a factor of about 0.6 every 10 us.
 - Cause: Gm3 at the high-resistor corner put tau_rrl near 20 us at ss_cold, against 12.5 us estimated, so the window read a loop that had not settled.
-- Fix: 250 kOhm of degeneration, for about 7.3 us at tt. The worst sample at ss_cold then reads 2.78 mV.
+- Fix: 250 kOhm of degeneration, for about 8 us at tt by hand, and the integrator released 10 to 20 us after the reset. The worst sample at ss_cold then reads 2.78 mV.
 
 ## Ripple settling with +-10 mV in at ss_cold
 - Failure: the row rrl_settle_10mv is missed in three attempts, each over samples at +10 and -10 mV at ss_cold:
   - first loop with the old common-mode sense: 7 of 12 runs did not settle, with 6.0 to 15.8 mV at 100 us and the high output within 6 mV of vdda;
   - with the resistive common-mode sense: 5 of 60 runs did not settle;
-  - with the integrator released 20 us after the reset and tau_rrl near 7 us: 5 of 60 runs did not settle, with 5.2 to 5.6 mV at 100 us, and the others settled in 58 to 78 us.
+  - with the integrator released 10 to 20 us after the reset and tau_rrl near 8 us: 5 of 60 runs did not settle, with 5.2 to 5.6 mV at 100 us, and the others settled in 58 to 78 us.
 - Cause: the first two were the release kick, which drove a 0.9 V pp triangle onto the 1 V output. In the third the loop has settled, and what remains is the output's re-settling after each phase edge, about 10 mV decaying to 6 mV over every half period at 1 V out. It is there with the loop held, and it repeats with the same sign at both edges, so the demodulating chopper cannot see it.
 - Fix: none yet. The row stays in signoff/pending. It needs the feedback path to settle faster, which goes with the redrawn core.
 
