@@ -117,7 +117,7 @@ The core measures 314.8 by 312.6 um (98,399 um2), with zero DRC errors in Magic'
 
 A sense capacitor on each output feeds the triangle's slope through a demodulating chopper into an integrator, and Gm3 returns a correcting current through a modulating chopper into the first stage's output, so the chopped offset current is nulled where it arises. The loop's time constant is about 8 us at tt, a hand figure. The integrator is held while rst is asserted and while rrl_en is low, and it is released 10 to 20 us after the reset ends, once the output has mostly settled.
 
-The ripple with the loop held and running is in the table above. When rrl_en falls while the amplifier runs, the integrator is shorted at once, the correction current stops, and within a chopper period the output carries its uncorrected ripple again. When rrl_en rises, the integrator waits its release delay of 10 to 20 us and the loop settles from zero. The period-averaged output moves by less than 0.6 uV referred to the input at either edge. A 50 mV overload of 100 us drives both outputs to their limits, and the loop recovers without a reset. `make overload` ran both cases at ss_hot over six mismatch samples on 2026-12-20, extracted core:
+The ripple with the loop held and running is in the table above. When rrl_en falls while the amplifier runs, the integrator is shorted at once, the correction current stops, and the output returns to its uncorrected ripple. When rrl_en rises, the integrator waits its release delay of 10 to 20 us and the loop settles from zero. The period-averaged output moves by less than 0.6 uV referred to the input at either edge. A 50 mV overload of 100 us drives both outputs to their limits, and the loop recovers without a reset. `make overload` ran both cases at ss_hot over six mismatch samples on 2026-12-20, extracted core:
 
 | Case | Worst of six samples | Range |
 |---|---|---|
@@ -135,7 +135,16 @@ The feedback settling resistors match a 5 kOhm source. With 10 kOhm a side the g
 
 The output common mode is sensed through a resistive average, so with +-10 mV in the outputs reach 0.230 and 1.228 V at ss_cold (table above). The detector's common mode may lie from 0.1 to 1.0 V.
 
-CLOCK_DATASHEET
+The chopper clock may run from 40 to 60 kHz. `make clock-range` ran the gain bench and the offset bench (30 samples, loop running) at both ends, at tt and ff_hot, on 2026-12-20 with the core extracted. The slow corners were not run at these clocks.
+
+| Clock | Corner | Gain at 1 kHz (dB) | Worst ripple (mV pp) | Worst ripple settling (us) |
+|---|---|---|---|---|
+| 40 kHz | tt | 39.971 | 2.58 | 64.5 |
+| 40 kHz | ff_hot | 39.961 | 2.33 | 54 |
+| 60 kHz | tt | 39.971 | 2.40 | 56.2 |
+| 60 kHz | ff_hot | 39.959 | 2.22 | 46.7 |
+
+Without the loop the ripple grows with the half period. Before the loop was added, the worst of 30 samples read 237.9 mV at 40 kHz and ff_hot, over the 235 mV that the row ripple_with_leakage allows.
 
 ## Curves
 
@@ -155,7 +164,11 @@ Residual offset of the 30 mismatch samples at each corner (offset bench, extract
 
 ![Offset histogram](datasheet_offset.png)
 
-The plots are drawn by `doc/plot_datasheet.py` from the folder of that run (`make datasheet-plots`, with a Python that has matplotlib).
+Output of the offset bench for the sample with the largest ripple at ff_hot with the loop held (`make ripple-loop-off`), and the same sample with the loop running (extracted). The reset ends at 12 us, and the loop is released about 10 us later at this corner:
+
+![Ripple with the loop held and running](datasheet_ripple.png)
+
+The plots are drawn by `doc/plot_datasheet.py` from the folders of those runs (`make datasheet-plots`, with a Python that has matplotlib).
 
 ## Real-number model
 
