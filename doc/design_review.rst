@@ -211,7 +211,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The planned rows take about 170 run-minutes, near 29 minutes of CI on 8 cores.
      - Costs the margin of the 30-minute aim
      - The offset bench stays at 100 us. Distortion runs at ss_cold only, and its other corners, the clock and source ranges, the overload and the loop-off runs are make targets, recorded.
-     - The CI wall time and core count that ``.ci/run`` prints and the README records.
+     - The CI wall time and core count that ``.ci/run`` prints and the README records: 16 min 40 s on 8 cores and 109 CPU-minutes on a clean clone.
    * - R36
      - The pair cannot share the whole clock driver, because each channel's input-chopper lines and reset drivers follow its own rst.
      - Blocks the single-channel mode

@@ -251,9 +251,9 @@ The planted faults are patches under `tests/faults/`:
 
 | Run | Wall time | CPU time | Cores |
 |---|---|---|---|
-| `bash .ci/run` on a clean clone: install, build, 107 unit tests, both configurations with their faults | 7 min 28 s | 40 min | 8 |
+| `bash .ci/run` on a clean clone with an empty HOME: install, build, 169 unit tests, both configurations with their faults | 16 min 40 s | 109 min | 8 |
 
-Two earlier clean-clone runs with the same benches and 104 unit tests took 5 min 58 s (31 CPU-minutes) and 7 min 6 s (39 CPU-minutes), with identical figures. Before the model, sequencer and flow benches were added, clean-clone runs of the other benches took 8 min 44 s to 16 min 6 s and 53 to 97 CPU-minutes, with identical figures. The cause of that spread was not looked into. In trial runs of each bench alone on 2026-12-20, one gain run took 44 s at tt, the model bench about 1.5 minutes a corner, the sequencer bench 18 s, and the flow about 80 s on two cores. CI has not been timed on a two-core machine, where the 40 CPU-minutes of the last run would take at least 20 minutes.
+`.ci/run` prints the sign-off wall time and the core count on its last lines (983 s of sign-off on 8 cores in that run). Before the ripple-reduction loop and the range rows, clean-clone runs took 5 min 58 s to 7 min 28 s and 31 to 40 CPU-minutes. The new benches were timed in a whole run of `signoff run signoff/chopamp.toml` on 8 cores before CI, as the median of their runs under full load: an offset run took 16 s (180 runs, 60 of them for the row rrl_settle_10mv at +-10 mV), swing 32 s, thd 126 s, the antenna bench a few seconds in `signoff/core.toml`, and the sequencer bench 37 s with the synthesised netlist's reset test. The offset bench still ends at 100 us. CI has not been timed on a two-core machine, where the 109 CPU-minutes of this run would take nearly an hour, which is over the 30-minute aim.
 
 ## Tools
 

@@ -105,8 +105,6 @@ All figures come from `signoff run` on both configurations on this revision on 2
 | Phase margin, CMFB1 and CMFB2, worse of the two (deg) | 45 | 103.4 | 103.9 | 104.3 | 103.2 | CMFB1 schematic copy, CMFB2 extracted |
 | Bias start-up (us) | 20 | 2.7 | 3.8 | 5.1 | 2.5 | schematic |
 
-The phase margins come from the loop bench run alone on the same revision after the antenna diodes' sizes were corrected in the schematic (see doc/failures.md), because the whole run before it found no crossing at ss_hot and ff_hot.
-
 The residual offset misses the stretch goal of 10 uV at every corner. It comes from the two cascode pairs of the first stage, which sit outside the output chopper. At tt their threshold differences have a sigma of 0.97 mV (NMOS 20/2) and 2.07 mV (PMOS 20/1) at their 3 uA, and 10 mV in series with one cascode gate moves the offset by 67.7 uV (NMOS) and 11.7 uV (PMOS). Together that predicts a sigma of 7.0 uV, against 6.9 uV from the 30 samples at tt before the ripple-reduction loop. These figures come from scratch runs at tt (30 mismatch samples of the two pairs alone, and the offset bench on the schematic with the series source), which are not kept in the project.
 
 The core measures 314.8 by 312.6 um (98,399 um2), with zero DRC errors in Magic's and KLayout's decks, an LVS match and no antenna violation in Magic's antennacheck, from `signoff/core.toml` in the same run.
