@@ -201,4 +201,6 @@ In the same run, the sequencer's self-checking testbench ran it around the model
 - Density rules and chip-level fill were not run on the drawn core. Antennas were checked with Magic's antennacheck only.
 - The ripple-reduction loop, the second stage, the bias and the clock driver are not drawn.
 - The sequencer's routed layout was not checked with the kit's DRC deck.
-- The corners beyond the four above were run once with `make crossings` and are recorded in the README, not in CI.
+- The corners beyond the four above were run once with `make crossings`, before the ripple-reduction loop, the resistive common-mode sense and the antenna diodes, and are recorded in the README, not in CI.
+- The ripple settling with +-10 mV in misses its row in 5 of 60 runs at ss_cold (see the README). The clock range was run at tt and ff_hot only, and the overload and rrl_en cases at ss_hot only, over six samples.
+- The ripple-reduction loop's integrator noise is a hand figure, because the noise bench holds the loop.

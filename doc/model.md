@@ -83,20 +83,20 @@ Ten more seeds (2 to 11) of the 1/f case at 200 periods each gave a mean of 5.16
 
 ## Results
 
-From `signoff sim` of the model bench at each corner on 2026-12-20, with the core extracted and stage2, bias and clock_driver as schematics, two corners at a time on a shared machine. The run time is the wall time of one corner.
+From the model bench in the whole `signoff run signoff/chopamp.toml` of 2026-12-20 on 8 cores, with the core extracted and stage2, bias, clock_driver and ripple_loop as schematics. The static runs hold the ripple-reduction loop (rrl_en low), and the transistor transient runs it. The run time is the wall time of one corner under the full run's load.
 
 | Corner | Transistor gain | Model gain | gain_err_db | Bandwidth | Offset | k_w | k_f | Fit miss | Record rms | Prediction | rms_err_pct | Run time |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 39.976 dB | 39.979 dB | 0.003 | 22.2 kHz | -0.156 uV | 28.5 nV/rtHz | 1.86 uV | 2.1 % | 6.10 uV | 5.67 uV | 7.6 | 1.3 min |
-| ss_cold | 39.995 dB | 39.977 dB | 0.018 | 18.5 kHz | -0.161 uV | 26.1 nV/rtHz | 1.75 uV | 2.2 % | 5.72 uV | 5.32 uV | 7.6 | 1.5 min |
-| ss_hot | 39.987 dB | 39.975 dB | 0.012 | 18.1 kHz | -0.140 uV | 32.1 nV/rtHz | 1.96 uV | 1.9 % | 6.40 uV | 5.94 uV | 7.6 | 1.7 min |
-| ff_hot | 39.964 dB | 39.975 dB | 0.011 | 28.2 kHz | -0.145 uV | 24.7 nV/rtHz | 2.41 uV | 9.3 % | 7.88 uV | 7.32 uV | 7.7 | 1.3 min |
+| tt | 39.971 dB | 39.973 dB | 0.002 | 22.6 kHz | -0.096 uV | 29.6 nV/rtHz | 1.93 uV | 2.1 % | 6.31 uV | 5.86 uV | 7.6 | 3.2 min |
+| ss_cold | 39.982 dB | 39.970 dB | 0.012 | 18.7 kHz | -0.105 uV | 27.1 nV/rtHz | 1.81 uV | 2.3 % | 5.92 uV | 5.50 uV | 7.6 | 3.6 min |
+| ss_hot | 39.977 dB | 39.968 dB | 0.009 | 18.4 kHz | -0.103 uV | 33.4 nV/rtHz | 2.02 uV | 2.0 % | 6.60 uV | 6.14 uV | 7.6 | 3.6 min |
+| ff_hot | 39.960 dB | 39.966 dB | 0.006 | 28.6 kHz | -0.099 uV | 26.0 nV/rtHz | 2.46 uV | 8.8 % | 8.04 uV | 7.47 uV | 7.7 | 3.2 min |
 
 The rms error is almost the same at every corner because the seed is fixed and 1/f noise dominates the record. It is the 5.7 % of the record's own response plus 1.8 % of statistical error in this seed.
 
 ## Running
 
-The bench is the command `python3 model/run_model.py` with the cells core, stage2, bias and clock_driver. It prints these figures:
+The bench is the command `python3 model/run_model.py` with the cells core, stage2, bias, clock_driver and ripple_loop. It prints these figures:
 
 | Figure | Meaning |
 |---|---|
