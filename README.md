@@ -252,8 +252,9 @@ The planted faults are patches under `tests/faults/`:
 | Run | Wall time | CPU time | Cores |
 |---|---|---|---|
 | `bash .ci/run` on a clean clone with an empty HOME: install, build, 169 unit tests, both configurations with their faults | 16 min 40 s | 109 min | 8 |
+| The same on the final revision of the documents, with identical figures | 19 min 19 s | 125 min | 8 |
 
-`.ci/run` prints the sign-off wall time and the core count on its last lines (983 s of sign-off on 8 cores in that run). Before the ripple-reduction loop and the range rows, clean-clone runs took 5 min 58 s to 7 min 28 s and 31 to 40 CPU-minutes. The new benches were timed in a whole run of `signoff run signoff/chopamp.toml` on 8 cores before CI, as the median of their runs under full load: an offset run took 16 s (180 runs, 60 of them for the row rrl_settle_10mv at +-10 mV), swing 32 s, thd 126 s, the antenna bench a few seconds in `signoff/core.toml`, and the sequencer bench 37 s with the synthesised netlist's reset test. The offset bench still ends at 100 us. CI has not been timed on a two-core machine, where the 109 CPU-minutes of this run would take nearly an hour, which is over the 30-minute aim.
+`.ci/run` prints the sign-off wall time and the core count on its last lines (983 s and 1141 s of sign-off on 8 cores in these runs). Before the ripple-reduction loop and the range rows, clean-clone runs took 5 min 58 s to 7 min 28 s and 31 to 40 CPU-minutes. The new benches were timed in a whole run of `signoff run signoff/chopamp.toml` on 8 cores before CI, as the median of their runs under full load: an offset run took 16 s (180 runs, 60 of them for the row rrl_settle_10mv at +-10 mV), swing 32 s, thd 126 s, the antenna bench a few seconds in `signoff/core.toml`, and the sequencer bench 37 s with the synthesised netlist's reset test. The offset bench still ends at 100 us. CI has not been timed on a two-core machine, where the 109 to 125 CPU-minutes of these runs would take about an hour, which is over the 30-minute aim.
 
 ## Tools
 
