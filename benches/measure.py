@@ -58,24 +58,38 @@ def peak_to_peak(time, value, start, stop):
     return float(value[inside].max() - value[inside].min())
 
 
-def rising_edge(time, value, level):
+def crossings(time, value, level, direction=0):
+    """Times at which value passes through level: rising for a positive direction, falling for a
+    negative one, either for zero."""
     above = value >= level
-    crossings = np.nonzero(~above[:-1] & above[1:])[0]
-    if crossings.size == 0:
+    if direction > 0:
+        found = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction < 0:
+        found = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        found = np.nonzero(above[:-1] != above[1:])[0]
+    return time[found] + (level - value[found]) * (time[found + 1] - time[found]) / (value[found + 1] - value[found])
+
+
+def rising_edge(time, value, level):
+    edges = crossings(time, value, level, 1)
+    if edges.size == 0:
         raise MeasureError(f"the signal never rises through {level:g}")
-    i = crossings[0]
-    return float(time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]))
+    return float(edges[0])
+
+
+def falling_edge(time, value, level):
+    edges = crossings(time, value, level, -1)
+    if edges.size == 0:
+        raise MeasureError(f"the signal never falls through {level:g}")
+    return float(edges[0])
 
 
 def clock_period(time, phase):
     """Mean spacing of the rising edges of a chopper phase."""
-    level = (phase.max() + phase.min()) / 2
-    above = phase >= level
-    crossings = np.nonzero(~above[:-1] & above[1:])[0]
-    if crossings.size < 3 or phase.max() - phase.min() < 0.5:
+    edges = crossings(time, phase, (phase.max() + phase.min()) / 2, 1)
+    if edges.size < 3 or phase.max() - phase.min() < 0.5:
         raise MeasureError("the chopper phase does not toggle")
-    edges = time[crossings] + (level - phase[crossings]) * (time[crossings + 1] - time[crossings]) / (
-        phase[crossings + 1] - phase[crossings])
     spacing = np.diff(edges)
     if spacing.max() - spacing.min() > 0.01 * spacing.mean():
         raise MeasureError("the chopper phase is not periodic")
@@ -96,17 +110,6 @@ def wake_time(time, value, start, settled, tolerance, stop, period=CHOPPER_PERIO
     if last_out is None:
         return float(ends[0] - start)
     return float(last_out + step - start)
-
-
-def falling_edge(time, value, level):
-    return rising_edge(time, -value, -level)
-
-
-def crossings(time, value, level):
-    """Times at which value passes through level in either direction."""
-    above = value >= level
-    found = np.nonzero(above[:-1] != above[1:])[0]
-    return time[found] + (level - value[found]) * (time[found + 1] - time[found]) / (value[found + 1] - value[found])
 
 
 def ripple_settle_time(time, value, start, limit, edges, blank=1e-6, period=CHOPPER_PERIOD, step=0.5e-6):

@@ -226,6 +226,15 @@ def test_crossings_find_both_directions():
     time = np.linspace(0, 35e-6, 35001)
     edges = measure.crossings(time, square_phase(time + 1e-9), 0.9)
     assert edges == pytest.approx([10e-6, 20e-6, 30e-6], abs=2e-9)
+    assert measure.crossings(time, square_phase(time + 1e-9), 0.9, 1) == pytest.approx([20e-6], abs=2e-9)
+    assert measure.crossings(time, square_phase(time + 1e-9), 0.9, -1) == pytest.approx([10e-6, 30e-6], abs=2e-9)
+    assert measure.falling_edge(time, square_phase(time + 1e-9), 0.9) == pytest.approx(10e-6, abs=2e-9)
+
+
+def test_falling_edge_of_a_rising_ramp_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edge(time, time * 1e6, 0.5)
 
 
 # BENCH FILES
@@ -326,10 +335,11 @@ def test_psrr_hf_refuses_an_output_that_never_moved(tmp_path):
         measure.psrr_hf(str(tmp_path))
 
 
-def test_missing_file_fails(tmp_path, capsys):
+@pytest.mark.parametrize("bench", ["offset", "swing", "thd", "overload"])
+def test_missing_file_fails(tmp_path, capsys, bench):
     os.environ["SIGNOFF_DIR"] = str(tmp_path)
     try:
-        assert measure.main(["measure.py", "offset"]) == 1
+        assert measure.main(["measure.py", bench]) == 1
     finally:
         del os.environ["SIGNOFF_DIR"]
     assert "=" not in capsys.readouterr().out
@@ -484,15 +494,6 @@ def test_thd_garbled_table_fails(tmp_path):
     (tmp_path / "thd.dat").write_text("time vd\n0 0.01\n1e-6 0.02 0.03\n")
     with pytest.raises(measure.MeasureError):
         measure.thd(str(tmp_path))
-
-
-def test_thd_missing_file_fails(tmp_path, capsys):
-    os.environ["SIGNOFF_DIR"] = str(tmp_path)
-    try:
-        assert measure.main(["measure.py", "thd"]) == 1
-    finally:
-        del os.environ["SIGNOFF_DIR"]
-    assert "=" not in capsys.readouterr().out
 
 
 # STEP OVERSHOOT
