@@ -69,7 +69,7 @@ The times below come from the runs that the electrical characteristics name.
 | Bias current and vcm_in within 5 % | 2.5 to 5.1 us | row ``startup``, schematic |
 | rst falls | 10.1 us (en 0.1 us before a phase edge) to 19.5 us (en 0.5 us after) | function bench at tt, extracted core |
 | Output within 2 mV of settled, averaged over a chopper period | 50.5 to 71.5 us | rows ``wakeup`` and ``wake_edge``, extracted core |
-| Ripple-reduction loop released | 10 to 20 us after rst falls (ff_hot to ss_cold) | loop's own delay, schematic |
+| Ripple-reduction loop released | 10 to 20 us after rst falls (ff_hot to ss_cold) | trial offset-bench runs with the delay node saved, schematic loop, not kept |
 | Ripple within 5 mV pp, zero input | 20 to 70 us after rst falls | row ``rrl_settle``, extracted core, 30 samples |
 | rdy rises | 110.1 to 119.5 us | function bench at tt, extracted core |
 
@@ -142,7 +142,7 @@ The chopper clock may run from 40 to 60 kHz. `make clock-range` ran the gain ben
 | 60 kHz | tt | 39.971 | 2.40 | 56.2 |
 | 60 kHz | ff_hot | 39.959 | 2.22 | 46.7 |
 
-Without the loop the ripple grows with the half period. Before the loop was added, the worst of 30 samples read 237.9 mV at 40 kHz and ff_hot, over the 235 mV that the row ripple_with_leakage allows.
+Without the loop the ripple grows with the half period. Before the loop was added, `make clock-range` read 237.9 mV in the worst of 30 samples at 40 kHz and ff_hot (2026-12-20, extracted core), over the 235 mV that the row ripple_with_leakage allows.
 
 ## Curves
 

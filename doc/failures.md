@@ -219,3 +219,8 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: once the antenna diodes were in, the loop bench found no unity-gain crossing at ss_hot and ff_hot, with 0.98 mA from the supply at the operating point and o1p and o1n near vdda.
 - Cause: the schematic gave the diodes area=2.025e11 and perim=1.8e6, Magic's units, which ngspice reads as a diode of 2e11 um2. The bench's schematic copy of the first stage then leaked hard on c1, c2 and rstv at 85 C. The extracted core carries 0.2025 and 1.8 and was not affected.
 - Fix: the schematic gives area=0.2025 perim=1.8, in the kit's ngspice units, and LVS still matches.
+
+## Ripple at a 40 kHz clock
+- Failure: before the ripple-reduction loop, `make clock-range` read 237.9 mV of ripple in the worst of 30 samples at 40 kHz and ff_hot, over the 235 mV of ripple_with_leakage (extracted core).
+- Cause: the Miller triangle grows with the half period.
+- Fix: the ripple-reduction loop. The same target then read at most 2.58 mV at 40 and 60 kHz, at tt and ff_hot.
