@@ -8,6 +8,8 @@ CHOPPER_PERIOD = 20e-6
 NOMINAL_GAIN = 100.0
 RESOLUTION = 10e-9  # output volts; the supply decks set vntol to 1 nV
 RIPPLE_SETTLED = 5e-3  # output volts peak to peak over one chopper period
+EDGE_LEAD = 0.1e-6  # reference point ahead of a phase edge, before the non-overlap gap opens
+EDGE_TAIL = 1e-6  # where the re-settling after a phase edge is read
 
 
 class MeasureError(Exception):
@@ -137,6 +139,23 @@ def ripple_settle_time(time, value, start, limit, edges, blank=1e-6, period=CHOP
     if last_out is None:
         return float(ends[0] - start)
     return float(last_out + step - start)
+
+
+def edge_transient(time, value, edges):
+    """Largest move of the output from its level EDGE_LEAD ahead of each phase edge up to EDGE_TAIL after it,
+    and the move left at EDGE_TAIL. The tail is averaged over the edges because the ripple's slope
+    alternates from one edge to the next while the re-settling keeps its sign."""
+    if len(edges) < 2:
+        raise MeasureError("the edge transient needs two phase edges")
+    jumps, tails = [], []
+    for edge in edges:
+        before = float(np.interp(edge - EDGE_LEAD, time, value))
+        inside = (time >= edge - EDGE_LEAD) & (time <= edge + EDGE_TAIL)
+        if np.count_nonzero(inside) < 2 or edge - EDGE_LEAD < time[0] or edge + EDGE_TAIL > time[-1]:
+            raise MeasureError(f"the run holds no samples around the phase edge at {edge:g} s")
+        jumps.append(np.abs(value[inside] - before).max())
+        tails.append(float(np.interp(edge + EDGE_TAIL, time, value)) - before)
+    return float(max(jumps)), abs(float(np.mean(tails)))
 
 
 def tone_amplitude(time, value, frequency, start, stop):
@@ -271,9 +290,13 @@ def offset(folder):
     # the last chopper period of the run, which ends 88 us after the reset
     stop = 100e-6
     start = stop - period
+    last = edges[(edges >= start - 0.05 * period) & (edges <= stop - EDGE_TAIL)]
+    jump, tail = edge_transient(time, vd, last)
     figures = {
         "offset_uv": window_average(time, vd, start, stop) / NOMINAL_GAIN * 1e6,
         "ripple_mv": peak_to_peak(time, vd, start, stop) * 1e3,
+        "edge_jump_mv": jump * 1e3,
+        "edge_tail_mv": tail * 1e3,
     }
     # with the ripple loop held there is nothing to settle, so the figure is left out
     if data["rrl_in"].min() > logic_high / 2:

@@ -322,6 +322,66 @@ def test_offset_bench_garbled_settling_table_fails(tmp_path):
         measure.offset(str(tmp_path))
 
 
+# EDGE TRANSIENT
+def edge_response(time, edges, dips, level=1.0):
+    """A level with the ripple's triangle, and after each edge a fast dip of its own height toward zero
+    plus a slow 2 mV overshoot with a 2 us decay."""
+    value = level + triangle(time, 1e-3)
+    toward_zero = -np.sign(level)
+    for edge, dip in zip(edges, dips):
+        after = np.maximum(time - edge, 0.0)
+        shape = toward_zero * dip * np.exp(-after / 100e-9) - toward_zero * 2e-3 * np.exp(-after / 2e-6)
+        value = value + np.where(time >= edge, shape, 0.0)
+    return value
+
+
+@pytest.mark.parametrize("dips", [(30e-3, 10e-3), (10e-3, 30e-3)])
+def test_edge_transient_of_known_dips(dips):
+    time = np.linspace(70e-6, 100e-6, 60001)
+    edges = np.array([80e-6, 90e-6])
+    jump, tail = measure.edge_transient(time, edge_response(time, edges, dips), edges)
+    # the larger dip less the overshoot, and the overshoot left after 1 us
+    assert jump == pytest.approx(28e-3, abs=0.3e-3)
+    assert tail == pytest.approx(2e-3 * math.exp(-0.5), abs=0.01e-3)
+
+
+def test_edge_transient_keeps_its_size_at_a_negative_output():
+    time = np.linspace(70e-6, 100e-6, 60001)
+    edges = np.array([80e-6, 90e-6])
+    jump, tail = measure.edge_transient(time, edge_response(time, edges, (30e-3, 30e-3), level=-1.0), edges)
+    assert jump == pytest.approx(28e-3, abs=0.3e-3)
+    assert tail == pytest.approx(2e-3 * math.exp(-0.5), abs=0.01e-3)
+
+
+def test_edge_transient_of_ripple_alone_is_small():
+    time = np.linspace(70e-6, 100e-6, 60001)
+    jump, tail = measure.edge_transient(time, triangle(time, 1e-3), np.array([80e-6, 90e-6]))
+    assert jump == pytest.approx(0.18e-3, abs=0.01e-3)
+    assert tail == pytest.approx(0.0, abs=1e-6)
+
+
+def test_edge_transient_needs_two_edges():
+    time = np.linspace(70e-6, 100e-6, 3001)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_transient(time, np.zeros_like(time), np.array([80e-6]))
+
+
+def test_edge_transient_past_the_run_fails():
+    time = np.linspace(70e-6, 90.5e-6, 3001)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_transient(time, np.zeros_like(time), np.array([80e-6, 90e-6]))
+
+
+def test_offset_bench_reads_the_edge_transient_of_the_last_period(tmp_path):
+    time = np.linspace(0, 100e-6, 200001)
+    edges = np.arange(10e-6, 100e-6, 10e-6)
+    dips = [50e-3 if edge < 80e-6 else 20e-3 for edge in edges]
+    offset_table(tmp_path / "offset.dat", edge_response(time, edges, dips), time, loop_on=False)
+    figures = measure.offset(str(tmp_path))
+    assert figures["edge_jump_mv"] == pytest.approx(18, abs=0.05)
+    assert figures["edge_tail_mv"] == pytest.approx(2 * math.exp(-0.5), abs=0.01)
+
+
 def test_gain_bench_of_a_known_gain(tmp_path):
     time = np.linspace(0, 1.1e-3, 110001)
     write_table(tmp_path / "gain.dat", {"time": time, "vd": 0.2 * np.sin(2 * math.pi * 1e3 * time)})
