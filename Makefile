@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all function unit test psrr-seeds thd-corners clock-range source-range ripple-loop-off overload crossings noise-table layout layout-plot datasheet-plots clean
+.PHONY: all function unit test psrr-seeds thd-corners clock-range source-range ripple-loop-off overload edges crossings noise-table layout layout-plot datasheet-plots clean
 
 all: cosim layout
 
@@ -21,12 +21,22 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout-plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds core doc/core_layout.png
 
-# Datasheet plots from the folders of the last `make test` and `make ripple-loop-off`, with a Python that has matplotlib
+# Datasheet plots from the folders of the last `make test`, `make ripple-loop-off` and `make edges`, with a
+# Python that has matplotlib. EDGES_BEFORE is a `make edges` folder of an earlier revision, for comparison.
 PLOT_PYTHON ?= python3
+EDGES_BEFORE ?= build/edges_before
 datasheet-plots:
 	@test -f build/signoff/chopamp/report.json || { echo "run make test first"; exit 1; }
 	@test -d build/ripple_loop_off/spec || { echo "run make ripple-loop-off first"; exit 1; }
-	$(PLOT_PYTHON) doc/plot_datasheet.py build/signoff/chopamp doc build/ripple_loop_off
+	@test -d build/edges/spec || { echo "run make edges first"; exit 1; }
+	@test -d $(EDGES_BEFORE)/spec || { echo "no earlier make edges folder in $(EDGES_BEFORE)"; exit 1; }
+	$(PLOT_PYTHON) doc/plot_datasheet.py build/signoff/chopamp doc build/ripple_loop_off $(EDGES_BEFORE) build/edges
+
+# Output at the phase edges with 2 and 10 mV in at ss_cold, nominal devices
+edges: all
+	@mkdir -p build
+	@signoff sim signoff/chopamp.toml offset --corner ss_cold --at vin=2m,10m --samples 0 -j 2 --out build/edges \
+		> build/edges.log 2>&1; status=$$?; cat build/edges.log; exit $$status
 
 # Main job: the whole amplifier with the sequencer at the typical corner
 function: all
@@ -76,9 +86,11 @@ source-range: all
 ripple-loop-off: all
 	signoff sim signoff/chopamp.toml offset --corner tt,ss_cold,ss_hot,ff_hot --at rrl=0 --at vin=0 --out build/ripple_loop_off | tee build/ripple-loop-off.log
 
-# Ripple recovery after a 50 mV overload, and rrl_en switched off and on, six samples at ss_hot
+# Ripple recovery after a 50 mV overload, and rrl_en switched off and on, six samples at every corner
 overload: all
-	signoff sim signoff/overload/overload.toml overload --corner ss_hot --out build/overload | tee build/overload.log
+	@mkdir -p build
+	@signoff sim signoff/overload/overload.toml overload --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/overload \
+		> build/overload.log 2>&1; status=$$?; cat build/overload.log; exit $$status
 
 # Noise contributors at ss_hot, schematic and extracted core
 noise-table: all

@@ -8,6 +8,7 @@ CHOPPER_PERIOD = 20e-6
 NOMINAL_GAIN = 100.0
 RESOLUTION = 10e-9  # output volts; the supply decks set vntol to 1 nV
 RIPPLE_SETTLED = 5e-3  # output volts peak to peak over one chopper period
+AVERAGE_SETTLED = 0.2e-3  # output volts, 2 uV at the input, for the period average after a mode change
 EDGE_LEAD = 0.1e-6  # reference point ahead of a phase edge, before the non-overlap gap opens
 EDGE_TAIL = 1e-6  # where the re-settling after a phase edge is read
 
@@ -112,6 +113,22 @@ def wake_time(time, value, start, settled, tolerance, stop, period=CHOPPER_PERIO
     if last_out is None:
         return float(ends[0] - start)
     return float(last_out + step - start)
+
+
+def average_transient(time, value, event, stop, band, period=CHOPPER_PERIOD, step=0.5e-6):
+    """Largest move of the period average after an event from its level over the period before it,
+    and the time from the event until the average stays within band of its level over the period
+    before stop."""
+    if not (time[0] <= event - period and event + period < stop <= time[-1]):
+        raise MeasureError(f"no whole period before {event:g} s and after it up to {stop:g} s")
+    before = window_average(time, value, event - period, event)
+    settled = window_average(time, value, stop - period, stop)
+    ends = np.arange(event + step, stop + step / 2, step)
+    ends = ends[ends <= stop]
+    averages = np.array([window_average(time, value, end - period, end) for end in ends])
+    outside = np.nonzero(np.abs(averages - settled) > band)[0]
+    lasting = float(ends[outside[-1]] + step - event) if outside.size else 0.0
+    return float(np.abs(averages - before).max()), lasting
 
 
 def ripple_settle_time(time, value, start, limit, edges, blank=1e-6, period=CHOPPER_PERIOD, step=0.5e-6):
@@ -376,12 +393,18 @@ def overload(folder):
     settled = window_average(time, vd, loop_off - period, loop_off)
     held = window_average(time, vd, loop_on - period, loop_on)
     final = window_average(time, vd, time[-1] - period, time[-1])
+    off_move, off_lasting = average_transient(time, vd, loop_off, loop_on, AVERAGE_SETTLED, period=period)
+    on_move, on_lasting = average_transient(time, vd, loop_on, time[-1], AVERAGE_SETTLED, period=period)
     return {
         "overload_recovery_us": recovery * 1e6,
         "loop_off_ripple_mv": peak_to_peak(time, vd, loop_on - period, loop_on) * 1e3,
         "loop_on_settle_us": ripple_settle_time(time, vd, loop_on, RIPPLE_SETTLED, edges, period=period) * 1e6,
         "loop_off_shift_uv": abs(held - settled) / NOMINAL_GAIN * 1e6,
         "loop_on_shift_uv": abs(final - held) / NOMINAL_GAIN * 1e6,
+        "loop_off_move_uv": off_move / NOMINAL_GAIN * 1e6,
+        "loop_off_move_us": off_lasting * 1e6,
+        "loop_on_move_uv": on_move / NOMINAL_GAIN * 1e6,
+        "loop_on_move_us": on_lasting * 1e6,
     }
 
 

@@ -1,4 +1,4 @@
-* overload: ripple recovery after a 50 mV overload of 100 us, and after the ripple-reduction loop is switched off and on
+* overload: ripple recovery after a 50 mV overload of 100 us, and the ripple-reduction loop switched off and on, at a DC input vin
 .include design/chopamp.spice
 .include $ROOT/benches/fixture.spice
 
@@ -7,10 +7,13 @@ Xclock phi1 phi2 0 chopper_clock vhigh={vdd}
 Ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 Vrst rst 0 pwl(0 {vdd} 12u {vdd} 12.002u 0)
 
-* 50 mV differential from 100 us to 200 us, zero otherwise
+* 50 mV differential from 100 us to 200 us on top of the detector's DC level vin
+.param vin=2m
 Vcm cm 0 0.5
-Vsp sp cm pwl(0 0 100u 0 100.1u 25m 200u 25m 200.1u 0)
-Vsn sn cm pwl(0 0 100u 0 100.1u -25m 200u -25m 200.1u 0)
+Vdp sp0 cm {vin/2}
+Vdn cm sn0 {vin/2}
+Vsp sp sp0 pwl(0 0 100u 0 100.1u 25m 200u 25m 200.1u 0)
+Vsn sn sn0 pwl(0 0 100u 0 100.1u -25m 200u -25m 200.1u 0)
 Xdet sp sn inp inn 0 detector
 
 * loop off from 300 us to 400 us, off and on 5 us after a phase edge

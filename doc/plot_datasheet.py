@@ -143,6 +143,35 @@ def ripple(run, held, out, corner="ff_hot"):
     save(figure, out, "datasheet_ripple.png")
 
 
+# OUTPUT AT THE PHASE EDGES
+def edges(before, after, out, corner="ss_cold"):
+    runs = [(before, "before, class A", "tab:red"), (after, "class AB", "black")]
+    levels = [("2m", "0.2 V out"), ("10m", "1 V out")]
+    figure, axes = plt.subplots(2, 2, figsize=(7, 4.5), sharex=True)
+    for row, (vin, label) in enumerate(levels):
+        for folder, name, colour in runs:
+            data = table(os.path.join(folder, f"spec/offset/{corner}_vin_{vin}/offset.dat"))
+            time, vd, phase = data["time"], data["vd"], data["phi1_in"]
+            high = phase.max() / 2
+            crossing = np.nonzero((phase[:-1] < high) != (phase[1:] < high))[0]
+            last = time[crossing][(time[crossing] > 79e-6) & (time[crossing] < 99e-6)]
+            if last.size != 2:
+                raise SystemExit(f"expected two phase edges in the last period of {folder}, found {last.size}")
+            for column, edge in enumerate(sorted(last)):
+                window = (time > edge - 0.5e-6) & (time < edge + 3e-6)
+                level = np.interp(edge - 0.1e-6, time, vd)
+                axes[row, column].plot((time[window] - edge) * 1e6, (vd[window] - level) * 1e3,
+                                       color=colour, lw=0.8, label=name)
+        for column, edge_name in enumerate(["phi1 rises", "phi1 falls"]):
+            axes[row, column].set_title(f"{label}, {edge_name}, {corner}", fontsize=8)
+            axes[row, column].grid(alpha=0.3)
+        axes[row, 0].set_ylabel("change (mV)")
+    for column in range(2):
+        axes[1, column].set_xlabel("time from the phase edge (us)")
+    axes[0, 0].legend(fontsize=7, loc="lower right")
+    save(figure, out, "datasheet_edges.png")
+
+
 # DICKE RECORD
 def dicke(run, out):
     folder = os.path.join(run, "spec/model/tt")
@@ -167,6 +196,8 @@ def main(argv):
     run = argv[1] if len(argv) > 1 else "build/signoff/chopamp"
     out = argv[2] if len(argv) > 2 else "doc"
     held = argv[3] if len(argv) > 3 else "build/ripple_loop_off"
+    if len(argv) > 5:
+        edges(argv[4], argv[5], out)
     wakeup(run, out)
     gain(run, out)
     noise(run, out)

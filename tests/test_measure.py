@@ -322,6 +322,41 @@ def test_offset_bench_garbled_settling_table_fails(tmp_path):
         measure.offset(str(tmp_path))
 
 
+# PERIOD AVERAGE AFTER AN EVENT
+@pytest.mark.parametrize("height", [10e-3, -10e-3])
+def test_average_transient_of_a_pulse_under_ripple(height):
+    # a 20 us pulse 10 us after the event: the one-period average peaks at its height and has
+    # left the 0.2 mV band once the window has slid off all but 2 % of it
+    time = np.linspace(0, 300e-6, 30001)
+    value = triangle(time, 0.05) + np.where((time >= 110e-6) & (time < 130e-6), height, 0.0)
+    move, lasting = measure.average_transient(time, value, 100e-6, 300e-6, 0.2e-3)
+    assert move == pytest.approx(10e-3, rel=1e-3)
+    assert lasting == pytest.approx(50e-6, abs=0.6e-6)
+
+
+def test_average_transient_of_a_settled_shift():
+    time = np.linspace(0, 300e-6, 30001)
+    value = triangle(time, 0.05) + np.where(time >= 105e-6, 1e-3, 0.0)
+    move, lasting = measure.average_transient(time, value, 100e-6, 300e-6, 0.2e-3)
+    assert move == pytest.approx(1e-3, rel=1e-3)
+    assert lasting == pytest.approx(21e-6, abs=0.6e-6)
+
+
+@pytest.mark.parametrize("heights", [(8e-3, 2e-3), (2e-3, 8e-3)])
+def test_average_transient_takes_the_larger_move(heights):
+    time = np.linspace(0, 300e-6, 30001)
+    first, second = heights
+    value = np.where((time >= 110e-6) & (time < 130e-6), first, 0.0) + np.where((time >= 160e-6) & (time < 180e-6), -second, 0.0)
+    move, _ = measure.average_transient(time, value, 100e-6, 300e-6, 0.2e-3)
+    assert move == pytest.approx(8e-3, rel=1e-3)
+
+
+def test_average_transient_without_a_period_before_the_event_fails():
+    time = np.linspace(0, 300e-6, 3001)
+    with pytest.raises(measure.MeasureError):
+        measure.average_transient(time, np.zeros_like(time), 10e-6, 300e-6, 0.2e-3)
+
+
 # EDGE TRANSIENT
 def edge_response(time, edges, dips, level=1.0):
     """A level with the ripple's triangle, and after each edge a fast dip of its own height toward zero
@@ -759,6 +794,14 @@ def test_overload_bench_of_known_recoveries(tmp_path):
     assert figures["loop_off_ripple_mv"] == pytest.approx(200, rel=1e-3)
     assert figures["loop_off_shift_uv"] == pytest.approx(10, abs=0.05)
     assert figures["loop_on_shift_uv"] == pytest.approx(20, abs=0.05)
+    # the 200 mV pp triangle starts and stops at 0.6 of its period, so a partial lobe moves the period
+    # average: 20.5 mV plus 13/20 of the 1 mV step 13 us after the loop goes off, which is 211.5 uV at
+    # the input and gone once the window holds whole periods; the loop-on figures come from an exact
+    # integral of the same table
+    assert figures["loop_off_move_uv"] == pytest.approx(211.5, abs=0.1)
+    assert figures["loop_off_move_us"] == pytest.approx(20, abs=0.6)
+    assert figures["loop_on_move_uv"] == pytest.approx(155.07, abs=0.1)
+    assert figures["loop_on_move_us"] == pytest.approx(47.5, abs=0.6)
 
 
 def test_overload_bench_with_events_out_of_order_fails(tmp_path):
