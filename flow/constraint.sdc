@@ -16,11 +16,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {en clk}]
 set_load 0.01 [get_ports {rst rdy}]
 
 # PORTS
-# en clears the registers asynchronously and is synchronised by sync[0], so it gets
-# a bound on its delay and no hold check.
+# en is asynchronous to clk. It reaches the registers only at their set and clear pins,
+# and its rise is synchronised in sync, so no path from it is timed.
 set_input_delay 0.0 -clock clk [get_ports en]
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports en]
-set_false_path -hold -from [get_ports en]
+set_false_path -from [get_ports en]
 set_output_delay -max [expr {0.2 * $period}] -clock clk [get_ports {rst rdy}]
 set_output_delay -min 0.0 -clock clk [get_ports {rst rdy}]
 

@@ -1,3 +1,4 @@
+import csv
 import json
 import math
 import os
@@ -12,6 +13,7 @@ CONFIG = os.path.join(ROOT, "flow", "config.mk")
 CORNER_TIMING = os.path.join(ROOT, "flow", "corner_timing.tcl")
 CORNERS = ["slow", "fast"]
 LARGEST_SLACK_NS = 1.0e3  # an unconstrained design reports an infinite slack
+CHECKS = ["setup", "hold"]
 
 
 class FlowError(Exception):
@@ -41,13 +43,80 @@ def corner_slack(text, name):
     values = re.findall(rf"^{name} (\S+)$", text, re.MULTILINE)
     if len(values) != 1:
         raise FlowError(f"expected one {name} line, found {len(values)}")
+    return finite_slack(values[0], name)
+
+
+def finite_slack(value, what):
     try:
-        value = float(values[0])
+        slack = float(value)
     except ValueError:
-        raise FlowError(f"{name} reads {values[0]!r}")
-    if not math.isfinite(value) or abs(value) > LARGEST_SLACK_NS:
-        raise FlowError(f"{name} of {value} ns means an unconstrained path")
-    return value
+        raise FlowError(f"{what} reads {value!r}")
+    if not math.isfinite(slack) or abs(slack) > LARGEST_SLACK_NS:
+        raise FlowError(f"{what} of {slack} ns means an unconstrained path")
+    return slack
+
+
+def group_slacks(text):
+    """Worst slack of each path group, keyed by (group, check), from the group_slack_ns lines."""
+    slacks = {}
+    for line in text.splitlines():
+        if not line.startswith("group_slack_ns"):
+            continue
+        match = re.fullmatch(r"group_slack_ns (setup|hold) (\S+) (\S.*)", line.strip())
+        if not match:
+            raise FlowError(f"cannot read the line {line!r}")
+        check, value, group = match.groups()
+        if (group, check) in slacks:
+            raise FlowError(f"two {check} slacks for the path group {group}")
+        slacks[(group, check)] = finite_slack(value, f"{check} slack of {group}")
+    if not any(check == "setup" for _, check in slacks):
+        raise FlowError("no path group was timed for setup")
+    return slacks
+
+
+def check_groups(groups, setup, hold):
+    """The worst group slack of each check must be the design's worst slack."""
+    for check, total in [("setup", setup), ("hold", hold)]:
+        values = [slack for (_, name), slack in groups.items() if name == check]
+        if not values or abs(min(values) - total) > 1.0e-3:
+            raise FlowError(f"the path groups give a worst {check} slack of {min(values, default=None)} ns, "
+                            f"the design {total} ns")
+
+
+def group_line(name, slacks):
+    parts = []
+    for check in CHECKS:
+        value = slacks.get(check)
+        parts.append(f"{check} slack {value:.4f} ns" if value is not None else f"no {check} path")
+    return f"{name}: {', '.join(parts)}"
+
+
+def worst_groups(corner_groups):
+    """The least slack of each path group and check over the corners."""
+    worst_slacks = {}
+    for groups in corner_groups.values():
+        for key, slack in groups.items():
+            worst_slacks[key] = min(slack, worst_slacks.get(key, slack))
+    return worst_slacks
+
+
+def write_groups(path, corner_groups):
+    rows = [(corner, group, check, f"{slack:.4f}")
+            for corner, groups in corner_groups.items()
+            for (group, check), slack in sorted(groups.items())]
+    rows += [("worst", group, check, f"{slack:.4f}")
+             for (group, check), slack in sorted(worst_groups(corner_groups).items())]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "path_group", "check", "slack_ns"])
+        writer.writerows(rows)
+
+
+def by_group(groups):
+    named = {}
+    for (group, check), slack in groups.items():
+        named.setdefault(group, {})[check] = slack
+    return named
 
 
 def worst(slacks):
@@ -101,6 +170,7 @@ def main():
     # TIMING AT EACH CORNER
     setup = {}
     hold = {}
+    corner_groups = {}
     for corner in CORNERS:
         env = dict(os.environ)
         env.update({
@@ -115,7 +185,16 @@ def main():
             text = handle.read()
         setup[corner] = corner_slack(text, "setup_slack_ns")
         hold[corner] = corner_slack(text, "hold_slack_ns")
+        corner_groups[corner] = group_slacks(text)
+        check_groups(corner_groups[corner], setup[corner], hold[corner])
         print(f"{corner} corner: setup slack {setup[corner]:.4f} ns, hold slack {hold[corner]:.4f} ns")
+        for group, slacks in sorted(by_group(corner_groups[corner]).items()):
+            print(group_line(f"{corner} corner, path group {group}", slacks))
+
+    # PATH GROUPS OVER BOTH CORNERS
+    for group, slacks in sorted(by_group(worst_groups(corner_groups)).items()):
+        print(group_line(f"worst of path group {group}", slacks))
+    write_groups(os.path.join(work, "path_groups.csv"), corner_groups)
 
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {worst(setup):.4f}")

@@ -103,7 +103,7 @@ def main():
         for line in output.splitlines():
             if not line.startswith("x_outputs = "):
                 print(f"{view}: {line}")
-        print(f"{view}: {count} unknown outputs or missing rdy rises")
+        print(f"{view}: {count} unknown or wrong outputs and missing rdy rises")
         total += count
     print(f"x_outputs = {total}")
 

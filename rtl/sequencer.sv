@@ -21,8 +21,6 @@ module sequencer #(
     logic [1:0] sync;
     logic [COUNT_BITS-1:0] count;  // edges after the synchroniser
     logic [COUNT_BITS-1:0] edges;  // edges seen before the current one
-    logic rst_held;
-    logic rdy_held;
 
     // edges reads sync[0] so that rst can fall at edge 2. rst then acts as a second
     // synchroniser stage beside sync[1], which is safe with a 10 us clock period.
@@ -35,25 +33,22 @@ module sequencer #(
             count <= '0;
         end else begin
             sync <= {sync[0], 1'b1};
-            if (sync[1] && !rdy_held)
+            if (sync[1] && !rdy)
                 count <= count + 1'b1;
         end
     end
 
     // OUTPUTS
+    // en is asynchronous to clk. At the first edge after it rises every register here
+    // but sync[0] loads its own reset value, so a release close to that edge is harmless.
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            rst_held <= 1'b1;
-            rdy_held <= 1'b0;
+            rst <= 1'b1;
+            rdy <= 1'b0;
         end else begin
-            rst_held <= edges < RELEASE_AT;
-            rdy_held <= edges >= READY_AT;
+            rst <= edges < RELEASE_AT;
+            rdy <= edges >= READY_AT;
         end
     end
-
-    // en also gates the outputs, so they are known from power-up with en low. The
-    // registers start unknown, and with no edge on en they wait for the first clock.
-    assign rst = rst_held || !en;
-    assign rdy = rdy_held && en;
 
 endmodule

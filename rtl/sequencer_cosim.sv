@@ -8,23 +8,18 @@ module sequencer_cosim (
     output logic [1:0] to_spice     // {rst, rdy}
 );
 
-    logic [1:0] start_step;
+    logic powered = 1'b0;
     logic en;
     logic clk;
 
     // The shim sets the inputs before any process waits, so an en that starts low
-    // gives no negedge. Hold en high for 1 ns, then low for 1 ns, so the flip-flops
-    // are cleared at start whatever the pin does.
-    initial begin
-        start_step = 2'd0;
-        #1 start_step = 2'd1;
-        #1 start_step = 2'd2;
-    end
+    // gives no negedge. en reads unknown until every process at time 0 waits, as on
+    // a supply ramp, and its step to 0 then sets rst and clears rdy at time 0.
+    initial #0 powered = 1'b1;
 
     // An adc_bridge sends an unknown level between its thresholds, and 0-x-1 would
     // count as two rising edges. Read anything but a clean 1 as 0.
-    assign en = (start_step == 2'd0) ? 1'b1 :
-                (start_step == 2'd1) ? 1'b0 : (from_spice[1] === 1'b1);
+    assign en = powered ? (from_spice[1] === 1'b1) : 1'bx;
     assign clk = (from_spice[0] === 1'b1);
 
     sequencer core (

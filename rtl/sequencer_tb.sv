@@ -26,7 +26,7 @@ module sequencer_tb;
     localparam int CLEAR = 2;
     localparam int SETTLE = 3;
 
-    logic en = 1'b0;
+    logic en;                                      // unknown until power-up
     logic clk2x = 1'b0;
     logic rst;
     logic rdy;
@@ -232,6 +232,11 @@ module sequencer_tb;
         settle_runs++;
         drop_en(SETTLED_LAST, fall_offset);
     endtask
+
+    // POWER-UP
+    // en steps from unknown to 0 once every process waits, as on a supply ramp, so
+    // the sequencer's asynchronous set and clear act from time 0.
+    initial #0 en = 1'b0;
 
     initial begin
         #(3 * EDGE_PERIOD);

@@ -110,6 +110,78 @@ def test_corner_slack_missing_or_garbled_fails(text):
         run_flow.corner_slack(text, "setup_slack_ns")
 
 
+# PATH GROUPS
+GROUP_LOG = """\
+setup_slack_ns 0.1284
+hold_slack_ns 0.7368
+group_slack_ns setup 13.5086 clk
+group_slack_ns hold 0.7368 clk
+group_slack_ns setup 0.1284 path delay
+"""
+
+
+def test_group_slacks_read_each_group():
+    groups = run_flow.group_slacks(GROUP_LOG)
+    assert groups == {
+        ("clk", "setup"): pytest.approx(13.5086),
+        ("clk", "hold"): pytest.approx(0.7368),
+        ("path delay", "setup"): pytest.approx(0.1284),
+    }
+    run_flow.check_groups(groups, 0.1284, 0.7368)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "group_slack_ns hold 0.7 clk\n",
+    "group_slack_ns setup 13.5 clk\ngroup_slack_ns setup 13.4 clk\n",
+    "group_slack_ns setup thirteen clk\n",
+    "group_slack_ns setup nan clk\n",
+    "group_slack_ns setup 1e+21 clk\n",
+    "group_slack_ns setup 13.5\n",
+    "group_slack_ns recovery 13.5 clk\n",
+])
+def test_group_slacks_missing_or_garbled_fails(text):
+    with pytest.raises(run_flow.FlowError):
+        run_flow.group_slacks(text)
+
+
+def test_groups_must_hold_the_worst_slack():
+    groups = run_flow.group_slacks(GROUP_LOG)
+    with pytest.raises(run_flow.FlowError):
+        run_flow.check_groups(groups, 13.5086, 0.7368)
+    with pytest.raises(run_flow.FlowError):
+        run_flow.check_groups(groups, 0.1284, 0.1870)
+    with pytest.raises(run_flow.FlowError):
+        run_flow.check_groups({("clk", "setup"): 13.5}, 13.5, 0.7)
+
+
+def test_worst_groups_take_the_least_in_either_order():
+    slow = {("clk", "setup"): 13.5, ("clk", "hold"): 0.74}
+    fast = {("clk", "setup"): 16.2, ("clk", "hold"): 0.19}
+    for corners in [{"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}]:
+        worst = run_flow.worst_groups(corners)
+        assert worst == {("clk", "setup"): 13.5, ("clk", "hold"): 0.19}
+
+
+def test_group_table_lists_corners_and_worst(tmp_path):
+    path = tmp_path / "path_groups.csv"
+    run_flow.write_groups(str(path), {
+        "slow": {("clk", "setup"): 13.5, ("clk", "hold"): 0.74},
+        "fast": {("clk", "setup"): 16.2, ("clk", "hold"): 0.19},
+    })
+    lines = path.read_text().splitlines()
+    assert lines[0] == "corner,path_group,check,slack_ns"
+    assert "worst,clk,hold,0.1900" in lines
+    assert "worst,clk,setup,13.5000" in lines
+    assert len(lines) == 7
+
+
+def test_group_line_names_a_missing_check():
+    assert run_flow.group_line("path group clk", {"setup": 13.5, "hold": -0.02}) == \
+        "path group clk: setup slack 13.5000 ns, hold slack -0.0200 ns"
+    assert run_flow.group_line("path group x", {"setup": 0.1}) == "path group x: setup slack 0.1000 ns, no hold path"
+
+
 def test_worst_takes_the_least_in_either_order():
     assert run_flow.worst({"slow": 0.66, "fast": 0.16}) == 0.16
     assert run_flow.worst({"slow": 0.16, "fast": 0.66}) == 0.16
@@ -147,7 +219,7 @@ def reset_count(tmp_path, old="", new=""):
 
 
 def test_reset_test_counts_an_uncleared_rdy(tmp_path):
-    assert reset_count(tmp_path, "            rdy_held <= 1'b0;\n", "") > 0
+    assert reset_count(tmp_path, "            rdy <= 1'b0;\n", "") > 0
 
 
 def test_reset_test_counts_an_uncleared_counter(tmp_path):
@@ -156,7 +228,21 @@ def test_reset_test_counts_an_uncleared_counter(tmp_path):
 
 def test_reset_test_counts_an_rdy_that_never_rises(tmp_path):
     # both instances stay known and low, so each adds exactly one
-    assert reset_count(tmp_path, "rdy_held <= edges >= READY_AT;", "rdy_held <= 1'b0;") == 2
+    assert reset_count(tmp_path, "rdy <= edges >= READY_AT;", "rdy <= 1'b0;") == 2
+
+
+def test_reset_test_counts_rst_low_with_en_low(tmp_path):
+    assert reset_count(tmp_path, "            rst <= 1'b1;\n", "            rst <= 1'b0;\n") > 0
+
+
+def test_reset_test_counts_an_unset_rst(tmp_path):
+    assert reset_count(tmp_path, "            rst <= 1'b1;\n", "") > 0
+
+
+def test_reset_test_counts_a_clear_that_waits_for_the_clock(tmp_path):
+    old = "    always_ff @(posedge clk or negedge en) begin\n        if (!en) begin\n            rst"
+    new = "    always_ff @(posedge clk) begin\n        if (!en) begin\n            rst"
+    assert reset_count(tmp_path, old, new) > 0
 
 
 def test_reset_test_passes_the_sequencer(tmp_path):
