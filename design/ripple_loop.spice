@@ -1,13 +1,35 @@
 .subckt ripple_loop vdda vssa outp outn o1p o1n c1 c1b c2 c2b hold ibn_rrl vcm_out
 
-* The loop is first order with tau_rrl = Cc Cint / (Gm3 Cs) = 10 pF x 2 pF / (5 uS x 0.5 pF) = 8 us at tt.
+* The loop is first order with tau_rrl = Cc Cint / (Gm3 Cs), 10 pF x 1.15 pF / (3 uS x 0.5 pF), near 8 us at tt.
 * It scales with the MIM capacitors and with res_high_po through Gm3, so it runs longer at the slow corners.
+* Every NMOS source below ibn_rrl and every PMOS source below pbr sits on a res_high_po, 0.22 V and 0.3 V
+* at tt. The resistors take the current noise toward 4kT/R, and the masters carry the same drop.
 
-* BIAS MASTERS
-XMB1 ibn_rrl ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 0.5 uA unit, W/L of 1/2 so the tails need only 0.1 V
-XMB2 ibn_rrl ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ second unit, 1 uA from the bias in all
-XMPS pbs ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 0.5 uA into the PMOS master
-XMPD pbs pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ two 0.25 uA units, long for low noise in the Gm3 sources
+* NMOS MASTER
+XMB1 ibn_rrl ibn_rrl mb1 vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ 0.5 uA unit, wide so the drop goes to the resistor
+XRB1 mb1 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=440                                             $ 440 kOhm, 0.22 V a unit
+XMB2 ibn_rrl ibn_rrl mb2 vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ second unit, 1 uA from the bias in all
+XRB2 mb2 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=440
+
+* PMOS MASTERS
+* pbs is plain, for the delay chain and the common-mode tail. pbr is degenerated, for the Gm3 return
+* sources and the o1 replica.
+XMPS pbs ibn_rrl mps vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ 0.5 uA into pbs
+XRPS mps vssa vssa sky130_fd_pr__res_high_po w=0.35 l=440
+XMPD pbs pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ two 0.25 uA units
+XMPR pbr ibn_rrl mpr vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ 0.5 uA into pbr
+XRPR mpr vssa vssa sky130_fd_pr__res_high_po w=0.35 l=440
+XMRD pbr pbr rd vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ two 0.25 uA units
+XRRD vdda rd vssa sky130_fd_pr__res_high_po w=0.35 l=600                                              $ 600 kOhm, 0.3 V
+
+* O1 REPLICA
+* vo1r sits at the gate-source voltage of stage2's input NMOS at its current density, 0.25 uA in W/L of
+* 0.5 against 1 uA in 2/1. It is the gap clamp's level and the reference of Gm3's source level.
+* A change of stage2's input device is followed by resizing XMRN alone.
+XMRP vo1r pbr rr vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ one 0.25 uA unit
+XRRP vdda rr vssa sky130_fd_pr__res_high_po w=0.35 l=1200
+XMRN vo1r vo1r vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58              $ stage2's density, l=4 for its quarter current
+XCR vo1r vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                    $ 200 fF, holds the level through the gap
 
 * SENSE CAPACITORS
 XCSP sp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8                                                  $ 0.5 pF, bottom plate on the driven output
@@ -15,7 +37,7 @@ XCSN sn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * DEMODULATING CHOPPER
 Xdp1_n sp c1 xp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, carries a few nA
-Xdp1_p sp c1b xp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt, nodes near vcm_out
+Xdp1_p sp c1b xp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt, nodes near 1.1 V at ss_cold
 Xdn1_n sn c1 xn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdn1_p sn c1b xn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdp2_n sp c2 xn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,13 +47,14 @@ Xdn2_p sn c2b xp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1
 
 * INTEGRATOR
 * The residual ripple is twice the integrator's offset, so the pair and loads are sized for sigma near 0.45 mV.
-XMT it ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 1 uA tail
+XMT it ibn_rrl itr vssa sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 1 uA tail
+XRT itr vssa vssa sky130_fd_pr__res_high_po w=0.35 l=220
 XM1 yn xp it vssa sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58                $ 120 um2, weak inversion, sigma 0.34 mV a pair
 XM2 yp xn it vssa sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM3 yn vbq vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ low gm keeps its share near 0.3 mV, W/L for headroom at ss_cold
-XM4 yp vbq vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCIP xp yn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                                     $ 2 pF, bottom plate on the output
-XCIN xn yp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XM3 yn vbq vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ long keeps its share near 0.3 mV, wide for the swing at ss_cold
+XM4 yp vbq vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCIP xp yn sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                                         $ 1.15 pF with Gm3 halved keeps tau_rrl near 8 us, bottom plate on the output
+XCIN xn yp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * DELAYED RELEASE
 * The integrator is released 10 to 20 us after hold falls (ff_hot to ss_cold), once the output has
@@ -61,32 +84,41 @@ Xhn_n xn holdi yp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.
 Xhn_p xn holdib yp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT COMMON MODE
-* Back-to-back lvt PMOS to vcm_out hold the input common mode against junction leakage once the hold opens.
-Xpr_p1 xp xp_well xp_well vcm_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vg, GOhm range so Cint keeps its charge
-Xpr_p2 vcm_out xp_well xp_well vcm_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xpr_n1 xn xn_well xn_well vcm_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xpr_n2 vcm_out xn_well xn_well vcm_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Back-to-back lvt PMOS across each Cint hold the inputs at the output common mode against junction
+* leakage once the hold opens. They carry only the integrator's own swing, so Cint keeps its charge.
+Xpr_p1 xp xp_well xp_well xp_well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vg, GOhm range
+Xpr_p2 yn xp_well xp_well xp_well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpr_n1 xn xn_well xn_well xn_well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpr_n2 yp xn_well xn_well xn_well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INTEGRATOR COMMON MODE
-XMCT1 ta ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ 0.5 uA tail
-XMCT2 tb ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCA1 vdda yp ta vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ W/L of 1, low gm for the loop's margin
-XMCA2 vbq vcm_out ta vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCB1 vdda yn tb vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCB2 vbq vcm_out tb vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCD vbq vbq vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ 1:1 master of the loads
+* The loop holds Gm3's source level (gsm, the middle of its degeneration) a PTAT margin below vo1r, which
+* leaves Gm3 saturated under o1 and gives the tails all the headroom that o1 allows. The sense is
+* resistive, so it stays linear over the whole integrator swing.
+XMCT tcm pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 0.5 uA tail from the plain master, for headroom
+XRCM tcm tcs vssa sky130_fd_pr__res_high_po w=0.35 l=400                                              $ 400 kOhm at 0.25 uA, a 0.1 V margin
+XMCA ncm gsm tcs tcm sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ lvt, gates at 0.4 to 0.65 V
+XMCB vssa vo1r tcm tcm sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCN ncm ncm vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ 1:2 into the load master
+XMCS vbq ncm vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCD vbq vbq vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ 1:1 master of the loads
 XCCP yp vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                                   $ 1 pF, dominant pole of the common-mode loop
 XCCN yn vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * GM3
 * yp drives gn and yn drives gp, which makes the loop negative with the chopper order below.
-XMGT1 gs1 ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA a side, so the range is 1 uA at tt and 0.75 uA at ss_cold
-XMGT2 gs2 ibn_rrl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMG1 gn yp gs1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ lvt for tail headroom under vcm_out
+XMGT1 gs1 ibn_rrl gt1 vssa sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 uA a side, the most that Gm3 can return
+XRGT1 gt1 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=220                                             $ 220 kOhm, 0.25 V at ss_hot with 0.19 V left for the tail
+XMGT2 gs2 ibn_rrl gt2 vssa sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRGT2 gt2 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=220
+XMG1 gn yp gs1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ lvt, weak inversion
 XMG2 gp yn gs2 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRG gs1 gs2 vssa sky130_fd_pr__res_high_po w=0.35 l=250                                                  $ 250 kOhm and 2/gm of the pair, Gm3 near 5 uS, linear to 0.15 V a side
-XMGS1 gn pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ returns the 1 uA, only the difference leaves
-XMGS2 gp pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRG1 gs1 gsm vssa sky130_fd_pr__res_high_po w=0.35 l=250                                                 $ 500 kOhm in all, Gm3 near 3 uS differential
+XRG2 gsm gs2 vssa sky130_fd_pr__res_high_po w=0.35 l=250
+XMGS1 gn pbr gr1 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ returns the 1 uA, only the difference leaves
+XRGS1 vdda gr1 vssa sky130_fd_pr__res_high_po w=0.35 l=300
+XMGS2 gp pbr gr2 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRGS2 vdda gr2 vssa sky130_fd_pr__res_high_po w=0.35 l=300
 
 * MODULATING CHOPPER
 Xmp1_n gp c1 o1p vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, little charge into o1p/o1n
@@ -98,22 +130,49 @@ Xmp2_p gp c2b o1n vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.
 Xmn2_n gn c2 o1p vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn2_p gn c2b o1p vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* GAP CLAMP
+* In the non-overlap gap both c1b and c2b are high, and gp and gn are held at vo1r. Gm3's current then
+* has a path, and gp - gn does not build up a charge that the next phase would put on o1.
+Xgp1 gp c1b gpc vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum, gates swing the full rail against 0.6 V
+Xgp2 gpc c2b vo1r vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgn1 gn c1b gnc vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgn2 gnc c2b vo1r vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ESTIMATED WIRE LOADS, REMOVED ONCE DRAWN
 * Each MIM bottom plate adds about 10 % of its value to the node it sits on.
 Cwop outp vssa 60f
 Cwon outn vssa 60f
-Cwyp yp vssa 320f
-Cwyn yn vssa 320f
+Cwyp yp vssa 220f
+Cwyn yn vssa 220f
 Cwsp sp vssa 10f
 Cwsn sn vssa 10f
 Cwxp xp vssa 10f
 Cwxn xn vssa 10f
 Cwgp gp vssa 10f
 Cwgn gn vssa 10f
+Cwgpc gpc vssa 3f
+Cwgnc gnc vssa 3f
 Cwo1p o1p vssa 10f
 Cwo1n o1n vssa 10f
 Cwvbq vbq vssa 10f
 Cwpbs pbs vssa 10f
+Cwpbr pbr vssa 15f
+Cwvo1r vo1r vssa 30f
+Cwgsm gsm vssa 5f
+Cwgt1 gt1 vssa 3f
+Cwgt2 gt2 vssa 3f
+Cwgr1 gr1 vssa 3f
+Cwgr2 gr2 vssa 3f
+Cwmb1 mb1 vssa 2f
+Cwmb2 mb2 vssa 2f
+Cwmps mps vssa 2f
+Cwmpr mpr vssa 2f
+Cwrd rd vssa 2f
+Cwrr rr vssa 2f
+Cwitr itr vssa 3f
+Cwtcs tcs vssa 3f
+Cwtcm tcm vssa 5f
+Cwncm ncm vssa 5f
 Cwdly dly vssa 5f
 Cwholdi holdi vssa 5f
 Cwholdib holdib vssa 5f
