@@ -26,7 +26,7 @@ Xs2 vdda 0 o1p o1n outp outn rsts rstsb vbp_x stage2_amp
 Xcmfb2 vdda 0 outp outn vcm_out ibn_s2 vbp_y cmfb2
 * The ripple loop is held (rrl_en low) with Gm3 biased. With static choppers it would close a DC
 * feedback of Gm3 Cs / Cint around the second stage and wreck the figures.
-Xrrl vdda 0 outp outn o1p o1n c1 c1b c2 c2b hold ibn_rrl vcm_out ripple_loop
+Xrrl vdda 0 outp outn o1p o1n c1 c1b c2 c2b hold ibn_rrl ripple_loop
 Xload outp outn 0 output_load
 Rholdp vgp vcm_in 1T
 Rholdn vgn vcm_in 1T
@@ -43,7 +43,7 @@ Xfb_s vdda 0 outp_s outn_s fp_s fn_s c1 c1b c2 c2b rsts rstsb feedback_chopper
 Xota_s vdda 0 vgp_s vgn_s o1p_s o1n_s c1 c1b c2 c2b ibn_ota_s ibn_cas_s ibp_ota_s ibp_cas_s vbl_x ota_amp
 Xcmfb1_s vdda 0 o1p_s o1n_s vbl_y ibp_ota_s cmfb1
 Xs2_s vdda 0 o1p_s o1n_s outp_s outn_s vcm_out_s ibn_s2_s rsts rstsb stage2
-Xrrl_s vdda 0 outp_s outn_s o1p_s o1n_s c1 c1b c2 c2b hold ibn_rrl_s vcm_out_s ripple_loop
+Xrrl_s vdda 0 outp_s outn_s o1p_s o1n_s c1 c1b c2 c2b hold ibn_rrl_s ripple_loop
 Xload_s outp_s outn_s 0 output_load
 Xwires_s 0 inp inn ap_s an_s fp_s fn_s outp_s outn_s vgp_s vgn_s o1p_s o1n_s vbl_x core_wires
 Rholdp_s vgp_s vcm_in_s 1T

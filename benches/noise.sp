@@ -24,7 +24,7 @@ Xcore vdda 0 inp inn outp outn o1p o1n vgp vgn c1 c1b c2 c2b i1 i1b i2 i2b rstv 
 Xs2 vdda 0 o1p o1n outp outn vcm_out ibn_s2 rsts rstsb stage2
 * The ripple loop is held (rrl_en low) with Gm3 biased. With static choppers it would close a DC
 * feedback of Gm3 Cs / Cint around the second stage and wreck the figures.
-Xrrl vdda 0 outp outn o1p o1n c1 c1b c2 c2b hold ibn_rrl vcm_out ripple_loop
+Xrrl vdda 0 outp outn o1p o1n c1 c1b c2 c2b hold ibn_rrl ripple_loop
 Rholdp vgp vcm_in 1T noisy=0
 Rholdn vgn vcm_in 1T noisy=0
 Gdcp vgp 0 outp outn 1p

@@ -10,5 +10,5 @@ Xbias vdda vssa pd ibn_ota ibn_cas ibn_s2 ibn_rrl ibp_ota ibp_cas vcm_in vcm_out
 Xcore vdda vssa inp inn outp outn o1p o1n vgp vgn c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb
 + ibn_ota ibn_cas ibp_ota ibp_cas vcm_in core
 Xs2 vdda vssa o1p o1n outp outn vcm_out ibn_s2 rsts rstsb stage2
-Xrrl vdda vssa outp outn o1p o1n c1 c1b c2 c2b hold ibn_rrl vcm_out ripple_loop
+Xrrl vdda vssa outp outn o1p o1n c1 c1b c2 c2b hold ibn_rrl ripple_loop
 .ends

@@ -1,4 +1,4 @@
-.subckt ripple_loop vdda vssa outp outn o1p o1n c1 c1b c2 c2b hold ibn_rrl vcm_out
+.subckt ripple_loop vdda vssa outp outn o1p o1n c1 c1b c2 c2b hold ibn_rrl
 
 * The loop is first order with tau_rrl = Cc Cint / (Gm3 Cs), 10 pF x 1.15 pF / (3 uS x 0.5 pF), near 8 us at tt.
 * It scales with the MIM capacitors and with res_high_po through Gm3, so it runs longer at the slow corners.

@@ -224,3 +224,8 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: before the ripple-reduction loop, `make clock-range` read 237.9 mV of ripple in the worst of 30 samples at 40 kHz and ff_hot, over the 235 mV of ripple_with_leakage (extracted core).
 - Cause: the Miller triangle grows with the half period.
 - Fix: the ripple-reduction loop. The same target then read at most 2.58 mV at 40 and 60 kHz, at tt and ff_hot.
+
+## en gate after the sequencer's registers
+- Failure: the gate that held rst high and rdy low while en was low put a path from en through a buffer and an and2 into the flow's timing, with 0.128 ns of setup slack on a path that does not exist on chip. It also forced both outputs to their reset values whenever en was low, so a register reset to the wrong value passed the reset test.
+- Cause: the gate was added to make the outputs known in simulation when en starts low and sends no edge.
+- Fix: rst comes from a flip-flop set asynchronously by en low and rdy from one cleared by it, with no gate after them. The testbenches and the cosim wrapper model power-up as en going from unknown to 0, which fires the set and clear at time 0. The reset test also counts rst not high or rdy not low 5 ns after en is low, and en is false-pathed in the constraints. Setup slack on the clocked paths is 13.49 ns (`signoff sim` of the flow bench, 2026-12-20). On scratch copies, rst reset to 0 gave 214 wrong outputs in the reset test and 13 failures in the self-checking bench, and a counter reset to 3 gave 21 failures in the self-checking bench, which is the test meant to catch a wrong count.
