@@ -4,11 +4,29 @@ Xcmfb vdda vssa outp outn vcm_out ibn_s2 vbp cmfb2
 .ends
 
 .subckt stage2_amp vdda vssa o1p o1n outp outn rsts rstsb vbp
-* COMMON-SOURCE STAGES
-XM1 outp o1p vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ 5 uA, gm2 near 100 uS
-XM2 outn o1n vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3 outp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 5 uA load
-XM4 outn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PUSH-PULL OUTPUTS
+* At each phase edge the feedback capacitors draw their charge from the outputs. XM3 and XM4 take
+* that edge from o1 through the level shift, so both devices push, while XM5 and XM6 stay on vbp
+* alone as CMFB2's direct path. With the whole PMOS behind the level shift, CMFB2 would see the
+* shift's pole with no zero after it.
+XM1 outp o1p vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ CMFB1's replica density, so 8 uA and o1 where it was
+XM2 outn o1n vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3 outp pgp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ 6 uA, 170 nA/sq, where the PMOS gm/Id levels off
+XM4 outn pgn vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM5 outp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ 2 uA, a quarter keeps CMFB2's doublet shallow
+XM6 outn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* LEVEL SHIFT
+XCLP pgp o1p sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                              $ 1.46 pF against about 0.2 pF of gate
+XCLN pgn o1n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XRLP vbp pgp vssa sky130_fd_pr__res_high_po w=0.35 l=1000                                       $ 0.95 Mohm, corner near 100 kHz
+XRLN vbp pgn vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+
+* DIFFERENTIAL OUTPUT CAPACITANCE
+* The edge charge leaves one output and enters the other, so a capacitor across the outputs holds
+* the jump at twice its value to ground and leaves CMFB2 alone. Two halves, one bottom plate a side.
+XCDP outn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39                                            $ 3 pF
+XCDN outp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * MILLER COMPENSATION
 XRZP o1p zp vssa sky130_fd_pr__res_high_po w=1 l=40                                            $ nulling zero near 1/gm2
@@ -21,9 +39,14 @@ XSN outp rsts outn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XSP outp rstsb outn vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ESTIMATED WIRE LOADS, REMOVED ONCE DRAWN
-* The MIM bottom plates sit on outp and outn, so their 10 % parasitic is counted there.
-Cwop outp vssa 1.03p
-Cwon outn vssa 1.03p
+* The MIM bottom plates sit on outp, outn, o1p and o1n, so their 10 % parasitic is counted there.
+* pgp and pgn carry the level-shift resistor's poly as well.
+Cwop outp vssa 1.35p
+Cwon outn vssa 1.35p
+Cwo1p o1p vssa 170f
+Cwo1n o1n vssa 170f
+Cwpgp pgp vssa 40f
+Cwpgn pgn vssa 40f
 Cwzp zp vssa 20f
 Cwzn zn vssa 20f
 .ends
@@ -41,9 +64,9 @@ XMT1 tail ibn_s2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 XMT2 tail ibn_s2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA1 vdda sense tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt keeps the tail saturated
 XMA2 vbp vcm_out tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 1:5 master of the loads
+XMD vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ one output unit, 1:8
 
 * ESTIMATED WIRE LOADS, REMOVED ONCE DRAWN
 Cwsense sense vssa 20f
-Cwvbp vbp vssa 10f
+Cwvbp vbp vssa 30f
 .ends
