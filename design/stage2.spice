@@ -22,6 +22,14 @@ XCLN pgn o1n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRLP vbp pgp vssa sky130_fd_pr__res_high_po w=0.35 l=1000                                       $ 0.95 Mohm, corner near 100 kHz
 XRLN vbp pgn vssa sky130_fd_pr__res_high_po w=0.35 l=1000
 
+* Tie pgp and pgn to vbp while the reset is asserted. At power-up o1 rises some 0.5 V through the
+* level shift and would hold XM3 and XM4 off for several time constants, leaving CMFB2 with only a
+* quarter of the PMOS.
+XTPN vbp rsts pgp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTPP vbp rstsb pgp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNN vbp rsts pgn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNP vbp rstsb pgn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * DIFFERENTIAL OUTPUT CAPACITANCE
 * The edge charge leaves one output and enters the other, so a capacitor across the outputs holds
 * the jump at twice its value to ground and leaves CMFB2 alone. Two halves, one bottom plate a side.
