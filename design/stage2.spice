@@ -37,7 +37,7 @@ XCDP outn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39                             
 XCDN outp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * MILLER COMPENSATION
-XRZP o1p zp vssa sky130_fd_pr__res_high_po w=1 l=40                                            $ nulling zero near 1/gm2
+XRZP o1p zp vssa sky130_fd_pr__res_high_po w=1 l=40                                            $ twice 1/gm2 at the edge, zero in the left half-plane near 2 MHz
 XRZN o1n zn vssa sky130_fd_pr__res_high_po w=1 l=40
 XCCP zp outp sky130_fd_pr__cap_mim_m3_1 w=71 l=71                                              $ 10 pF, GBW near 2.7 MHz at tt
 XCCN zn outn sky130_fd_pr__cap_mim_m3_1 w=71 l=71
