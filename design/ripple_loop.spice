@@ -46,11 +46,11 @@ Xdn2_n sn c2 xp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.12
 Xdn2_p sn c2b xp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INTEGRATOR
-* The residual ripple is twice the integrator's offset, so the pair and loads are sized for sigma near 0.45 mV.
+* The residual ripple is twice the integrator's offset. With 120 um2 a device one sample in 30 read 2.3 mV, so the pair is 480 um2.
 XMT it ibn_rrl itr vssa sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 1 uA tail
 XRT itr vssa vssa sky130_fd_pr__res_high_po w=0.35 l=220
-XM1 yn xp it vssa sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58                $ 120 um2, weak inversion, sigma 0.34 mV a pair
-XM2 yp xn it vssa sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM1 yn xp it vssa sky130_fd_pr__nfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58             $ weak inversion, sigma near 0.3 mV a pair
+XM2 yp xn it vssa sky130_fd_pr__nfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58
 XM3 yn vbq vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ long keeps its share near 0.3 mV, wide for the swing at ss_cold
 XM4 yp vbq vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCIP xp yn sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                                         $ 1.15 pF with Gm3 halved keeps tau_rrl near 8 us, bottom plate on the output

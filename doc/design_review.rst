@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan, again later from a second reading, and a third time on the extracted design and the plan beyond the specification (R22 to R36). The table keeps each case that held, what was done about it, and the bench, row or calculation that covers it. Rows named here are rows of ``signoff/chopamp.toml`` or of the locked limits it includes.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan, again later from a second reading, and a third time on the extracted design and the plan beyond the specification (R22 to R36). A fourth reading, of the landed ripple-reduction loop and of the repair plan, gave R37 to R47. The table keeps each case that held, what was done about it, and the bench, row or calculation that covers it. Rows named here are rows of ``signoff/chopamp.toml`` or of the locked limits it includes.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,58 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Blocks the single-channel mode
      - Open. Taken with the polarimetric pair.
      - Not covered yet.
+   * - R37
+     - At a real signal level the output is made of edge transients. At +10 mV in and ss_cold the output jumped 32.7 mV toward zero at each phase edge and kept 1.79 mV 1 us later, and the plain peak-to-peak at +-10 mV reached 54 mV, while the rows read the ripple at zero input.
+     - Product; keeps rrl_settle_10mv open
+     - The second stage is push-pull. Each output PMOS is split into a part driven from its own o1 node through a 1.46 pF level shift with 0.95 MOhm to vbp, and a quarter left on vbp for CMFB2, with 8 uA a side in the NMOS. Two 3 pF MIMs across the outputs take the edge charge. At +10 mV in and ss_cold (nominal) the jump is 8.6 mV and the tail 0.53 mV, against aims of 10 and 0.5 mV. The offset bench prints both figures.
+     - Project row ``ripple_10mv`` (ss_cold, +-10 mV, 30 samples); ``rrl_settle_10mv``, still pending in three runs where CMFB1 starves the second stage; ``make edges`` and the edge plot in the datasheet.
+   * - R38
+     - Gm3's outputs float in the 20 ns non-overlap gap, and gp - gn moved by up to 103 mV in a gap, which the next phase put on o1.
+     - Adds to R37 with the correction the loop carries
+     - Two series lvt switches on c1b and c2b clamp gp and gn to an o1 replica in every gap. gp - gn then moves about 2 mV in a gap, and 19 mV at most in the sample that moved 119 mV before.
+     - Rows ``ripple_10mv`` and ``rrl_ripple``.
+   * - R39
+     - The loop cost 9.1 nV/rtHz of noise, 33.27 nV/rtHz at ss_hot against 35.
+     - Took the noise margin to 5 %
+     - Gm3's two tails, the bias master and the integrator tail sit on res_high_po resistors with 0.22 V across them, the return sources on 0.3 V, Gm3 is halved (500 kOhm) with Cint cut to 1.15 pF to keep tau_rrl, and Gm3's source level is held a PTAT margin below the o1 replica. The loop's share fell to 4.9 nV/rtHz.
+     - Row ``noise`` (project target 32.5 nV/rtHz at ss_hot); ``make noise-table``.
+   * - R40
+     - Switching rrl_en moves the period-averaged output for tens of microseconds, while the README gave only the settled shift.
+     - A mode change corrupts part of an observation
+     - The overload bench runs at a 2 mV detector level, and its measure gives the largest move of the period average after each rrl_en edge and how long it stays outside 2 uV. The datasheet states both at four corners.
+     - ``make overload`` (six samples at each corner), recorded.
+   * - R41
+     - en gated rst and rdy after the registers, so the flow timed a path that does not exist on chip (0.128 ns of setup slack), and a register reset to the wrong value still passed the reset test.
+     - A timing row on the wrong path and a blind test
+     - rst and rdy come straight from flip-flops set and cleared by en low. The testbenches and the cosim wrapper take en from unknown to 0 at power-up, the reset test also fails on rst low or rdy high while en is low, and en is false-pathed in the constraints.
+     - Rows ``seq_reset``, ``seq_bench``, ``seq_setup`` and ``seq_hold``; the planted faults ``no_counter_clear.patch`` and ``early_release.patch``.
+   * - R42
+     - The offset bench ends 88 us after the release, so rrl_settle cannot observe its 100 us. A settling miss voids the run's other figures. The offset rise from 23.0 to 27.5 uV is not the loop.
+     - Row text
+     - The about text of rrl_settle and rrl_settle_10mv says what the run observes. A settling miss still fails rather than hides, which is why ``ripple_10mv`` is pending in the runs that miss.
+     - Rows ``rrl_settle`` and ``rrl_settle_10mv``.
+   * - R43
+     - Push-pull at equal current gives only about 1.65 times the class-A gm at the edge, which leaves the jump near 20 mV.
+     - Product
+     - Confirmed: push-pull alone read 19.8 mV, because this PMOS's gm/Id levels off near 22 /V at ss_cold. The capacitors across the outputs carry the rest. The measured class-A gm at the edge was 54 to 65 uS, and the push-pull stage gives 155 to 171 uS.
+     - Rows ``ripple_10mv``, ``loop_pm``, ``power``.
+   * - R44
+     - A single Gm3 tail with the degeneration in its source legs does not fit under o1 at 85 C.
+     - Blocks the noise repair as first planned
+     - Two tails kept, each on its own resistor, with the degeneration between the sources. At ss_hot the tail keeps 0.19 V across it with 0.064 V of saturation voltage.
+     - Row ``noise``; ``rrl_ripple`` at ss_hot and ff_hot.
+   * - R45
+     - Halving Gm3 doubles the integrator's swing, which its lvt common-mode sense pairs cannot follow.
+     - Blocks halving Gm3 with the old sense
+     - The integrator's common mode is sensed at the middle of Gm3's degeneration, a resistive sense that stays linear over the whole swing.
+     - Row ``rrl_ripple`` (30 samples at every corner).
+   * - R46
+     - Overlapping phases would short o1p to o1n through the modulating chopper for the gap.
+     - Product
+     - The phases are not overlapped. The gap clamp (R38) gives Gm3's current its path instead.
+     - Row ``ripple_10mv``.
+   * - R47
+     - The CI goal had no measure behind it once more blocks are extracted.
+     - Costs the margin of the 30-minute aim
+     - The CI run prints its wall time and core count, and the README records them with the CPU time. The timed run with every block extracted goes with the drawn blocks.
+     - The CI wall time and CPU time in the README.

@@ -145,7 +145,7 @@ def ripple(run, held, out, corner="ff_hot"):
 
 # OUTPUT AT THE PHASE EDGES
 def edges(before, after, out, corner="ss_cold"):
-    runs = [(before, "before, class A", "tab:red"), (after, "class AB", "black")]
+    runs = [(before, "before, class A", "tab:red"), (after, "after, class AB", "black")]
     levels = [("2m", "0.2 V out"), ("10m", "1 V out")]
     figure, axes = plt.subplots(2, 2, figsize=(7, 4.5), sharex=True)
     for row, (vin, label) in enumerate(levels):

@@ -229,3 +229,38 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: the gate that held rst high and rdy low while en was low put a path from en through a buffer and an and2 into the flow's timing, with 0.128 ns of setup slack on a path that does not exist on chip. It also forced both outputs to their reset values whenever en was low, so a register reset to the wrong value passed the reset test.
 - Cause: the gate was added to make the outputs known in simulation when en starts low and sends no edge.
 - Fix: rst comes from a flip-flop set asynchronously by en low and rdy from one cleared by it, with no gate after them. The testbenches and the cosim wrapper model power-up as en going from unknown to 0, which fires the set and clear at time 0. The reset test also counts rst not high or rdy not low 5 ns after en is low, and en is false-pathed in the constraints. Setup slack on the clocked paths is 13.49 ns (`signoff sim` of the flow bench, 2026-12-20). On scratch copies, rst reset to 0 gave 214 wrong outputs in the reset test and 13 failures in the self-checking bench, and a counter reset to 3 gave 21 failures in the self-checking bench, which is the test meant to catch a wrong count.
+
+## Push-pull alone left the edge jump near 20 mV
+- Failure: the first push-pull second stage, with the PMOS driven from o1 through a level shift at 1.6 times the class-A current, left a jump of 19.8 mV at +10 mV in and ss_cold (offset bench, nominal).
+- Cause: each output carries about 3 pF, so a 10 mV jump needs about 310 uS a side at ss_cold. This PMOS's gm/Id levels off near 22 /V below 100 nA a square for L of 0.5 to 4 um at ss_cold, so the push-pull pair reached only 155 to 171 uS a side.
+- Fix: two 3 pF MIMs across the outputs. The edge charge leaves one output and enters the other, so each side sees twice that capacitance while CMFB2 sees none. The jump then read 8.6 mV.
+
+## Edge tail above its aim
+- Failure: the tail 1 us after each phase edge reads 0.53 mV at +10 mV in and ss_cold, against an aim of 0.5 mV (1.79 mV before the push-pull stage).
+- Cause: it is set ahead of the second stage. A scratch copy with an ideal 100 pF across the outputs cut the jump to 1.4 mV but left a tail of 0.74 mV, and with the loop held the tail was 0.75 mV. From 2 to 4 us after the edge the output sits 0.65 to 0.75 mV off in every case, which is the closed loop re-settling from fp's charge.
+- Fix: none in the second stage. The level-shift resistor only moves the 1 us reading (0.24 mV at 0.48 MOhm, 0.78 mV at 1.9 MOhm), and 0.95 MOhm was kept for CMFB2's margin. The feedback path belongs to the redrawn core.
+
+## Output PMOS held off at power-up
+- Failure: with the level shift in, the CMFB1 step row read 763 % at ss_hot and 10.8 to 11.8 % at the other corners.
+- Cause: o1 rises by about 0.5 V at power-up, and the level-shift capacitors carried that onto the PMOS gates, which held the output PMOS off for about 10 us, so the window before the step was still moving.
+- Fix: minimum transmission gates tie the PMOS gates to vbp while rsts is high. The row then read under 0.003 %.
+
+## Gap clamp left the edge jump as it was
+- Failure: with gp and gn clamped in the non-overlap gap, the ripple at +10 mV in and ss_cold still read 34.8 mV (nominal), against 34.65 mV without the clamp.
+- Cause: the clamp removes the gap excursion (gp - gn in one sample fell from 119 to 19 mV), but the 33 mV jump came from the class-A second stage's output impedance at the edge.
+- Fix: the push-pull second stage.
+
+## Degenerated PMOS master starved its feed
+- Failure: with svt 2/4 PMOS units over 300 kOhm, the degenerated master pbr sat at 0.22 V at ss_hot and 0.17 V at ss_cold. The NMOS that feeds it went into triode, and the return sources gave 10 % less than the Gm3 tails at ss_hot.
+- Cause: the resistor's drop and the svt PMOS's gate voltage left too little of the 1.62 V supply.
+- Fix: lvt 4/2 units, which put pbr at 0.67 V at ss_cold, with the returns within 1.2 % of the tails.
+
+## o1 replica low
+- Failure: the first replica for the gap clamp's level (NMOS 2/4) sat 14 to 25 mV below o1.
+- Cause: its current density was not the second stage's.
+- Fix: 1.5/4 at 0.25 uA, within 5 mV of o1 at the four corners.
+
+## Ripple settling with +-10 mV in, fourth attempt
+- Failure: with the push-pull second stage and the repaired loop, 57 of 60 runs at ss_cold settle in 58 to 78 us, but samples 26 (both signs) and 12 (+10 mV) still hold 5.5 to 6.9 mV pp outside the 1 us after each edge at the end of the run. In sample 26 the output is still 6.7 mV off 1 us after each edge and 2.3 mV off after 2 us.
+- Cause: in those samples the second stage is starved. CMFB1 of the drawn core holds o1's common mode 86 mV (sample 26) and 40 mV (sample 12) below its replica reference, because the folded branches' load current is the small difference of the sink and tail currents and CMFB1 reaches the end of its range. A trial copy of the offset bench that read o1's common mode against the reference over 30 samples at ss_cold found a mean of -24 mV and a sigma of 23 mV. The output devices then carry 0.7 to 2.3 uA a side instead of about 8 uA, so their edge recovery is slow, and the integrator, which sees that recovery through Cs, adds a slower correction. With the loop held, sample 26 reads a 9.2 mV jump and a 0.19 mV tail. One sample (20) sits 29 mV above the reference, and its output common mode is 271 mV below vcm_out at zero input. More current in the PMOS cascode bias moved the load drains off triode (0.25 V left instead of 0.16 V) but left CMFB1 where it was.
+- Fix: none yet. The row stays in signoff/pending. It needs CMFB1 with more range and gain in the redrawn core, or a second stage whose current does not follow o1's common mode.
