@@ -17,9 +17,9 @@ XM5 outp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 m=2 mult=2 ad=1.74 as=1.7
 XM6 outn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * LEVEL SHIFT
-XCLP pgp o1p sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                              $ 1.46 pF against about 0.2 pF of gate
-XCLN pgn o1n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XRLP vbp pgp vssa sky130_fd_pr__res_high_po w=0.35 l=1000                                       $ 0.95 Mohm, corner near 100 kHz
+XCLP pgp o1p sky130_fd_pr__cap_mim_m3_1 w=38 l=38                                              $ 2.9 pF, corner near 58 kHz, so the resistor noise at 50 kHz falls
+XCLN pgn o1n sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XRLP vbp pgp vssa sky130_fd_pr__res_high_po w=0.35 l=1000                                       $ 0.95 Mohm to vbp
 XRLN vbp pgn vssa sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * Tie pgp and pgn to vbp while the reset is asserted. At power-up o1 rises some 0.5 V through the
@@ -51,8 +51,8 @@ XSP outp rstsb outn vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * pgp and pgn carry the level-shift resistor's poly as well.
 Cwop outp vssa 1.35p
 Cwon outn vssa 1.35p
-Cwo1p o1p vssa 170f
-Cwo1n o1n vssa 170f
+Cwo1p o1p vssa 310f
+Cwo1n o1n vssa 310f
 Cwpgp pgp vssa 40f
 Cwpgn pgn vssa 40f
 Cwzp zp vssa 20f

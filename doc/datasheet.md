@@ -1,6 +1,6 @@
 # headstage-chopamp datasheet
 
-headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on SKY130. It reads the differential square-law detector of a Ka-band radiometer at a closed-loop gain of 100 (40 dB), with a residual offset below 50 uV, and runs from the 1.8 V rail that it shares with the radiometer's logic. The input and feedback choppers run at 50 kHz from an external two-phase clock, the gain is set by a ratio of 100 to 1 MIM capacitor units, and a small sequencer holds the virtual grounds in reset after enable and then flags ready. A ripple-reduction loop keeps the chopper ripple at the output under 3 mV pp, and the output stays linear for +-10 mV of input.
+headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on SKY130. It reads the differential square-law detector of a Ka-band radiometer at a closed-loop gain of 100 (40 dB), with a residual offset below 50 uV, and runs from the 1.8 V rail that it shares with the radiometer's logic. The input and feedback choppers run at 50 kHz from an external two-phase clock, the gain is set by a ratio of 100 to 1 MIM capacitor units, and a small sequencer holds the virtual grounds in reset after enable and then flags ready. A ripple-reduction loop keeps the chopper ripple at the output under 4 mV pp, a push-pull second stage keeps the output within a few millivolts of its level at every chopper edge, and the output stays linear for +-10 mV of input.
 
 The first stage (choppers, capacitor array, folded-cascode OTA with its output chopper) is drawn, and every figure below is simulated with its extracted netlist. The second stage, the bias, the clock driver and the ripple-reduction loop are schematics with estimated wire loads and junction areas.
 
@@ -39,7 +39,7 @@ The sequencer (`rtl/sequencer.sv`) sits in the logic domain beside the amplifier
 | Output load | 2 pF to ground on each side |
 | Chopper clock | 50 kHz (40 to 60 kHz, see below), phi1 and phi2 non-overlapping by 20 ns, 2 ns edges, driven through 100 Ohm |
 | rrl_en | high in operation; a change takes effect as described under Ripple-reduction loop |
-| en at power-up | low until vdda is up, because en is the sequencer's only clear |
+| en at power-up | low until vdda is up, because en is the sequencer's only asynchronous set and clear |
 
 Signed-off corners:
 
@@ -60,7 +60,7 @@ rst     ------------\___________________________________________________________
 rdy     ______________________________________________________________/-------------------
 ```
 
-en powers the bias and the clock driver up at once. The sequencer synchronises en to clk2x and releases rst at the second counted clk2x edge, 10 to 20 us after en, which is always after the bias has started (5.1 us at worst). rdy rises ten edges (100 us) after the release. A low en powers the amplifier down and clears rst high and rdy low at once, with no clock.
+en powers the bias and the clock driver up at once. The sequencer synchronises en to clk2x and releases rst at the second counted clk2x edge, 10 to 20 us after en, which is always after the bias has started (5.1 us at worst). rdy rises ten edges (100 us) after the release. A low en powers the amplifier down and sets rst high and clears rdy at once, with no clock, because both come straight from flip-flops with an asynchronous set and clear on en.
 
 The times below come from the runs that the electrical characteristics name.
 
@@ -113,19 +113,36 @@ The core measures 314.8 by 312.6 um (98,399 um2), with zero DRC errors in Magic'
 
 ## Ripple-reduction loop
 
-A sense capacitor on each output feeds the triangle's slope through a demodulating chopper into an integrator, and Gm3 returns a correcting current through a modulating chopper into the first stage's output, so the chopped offset current is nulled where it arises. The loop's time constant is about 8 us at tt, a hand figure. The integrator is held while rst is asserted and while rrl_en is low, and it is released 10 to 20 us after the reset ends, once the output has mostly settled.
+A sense capacitor on each output feeds the triangle's slope through a demodulating chopper into an integrator, and Gm3 returns a correcting current through a modulating chopper into the first stage's output, so the chopped offset current is nulled where it arises. The loop's time constant is about 8 us at tt, a hand figure. The integrator is held while rst is asserted and while rrl_en is low, and it is released 10 to 20 us after the reset ends, once the output has mostly settled. In each non-overlap gap Gm3's outputs are clamped to a replica of o1's level, so no charge builds up on them between the phases.
 
-The ripple with the loop held and running is in the table above. When rrl_en falls while the amplifier runs, the integrator is shorted at once, the correction current stops, and the output returns to its uncorrected ripple. When rrl_en rises, the integrator waits its release delay of 10 to 20 us and the loop settles from zero. The period-averaged output moves by less than 0.6 uV referred to the input at either edge. A 50 mV overload of 100 us drives both outputs to their limits, and the loop recovers without a reset. `make overload` ran both cases at ss_hot over six mismatch samples on 2026-12-20, extracted core:
+When rrl_en falls, the integrator is shorted at once and the output returns to its uncorrected ripple. When rrl_en rises, the loop settles from zero after its release delay. Either edge moves the period-averaged output for some tens of microseconds, so data taken within about 70 us of an rrl_en edge should be discarded. A 50 mV overload of 100 us drives both outputs to their limits, and the loop recovers without a reset. `make overload` ran both cases with the detector at 2 mV DC over six mismatch samples at each corner on 2026-12-20 (extracted core). Moves are input-referred, and their duration is the time until the period average stays within 2 uV of its new level:
 
-| Case | Worst of six samples | Range |
+| Case, worst of six samples | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Ripple back within 5 mV pp after the overload ends (us) | 65.5 | 80 | 81.5 | 60 |
+| Ripple with rrl_en low for 100 us (mV pp) | 94.8 | 81.9 | 78.1 | 108.3 |
+| Ripple back within 5 mV pp after rrl_en rises (us) | 55.5 | 65 | 57 | 47 |
+| Largest move of the period average after rrl_en falls (uV) | 79.0 | 69.2 | 65.6 | 88.3 |
+| Its duration (us) | 44 | 47.5 | 48 | 39.5 |
+| Largest move of the period average after rrl_en rises (uV) | 100.8 | 86.0 | 68.1 | 138.0 |
+| Its duration (us) | 55 | 66 | 63.5 | 54 |
+| Settled shift when rrl_en falls (uV) | 1.05 | 1.17 | 0.74 | 2.07 |
+| Settled shift when rrl_en rises (uV) | 1.04 | 1.39 | 0.92 | 2.07 |
+
+The overload figure includes the amplifier's own recovery from its output limits. These runs used the integrator pair at a quarter of its present area.
+
+## Output at the phase edges
+
+At every phase edge the feedback capacitors draw their charge from the output, which pulls both outputs toward each other for about 100 ns and repeats at twice the chopper frequency. The push-pull second stage and a capacitor across the outputs take that charge. With nominal devices at ss_cold (`make edges`, 2026-12-20, extracted core):
+
+| Output | Largest move after an edge | Move left 1 us after the edge |
 |---|---|---|
-| Ripple back within 5 mV pp after the overload ends | 80 us | 65.5 to 80 us |
-| Ripple with rrl_en low for 100 us | 54.9 mV pp | 7.8 to 54.9 mV pp |
-| Ripple back within 5 mV pp after rrl_en rises | 56.5 us | 35.5 to 56.5 us |
-| Shift of the period-averaged output, input-referred, when rrl_en falls | 0.54 uV | 0.09 to 0.54 uV |
-| The same when rrl_en rises | 0.35 uV | 0.09 to 0.35 uV |
+| 0.2 V (+2 mV in) | 1.57 mV | 0.34 mV |
+| 1 V (+10 mV in) | 8.61 mV | 0.53 mV |
 
-The overload figure includes the amplifier's own recovery from its output limits.
+The class-A second stage before read 6.19 and 0.59 mV at 0.2 V out, and 32.74 and 1.79 mV at 1 V out. The plain peak-to-peak over a chopper period at +-10 mV in, transients included, is held by the row ripple_10mv in every mismatch sample at ss_cold (table above).
+
+![Output at the phase edges](datasheet_edges.png)
 
 ## Input, output and clock range
 
@@ -191,7 +208,7 @@ The model's noise stands for two things. k_w is the white floor of the static-ch
 
 ## Sequencer
 
-In the same run, the sequencer's self-checking testbench ran it around the model in Icarus with parameters from static block runs at tt, and reported no failed check: rst released at the second counted edge, rdy ten edges later, a low en clearing both at once, en pulses inside the count, and the model's output within 2 mV of its settled value when rdy rises. Its reset test saw no unknown output from power-up on. The reset test watches rst and rdy on every change from time 0, on the RTL and on the netlist that the flow synthesises, simulated with the kit's cell models, and requires rdy to rise. en also gates both outputs, so rst is high and rdy low whenever en is low, from power-up on. Through the stock OpenROAD flow for sky130hd it routes with no violation, with 0.128 ns of setup slack and 0.187 ns of hold slack, the worse of the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate, at a 20 ns clock against the real 10 us.
+rst comes from a flip-flop that en low sets asynchronously, and rdy from one that en low clears, with no gate after either, so both are defined from the instant vdda and en are, without a clock. In the same run, the sequencer's self-checking testbench ran it around the model in Icarus with parameters from static block runs at tt, and reported no failed check: rst released at the second counted edge, rdy ten edges later, a low en clearing both at once, en pulses inside the count, and the model's output within 2 mV of its settled value when rdy rises. The testbenches take en from unknown to 0 at power-up. The reset test watches rst and rdy on every change from time 0, on the RTL and on the netlist that the flow synthesises (simulated with the kit's cell models), fails on an unknown output, on rst not high or rdy not low 5 ns after en is low, and on a missing rise of rdy, and saw none of these. en is asynchronous in the flow's constraints. Through the stock OpenROAD flow for sky130hd it routes with no violation, with SETUP_SLACK ns of setup slack and HOLD_SLACK ns of hold slack on the clocked paths, the worse of the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate, at a 20 ns clock against the real 10 us.
 
 ## Not verified
 
@@ -201,6 +218,6 @@ In the same run, the sequencer's self-checking testbench ran it around the model
 - Density rules and chip-level fill were not run on the drawn core. Antennas were checked with Magic's antennacheck only.
 - The ripple-reduction loop, the second stage, the bias and the clock driver are not drawn.
 - The sequencer's routed layout was not checked with the kit's DRC deck.
-- The corners beyond the four above were run once with `make crossings`, before the ripple-reduction loop, the resistive common-mode sense and the antenna diodes, and are recorded in the README, not in CI.
-- The ripple settling with +-10 mV in misses its row in 5 of 60 runs at ss_cold (see the README). The clock range was run at tt and ff_hot only, and the overload and rrl_en cases at ss_hot only, over six samples.
+- The corners beyond the four above were run with `make crossings` on the revision before the integrator pair was enlarged, and are recorded in the README, not in CI.
+- The ripple settling with +-10 mV in misses its row in SETTLE_MISSES of 60 runs at ss_cold, where CMFB1 of the drawn core leaves o1's common mode low and starves the second stage (see the README). The output common mode of such samples was not held by a row: one sample at ss_cold sat 271 mV under vcm_out at zero input in a trial run. The clock range was run at tt and ff_hot only, before the push-pull second stage, and the overload and rrl_en cases over six samples at each corner.
 - The ripple-reduction loop's integrator noise is a hand figure, because the noise bench holds the loop.

@@ -264,3 +264,13 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: with the push-pull second stage and the repaired loop, 57 of 60 runs at ss_cold settle in 58 to 78 us, but samples 26 (both signs) and 12 (+10 mV) still hold 5.5 to 6.9 mV pp outside the 1 us after each edge at the end of the run. In sample 26 the output is still 6.7 mV off 1 us after each edge and 2.3 mV off after 2 us.
 - Cause: in those samples the second stage is starved. CMFB1 of the drawn core holds o1's common mode 86 mV (sample 26) and 40 mV (sample 12) below its replica reference, because the folded branches' load current is the small difference of the sink and tail currents and CMFB1 reaches the end of its range. A trial copy of the offset bench that read o1's common mode against the reference over 30 samples at ss_cold found a mean of -24 mV and a sigma of 23 mV. The output devices then carry 0.7 to 2.3 uA a side instead of about 8 uA, so their edge recovery is slow, and the integrator, which sees that recovery through Cs, adds a slower correction. With the loop held, sample 26 reads a 9.2 mV jump and a 0.19 mV tail. One sample (20) sits 29 mV above the reference, and its output common mode is 271 mV below vcm_out at zero input. More current in the PMOS cascode bias moved the load drains off triode (0.25 V left instead of 0.16 V) but left CMFB1 where it was.
 - Fix: none yet. The row stays in signoff/pending. It needs CMFB1 with more range and gain in the redrawn core, or a second stage whose current does not follow o1's common mode.
+
+## Ripple floor from the integrator's offset
+- Failure: in the first whole run with the push-pull second stage and the repaired loop, sample 12 kept 5.21 mV pp of ripple at ss_cold, ss_hot and ff_hot and 4.88 mV at tt, so its ripple never settled under 5 mV and the offset and ripple rows got no value from it.
+- Cause: the integrator's input sat 2.3 mV apart in that sample (a trial run that saved it), and the loop settles at twice that, as R32 predicts. The residual did not move when Gm3 was doubled, so it was the offset and not the integrator's gain. The other 29 samples read at most 2.24 mV.
+- Fix: the integrator pair at 240/2 (480 um2 a device, four times the area). The same sample then read 3.76 mV at ss_cold and 3.43 mV at tt, settled in 69.5 and 60 us.
+
+## Function bench stopped on a time step at ff_hot
+- Failure: the function bench with en 0.1 us before a phase edge stopped at ff_hot with "Timestep too small" at 140.02 us, at a phase edge, on a node of the clock driver (c1b_a), in the first whole run with the repaired loop and the push-pull second stage.
+- Cause: not found. The run is a numerical failure of ngspice at a switching edge. With the integrator pair enlarged the same run completed (wake_edge 50 us).
+- Fix: none in the circuit. A recurrence shows as a failed run of the row wake_edge, never as a figure.
