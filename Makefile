@@ -92,12 +92,13 @@ overload: all
 	@signoff sim signoff/overload/overload.toml overload --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/overload \
 		> build/overload.log 2>&1; status=$$?; cat build/overload.log; exit $$status
 
-# Noise contributors at ss_hot, schematic and extracted core
+# Noise contributors at ss_hot, schematic and extracted core, and the ripple-reduction loop's devices
 noise-table: all
 	@for view in schematic extracted; do \
 		flag=$$( [ $$view = schematic ] && echo --schematic ); \
 		signoff sim signoff/chopamp.toml noise --corner ss_hot $$flag --out build/noise_table/$$view > build/noise_table_$$view.log 2>&1 || { cat build/noise_table_$$view.log; exit 1; }; \
 		echo "$$view core:"; cat build/noise_table/$$view/spec/noise/ss_hot/noise_contributors.md; echo; \
+		cat build/noise_table/$$view/spec/noise/ss_hot/noise_loop.md; echo; \
 	done
 
 # Each block's shortest bench at the crossed corners, two runs at a time

@@ -98,6 +98,26 @@ def table(frequency, total, rows, count=12):
     return "\n".join(lines) + "\n"
 
 
+def group_table(frequency, total, rows, prefix, name, count=16):
+    """The largest devices whose path starts with prefix, with the group's share in quadrature."""
+    members = [(density, share, group) for density, share, group in rows if group.startswith(prefix)]
+    if not members:
+        raise TableError(f"the spectrum holds no device of {name}")
+    power = sum(density**2 for density, _, _ in members)
+    lines = [f"{name} at {frequency / 1e3:.1f} kHz: {math.sqrt(power) * 1e9:.2f} nV/rtHz in quadrature, "
+             f"{100 * power / total**2:.1f} % of the {total * 1e9:.2f} nV/rtHz",
+             "",
+             "| Device | nV/rtHz | Share of the group's power |",
+             "|---|---|---|"]
+    for density, _, group in members[:count]:
+        lines.append(f"| {group} | {density * 1e9:.2f} | {100 * density**2 / power:.1f} % |")
+    rest = members[count:]
+    if rest:
+        others = sum(density**2 for density, _, _ in rest)
+        lines.append(f"| the other {len(rest)} | {math.sqrt(others) * 1e9:.2f} | {100 * others / power:.1f} % |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     raw = argv[1] if len(argv) > 1 else os.path.join(folder, "noise_detail.raw")
@@ -106,11 +126,14 @@ def main(argv):
         vectors = read_raw(raw)
         devices = extracted_devices(netlist, "xcore") if os.path.exists(netlist) else {}
         frequency, total, rows = contributions(vectors, 1, devices)
+        loop = group_table(frequency, total, rows, "xrrl.", "Ripple-reduction loop")
     except TableError as error:
         print(f"noise_table: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(folder, "noise_contributors.md"), "w") as handle:
         handle.write(table(frequency, total, rows))
+    with open(os.path.join(folder, "noise_loop.md"), "w") as handle:
+        handle.write(loop)
     return 0
 
 

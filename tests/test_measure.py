@@ -748,6 +748,35 @@ def test_noise_table_refers_each_device_to_the_input(tmp_path):
     assert rows[1][0] == pytest.approx(30e-9) and rows[1][1] == pytest.approx(0.36)
 
 
+def test_noise_table_groups_the_loop_in_quadrature(tmp_path):
+    # gain 100; two loop devices give 3 and 4 nV at the input, 5 nV together, a quarter of the 10 nV total
+    spectrum = {
+        "frequency": [49e3, 50e3, 51e3],
+        "inoise_spectrum": [10e-9, 10e-9, 10e-9],
+        "onoise.m.xrrl.xmgt1.msky130_fd_pr__nfet_01v8": [0.3e-6, 0.3e-6, 0.3e-6],
+        "onoise_r.xrrl.xrg1.rbody": [0.4e-6, 0.4e-6, 0.4e-6],
+        "onoise_r.xdet.rp": [0.866e-6, 0.866e-6, 0.866e-6],
+        "onoise_spectrum": [1e-6, 1e-6, 1e-6],
+    }
+    write_raw(tmp_path / "noise.raw", spectrum)
+    frequency, total, rows = noise_table.contributions(noise_table.read_raw(str(tmp_path / "noise.raw")), 1, {})
+    text = noise_table.group_table(frequency, total, rows, "xrrl.", "Loop")
+    assert "Loop at 50.0 kHz: 5.00 nV/rtHz in quadrature, 25.0 % of the 10.00 nV/rtHz" in text
+    assert "| xrrl.xrg1.rbody | 4.00 | 64.0 % |" in text
+    assert "| xrrl.xmgt1 | 3.00 | 36.0 % |" in text
+    assert "xdet.rp" not in text
+    shortened = noise_table.group_table(frequency, total, rows, "xrrl.", "Loop", count=1)
+    assert "| xrrl.xrg1.rbody | 4.00 | 64.0 % |" in shortened
+    assert "| the other 1 | 3.00 | 36.0 % |" in shortened
+
+
+def test_noise_table_without_loop_devices_fails(tmp_path):
+    write_raw(tmp_path / "noise.raw", known_spectrum())
+    frequency, total, rows = noise_table.contributions(noise_table.read_raw(str(tmp_path / "noise.raw")), 1, {})
+    with pytest.raises(noise_table.TableError):
+        noise_table.group_table(frequency, total, rows, "xrrl.", "Loop")
+
+
 def test_noise_table_names_extracted_devices_by_their_nets(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt core vssa fa ibn\nX7 fa ibn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=16\n"
