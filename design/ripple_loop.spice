@@ -57,10 +57,10 @@ XCIP xp yn sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                 
 XCIN xn yp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * DELAYED RELEASE
-* The integrator is released 10 to 20 us after hold falls (ff_hot to ss_cold), once the output has
+* The integrator is released 11 to 22 us after hold falls (ff_hot to ss_cold), once the output has
 * mostly settled from the reset. Released at once, the output's settling step reaches it as 0.55 dVout Cs / Cint and with
 * 1 V out drives Gm3 near the end of its range.
-XDC dly vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                                     $ 1 pF, about 0.05 uA reaches the trip in 10 to 20 us
+XDC dly vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                                     $ 1 pF, about 0.05 uA reaches the trip in 11 to 22 us
 XDP1 dly_1 pbs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ five units in series, about 0.05 uA
 XDP2 dly_2 pbs dly_1 vdda sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP3 dly_3 pbs dly_2 vdda sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -195,7 +195,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R32
      - The demodulating chopper pumps 2 Cs Vos_int into the integrator at every edge, so the loop settles at 2 Vos_int pp of ripple. A small integrator pair gives near 15 mV pp in the worst of 30 samples.
      - Blocks the loop's ripple row
-     - The integrator pair is two 60/2 NMOS (120 um2 each) with 4/20 PMOS loads, for a sigma near 0.45 mV. A 50 mV overload of 100 us is recovered without a reset, and ``make overload`` records it at ss_hot.
+     - The integrator pair was two 60/2 NMOS (120 um2 each). After one sample in 30 read 2.3 mV of integrator offset and 5.2 mV of ripple, it is two 240/2 NMOS (480 um2 each), with 8/20 PMOS loads. A 50 mV overload of 100 us is recovered without a reset, and ``make overload`` records it at every corner.
      - Project row ``rrl_ripple`` (30 samples with the integrator's own mismatch, every corner); ``make overload``.
    * - R33
      - Five times the cascode area reads 14.8 to 19.3 uV at ss_cold, against the 10 uV stretch row.
@@ -220,8 +220,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R37
      - At a real signal level the output is made of edge transients. At +10 mV in and ss_cold the output jumped 32.7 mV toward zero at each phase edge and kept 1.79 mV 1 us later, and the plain peak-to-peak at +-10 mV reached 54 mV, while the rows read the ripple at zero input.
      - Product; keeps rrl_settle_10mv open
-     - The second stage is push-pull. Each output PMOS is split into a part driven from its own o1 node through a 1.46 pF level shift with 0.95 MOhm to vbp, and a quarter left on vbp for CMFB2, with 8 uA a side in the NMOS. Two 3 pF MIMs across the outputs take the edge charge. At +10 mV in and ss_cold (nominal) the jump is 8.6 mV and the tail 0.53 mV, against aims of 10 and 0.5 mV. The offset bench prints both figures.
-     - Project row ``ripple_10mv`` (ss_cold, +-10 mV, 30 samples); ``rrl_settle_10mv``, still pending in three runs where CMFB1 starves the second stage; ``make edges`` and the edge plot in the datasheet.
+     - The second stage is push-pull. Each output PMOS is split into a part driven from its own o1 node through a 2.9 pF level shift with 0.95 MOhm to vbp, and a quarter left on vbp for CMFB2, with 8 uA a side in the NMOS. Two 3 pF MIMs across the outputs take the edge charge. At +10 mV in and ss_cold (nominal) the jump is 8.5 mV and the tail 0.63 mV, against aims of 10 and 0.5 mV. The offset bench prints both figures.
+     - Project row ``ripple_10mv`` (ss_cold, +-10 mV, 30 samples); ``rrl_settle_10mv``, still pending in one run of 60 where CMFB1 starves the second stage; ``make edges`` and the edge plot in the datasheet.
    * - R38
      - Gm3's outputs float in the 20 ns non-overlap gap, and gp - gn moved by up to 103 mV in a gap, which the next phase put on o1.
      - Adds to R37 with the correction the loop carries

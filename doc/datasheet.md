@@ -68,52 +68,53 @@ The times below come from the runs that the electrical characteristics name.
 |---|---|---|
 | Bias current and vcm_in within 5 % | 2.5 to 5.1 us | row ``startup``, schematic |
 | rst falls | 10.1 us (en 0.1 us before a phase edge) to 19.5 us (en 0.5 us after) | function bench at tt, extracted core |
-| Output within 2 mV of settled, averaged over a chopper period | 50.5 to 71.5 us | rows ``wakeup`` and ``wake_edge``, extracted core |
-| Ripple-reduction loop released | 10 to 20 us after rst falls (ff_hot to ss_cold) | trial offset-bench runs with the delay node saved, schematic loop, not kept |
-| Ripple within 5 mV pp, zero input | 20 to 70 us after rst falls | row ``rrl_settle``, extracted core, 30 samples |
+| Output within 2 mV of settled, averaged over a chopper period | 50 to 71 us | rows ``wakeup`` and ``wake_edge``, extracted core |
+| Ripple-reduction loop released | 11.2 to 21.6 us after rst falls (ff_hot to ss_cold) | trial offset-bench runs that saved hold and the switch gate, schematic loop, not kept |
+| Ripple within 5 mV pp, zero input | 28.5 to 69.5 us after rst falls | row ``rrl_settle``, extracted core, 30 samples |
 | rdy rises | 110.1 to 119.5 us | function bench at tt, extracted core |
 
 ## Electrical characteristics
 
-All figures come from `signoff run` on both configurations on this revision on 2026-12-20, and the CI run on a clean clone gave the same figures. "Extracted" means the drawn first stage from its extracted netlist, with the other blocks as schematics. Offset and ripple take 30 fixed-seed mismatch samples at each corner, with the ripple-reduction loop's own mismatch drawn. The PSRR decks draw one fixed mismatch sample.
+All figures come from the CI run on a clean clone of this revision's design on 2026-12-20, which runs `signoff run` on both configurations, unless the source names a make target. "Extracted" means the drawn first stage from its extracted netlist, with the other blocks as schematics. Offset and ripple take 30 fixed-seed mismatch samples at each corner, with the ripple-reduction loop's own mismatch drawn. The PSRR decks draw one fixed mismatch sample.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Gain at 1 kHz, 2 mV peak (dB) | 39.7 to 40.3 | 39.971 | 39.982 | 39.977 | 39.960 | extracted, transient |
-| DC gain with the sequencer, +-2 mV (dB) | 39.7 to 40.3 | 39.979 | 39.994 | 39.989 | 39.965 | extracted, transient |
-| DC gain, +-10 mV (dB) | 39.7 to 40.3 | 39.979 | 39.985 | 39.986 | 39.961 | extracted, transient |
-| Output common-mode shift at +-10 mV (mV) | 30 | 1.4 | 0.3 | 2.3 | 4.3 | extracted, transient |
-| Output levels at +-10 mV (V) | | 0.171, 1.169 | 0.230, 1.228 | 0.145, 1.144 | 0.122, 1.118 | extracted, transient |
-| THD, 8 mV peak at 1 kHz (dB) | -70 at ss_cold | -90.1 | -75.9 | -84.6 | -84.6 | extracted, transient |
-| DC gain, detector common mode 0.1 V (dB) | 39.7 to 40.3 | 39.980 | 39.994 | 39.990 | 39.966 | extracted, transient |
-| DC gain, detector common mode 0.85 V (dB) | 39.7 to 40.3 | 39.975 | 39.932 | 39.967 | 39.965 | extracted, transient |
-| DC gain, detector common mode 1.0 V (dB) | 39.7 to 40.3 | 39.971 | 39.966 | 39.967 | 39.964 | extracted, transient |
-| Closed-loop bandwidth, choppers static (kHz) | | 22.6 | 18.7 | 18.4 | 28.6 | extracted, .ac |
-| Residual offset, abs(mean) + 3 sigma (uV) | 50 | 24.0 | 27.5 | 20.5 | 25.5 | extracted, 30 samples |
-| Output ripple at 50 kHz, worst sample (mV p-p) | 300 | 2.43 | 2.78 | 2.51 | 2.22 | extracted, 30 samples |
-| Output ripple, worst sample, ripple-reduction loop off (mV p-p) | | 148.0 | 124.6 | 123.1 | 170.5 | extracted, 30 samples, `make ripple-loop-off` |
-| Ripple settling after the reset, worst sample (us) | 100 | 59.5 | 70 | 61 | 50 | extracted, 30 samples |
-| Output ripple after wake-up, 2 mV input (mV p-p) | 300 | 5.7 | 6.8 | 6.2 | 5.2 | extracted |
-| Input noise at 50 kHz, choppers static, loop held (nV/rtHz) | 35 | 29.5 | 26.9 | 33.3 | 30.5 | extracted, .noise estimate |
-| PSRR, 20 mV at 1 kHz (dB) | 70 | 124.7 | 108.8 | 119.6 | 134.5 | extracted, one mismatch sample |
-| PSRR, 10 MHz square-wave bounce (dB, stretch) | 40 | 146.0 | 110.5 | 115.9 | 122.2 | extracted, one mismatch sample |
-| Wake-up, en 0.5 us after a phase edge (us) | 100 | 64.5 | 71.5 | 71.5 | 60.0 | extracted, sequencer in d_cosim |
-| Wake-up, en 0.1 us before a phase edge (us) | 100 | 55.5 | 62.0 | 62.0 | 50.5 | extracted, sequencer in d_cosim |
-| Active power (uW) | 130 at tt | 95.1 | | | | extracted |
-| Power-down current (nA) | 500 at ff_hot | | | | 20.1 | extracted |
-| Phase margin, differential loop (deg) | 60 | 89.6 | 89.2 | 89.6 | 89.7 | extracted |
-| Phase margin, CMFB1 and CMFB2, worse of the two (deg) | 45 | 103.4 | 103.9 | 104.3 | 103.2 | CMFB1 schematic copy, CMFB2 extracted |
+| Gain at 1 kHz, 2 mV peak (dB) | 39.7 to 40.3 | 39.971 | 39.981 | 39.977 | 39.960 | extracted, transient |
+| DC gain with the sequencer, +-2 mV (dB) | 39.7 to 40.3 | 39.978 | 39.993 | 39.989 | 39.965 | extracted, transient |
+| DC gain, +-10 mV (dB) | 39.7 to 40.3 | 39.978 | 39.984 | 39.986 | 39.960 | extracted, transient |
+| Output common-mode shift at +-10 mV (mV) | 30 | 1.4 | 0.4 | 2.2 | 4.1 | extracted, transient |
+| Output levels at +-10 mV (V) | | 0.173, 1.171 | 0.231, 1.230 | 0.148, 1.146 | 0.125, 1.120 | extracted, transient |
+| THD, 8 mV peak at 1 kHz (dB) | -70 at ss_cold | -88.9 | -75.5 | -82.6 | -82.8 | extracted, transient; tt, ss_hot and ff_hot from `make thd-corners` |
+| DC gain, detector common mode 0.1 V (dB) | 39.7 to 40.3 | 39.979 | 39.994 | 39.990 | 39.966 | extracted, transient |
+| DC gain, detector common mode 0.85 V (dB) | 39.7 to 40.3 | 39.974 | 39.930 | 39.967 | 39.964 | extracted, transient |
+| DC gain, detector common mode 1.0 V (dB) | 39.7 to 40.3 | 39.970 | 39.965 | 39.967 | 39.963 | extracted, transient |
+| Closed-loop bandwidth, choppers static (kHz) | | 22.2 | 18.4 | 18.0 | 28.2 | extracted, .ac |
+| Residual offset, abs(mean) + 3 sigma (uV) | 50 | 24.3 | 27.7 | 20.4 | 24.8 | extracted, 30 samples |
+| Output ripple at 50 kHz, worst sample (mV p-p) | 300 | 3.43 | 3.80 | 3.80 | 3.78 | extracted, 30 samples |
+| Output ripple, worst sample, ripple-reduction loop off (mV p-p) | | 120.3 | 106.5 | 99.7 | 135.1 | extracted, 30 samples, `make ripple-loop-off` |
+| Ripple settling after the reset, worst sample (us) | 100 | 59.5 | 69.5 | 68.5 | 58 | extracted, 30 samples |
+| Plain output peak-to-peak at +-10 mV in, worst sample (mV p-p) | 20 at ss_cold | | 16.4, one run unmeasured | | | extracted, 30 samples at each sign |
+| Output ripple after wake-up, 2 mV input (mV p-p) | 300 | 1.6 | 1.9 | 1.7 | 1.7 | extracted |
+| Input noise at 50 kHz, choppers static, loop held (nV/rtHz) | 35 | 28.7 | 26.3 | 32.4 | 29.7 | extracted, .noise estimate |
+| PSRR, 20 mV at 1 kHz (dB) | 70 | 121.1 | 110.3 | 122.6 | 140.0 | extracted, one mismatch sample |
+| PSRR, 10 MHz square-wave bounce (dB, stretch) | 40 | 95.3 | 100.7 | 102.8 | 105.1 | extracted, one mismatch sample |
+| Wake-up, en 0.5 us after a phase edge (us) | 100 | 64 | 71 | 71 | 59.5 | extracted, sequencer in d_cosim |
+| Wake-up, en 0.1 us before a phase edge (us) | 100 | 55 | 61.5 | 61.5 | 50 | extracted, sequencer in d_cosim |
+| Active power (uW) | 130 at tt | 105.7 | | | | extracted |
+| Power-down current (nA) | 500 at ff_hot | | | | 22.6 | extracted |
+| Phase margin, differential loop (deg) | 60 | 89.4 | 89.0 | 89.4 | 89.6 | extracted |
+| Phase margin, CMFB1 and CMFB2, worse of the two (deg) | 45 | 61.5 | 62.2 | 61.9 | 61.1 | CMFB1 schematic copy, CMFB2 extracted |
 | Bias start-up (us) | 20 | 2.7 | 3.8 | 5.1 | 2.5 | schematic |
 
 The residual offset misses the stretch goal of 10 uV at every corner. It comes from the two cascode pairs of the first stage, which sit outside the output chopper. At tt their threshold differences have a sigma of 0.97 mV (NMOS 20/2) and 2.07 mV (PMOS 20/1) at their 3 uA, and 10 mV in series with one cascode gate moves the offset by 67.7 uV (NMOS) and 11.7 uV (PMOS). Together that predicts a sigma of 7.0 uV, against 6.9 uV from the 30 samples at tt before the ripple-reduction loop. These figures come from scratch runs at tt (30 mismatch samples of the two pairs alone, and the offset bench on the schematic with the series source), which are not kept in the project.
 
-The core measures 314.8 by 312.6 um (98,399 um2), with zero DRC errors in Magic's and KLayout's decks, an LVS match and no antenna violation in Magic's antennacheck, from `signoff/core.toml` in the same run.
+The core measures 314.8 by 312.6 um (98,399 um2), with zero DRC errors in Magic's and KLayout's decks, an LVS match and no antenna violation in Magic's antennacheck, from `signoff/core.toml` in the same run. The second stage adds about 5,900 um2 of MIM capacitance (the level shift and the capacitors across the outputs), which is not drawn yet.
 
 ![Drawn core](core_layout.png)
 
 ## Ripple-reduction loop
 
-A sense capacitor on each output feeds the triangle's slope through a demodulating chopper into an integrator, and Gm3 returns a correcting current through a modulating chopper into the first stage's output, so the chopped offset current is nulled where it arises. The loop's time constant is about 8 us at tt, a hand figure. The integrator is held while rst is asserted and while rrl_en is low, and it is released 10 to 20 us after the reset ends, once the output has mostly settled. In each non-overlap gap Gm3's outputs are clamped to a replica of o1's level, so no charge builds up on them between the phases.
+A sense capacitor on each output feeds the triangle's slope through a demodulating chopper into an integrator, and Gm3 returns a correcting current through a modulating chopper into the first stage's output, so the chopped offset current is nulled where it arises. The loop's time constant is about 8 us at tt, a hand figure. The integrator is held while rst is asserted and while rrl_en is low, and it is released 11 to 22 us after the reset ends, once the output has mostly settled. In each non-overlap gap Gm3's outputs are clamped to a replica of o1's level, so no charge builds up on them between the phases.
 
 When rrl_en falls, the integrator is shorted at once and the output returns to its uncorrected ripple. When rrl_en rises, the loop settles from zero after its release delay. Either edge moves the period-averaged output for some tens of microseconds, so data taken within about 70 us of an rrl_en edge should be discarded. A 50 mV overload of 100 us drives both outputs to their limits, and the loop recovers without a reset. `make overload` ran both cases with the detector at 2 mV DC over six mismatch samples at each corner on 2026-12-20 (extracted core). Moves are input-referred, and their duration is the time until the period average stays within 2 uV of its new level:
 
@@ -137,8 +138,8 @@ At every phase edge the feedback capacitors draw their charge from the output, w
 
 | Output | Largest move after an edge | Move left 1 us after the edge |
 |---|---|---|
-| 0.2 V (+2 mV in) | 1.57 mV | 0.34 mV |
-| 1 V (+10 mV in) | 8.61 mV | 0.53 mV |
+| 0.2 V (+2 mV in) | 1.57 mV | 0.36 mV |
+| 1 V (+10 mV in) | 8.53 mV | 0.63 mV |
 
 The class-A second stage before read 6.19 and 0.59 mV at 0.2 V out, and 32.74 and 1.79 mV at 1 V out. The plain peak-to-peak over a chopper period at +-10 mV in, transients included, is held by the row ripple_10mv in every mismatch sample at ss_cold (table above).
 
@@ -146,7 +147,7 @@ The class-A second stage before read 6.19 and 0.59 mV at 0.2 V out, and 32.74 an
 
 ## Input, output and clock range
 
-The feedback settling resistors match a 5 kOhm source. With 10 kOhm a side the gain at 1 kHz reads 39.888 dB at ss_cold and a 0.5 V common mode, against 39.982 dB at 5 kOhm (`make source-range`, 2026-12-20, extracted core). An earlier design read 39.79 dB at 10 kOhm and a 0.8 V common mode at ss_cold, which this revision has not rerun.
+The feedback settling resistors match a 5 kOhm source. With 10 kOhm a side the gain at 1 kHz reads 39.885 dB at ss_cold and a 0.5 V common mode, against 39.981 dB at 5 kOhm (`make source-range`, 2026-12-20, extracted core). An earlier design read 39.79 dB at 10 kOhm and a 0.8 V common mode at ss_cold, which this revision has not rerun.
 
 The output common mode is sensed through a resistive average, so with +-10 mV in the outputs reach 0.230 and 1.228 V at ss_cold (table above). The detector's common mode may lie from 0.1 to 1.0 V.
 
@@ -154,10 +155,10 @@ The chopper clock may run from 40 to 60 kHz. `make clock-range` ran the gain ben
 
 | Clock | Corner | Gain at 1 kHz (dB) | Worst ripple (mV pp) | Worst ripple settling (us) |
 |---|---|---|---|---|
-| 40 kHz | tt | 39.971 | 2.58 | 64.5 |
-| 40 kHz | ff_hot | 39.961 | 2.33 | 54 |
-| 60 kHz | tt | 39.971 | 2.40 | 56.2 |
-| 60 kHz | ff_hot | 39.959 | 2.22 | 46.7 |
+| 40 kHz | tt | 39.971 | 3.57 | 64.5 |
+| 40 kHz | ff_hot | 39.961 | 3.99 | 63.5 |
+| 60 kHz | tt | 39.970 | 3.41 | 56.2 |
+| 60 kHz | ff_hot | 39.958 | 3.72 | 46.7 |
 
 Without the loop the ripple grows with the half period. Before the loop was added, `make clock-range` read 237.9 mV in the worst of 30 samples at 40 kHz and ff_hot (2026-12-20, extracted core), over the 235 mV that the row ripple_with_leakage allows.
 
@@ -191,24 +192,24 @@ The plots are drawn by `doc/plot_datasheet.py` from the folders of those runs (`
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Transistor gain at 1 kHz (dB) | | 39.971 | 39.982 | 39.977 | 39.960 |
-| Model gain at 1 kHz (dB) | | 39.973 | 39.970 | 39.968 | 39.966 |
-| Difference (dB) | 0.2 | 0.002 | 0.012 | 0.009 | 0.006 |
-| k_w (nV/rtHz) | | 29.6 | 27.1 | 33.4 | 26.0 |
-| k_f (uV) | | 1.93 | 1.81 | 2.02 | 2.46 |
-| Dicke record rms, input-referred (uV) | | 6.31 | 5.92 | 6.60 | 8.04 |
-| Prediction sqrt(k_w^2/tau + 2 k_f^2 ln(t_c/tau)) (uV) | | 5.86 | 5.50 | 6.14 | 7.47 |
+| Transistor gain at 1 kHz (dB) | | 39.971 | 39.981 | 39.977 | 39.960 |
+| Model gain at 1 kHz (dB) | | 39.971 | 39.968 | 39.967 | 39.966 |
+| Difference (dB) | 0.2 | 0.001 | 0.013 | 0.010 | 0.005 |
+| k_w (nV/rtHz) | | 28.8 | 26.4 | 32.5 | 25.0 |
+| k_f (uV) | | 1.87 | 1.76 | 1.96 | 2.41 |
+| Dicke record rms, input-referred (uV) | | 6.12 | 5.75 | 6.42 | 7.88 |
+| Prediction sqrt(k_w^2/tau + 2 k_f^2 ln(t_c/tau)) (uV) | | 5.69 | 5.34 | 5.97 | 7.32 |
 | Difference (%) | 20 | 7.6 | 7.6 | 7.6 | 7.7 |
 
 The Dicke record integrates for tau = 10 ms and calibrates every t_c = 1 s. In each period the first window is the reference and the other 99 are recorded against it. The record runs 400 periods in Icarus with a fixed seed, which gives its rms to about 2 %. The record reads 5.5 % above the prediction even with exact coefficients, because the prediction takes the ideal band-pass of "System-on-Chip 36.8 GHz Radiometer for Space-Based Observation of Solar Flares: Feasibility Study in 0.25 um SiGe BiCMOS Technology", Section 5, Eq. 16, while the record's own 1/f response is slightly wider.
 
 ![Dicke record against its prediction](datasheet_dicke.png)
 
-The model's noise stands for two things. k_w is the white floor of the static-chopper spectrum, which is the chopped baseband floor. k_f is the static amplifier's 1/f term, which chopping moves to 50 kHz, so the Dicke figures above are an upper bound for the chopped amplifier. With k_f at zero the record would be k_w divided by the square root of tau, 0.30 uV at tt.
+The model's noise stands for two things. k_w is the white floor of the static-chopper spectrum, which is the chopped baseband floor. k_f is the static amplifier's 1/f term, which chopping moves to 50 kHz, so the Dicke figures above are an upper bound for the chopped amplifier. With k_f at zero the record would be k_w divided by the square root of tau, 0.29 uV at tt.
 
 ## Sequencer
 
-rst comes from a flip-flop that en low sets asynchronously, and rdy from one that en low clears, with no gate after either, so both are defined from the instant vdda and en are, without a clock. In the same run, the sequencer's self-checking testbench ran it around the model in Icarus with parameters from static block runs at tt, and reported no failed check: rst released at the second counted edge, rdy ten edges later, a low en clearing both at once, en pulses inside the count, and the model's output within 2 mV of its settled value when rdy rises. The testbenches take en from unknown to 0 at power-up. The reset test watches rst and rdy on every change from time 0, on the RTL and on the netlist that the flow synthesises (simulated with the kit's cell models), fails on an unknown output, on rst not high or rdy not low 5 ns after en is low, and on a missing rise of rdy, and saw none of these. en is asynchronous in the flow's constraints. Through the stock OpenROAD flow for sky130hd it routes with no violation, with SETUP_SLACK ns of setup slack and HOLD_SLACK ns of hold slack on the clocked paths, the worse of the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate, at a 20 ns clock against the real 10 us.
+rst comes from a flip-flop that en low sets asynchronously, and rdy from one that en low clears, with no gate after either, so both are defined from the instant vdda and en are, without a clock. In the same run, the sequencer's self-checking testbench ran it around the model in Icarus with parameters from static block runs at tt, and reported no failed check: rst released at the second counted edge, rdy ten edges later, a low en clearing both at once, en pulses inside the count, and the model's output within 2 mV of its settled value when rdy rises. The testbenches take en from unknown to 0 at power-up. The reset test watches rst and rdy on every change from time 0, on the RTL and on the netlist that the flow synthesises (simulated with the kit's cell models), fails on an unknown output, on rst not high or rdy not low 5 ns after en is low, and on a missing rise of rdy, and saw none of these. en is asynchronous in the flow's constraints. Through the stock OpenROAD flow for sky130hd it routes with no violation, with 13.49 ns of setup slack and 0.170 ns of hold slack on the clocked paths, the worse of the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate, at a 20 ns clock against the real 10 us.
 
 ## Not verified
 
@@ -219,5 +220,5 @@ rst comes from a flip-flop that en low sets asynchronously, and rdy from one tha
 - The ripple-reduction loop, the second stage, the bias and the clock driver are not drawn.
 - The sequencer's routed layout was not checked with the kit's DRC deck.
 - The corners beyond the four above were run with `make crossings` on the revision before the integrator pair was enlarged, and are recorded in the README, not in CI.
-- The ripple settling with +-10 mV in misses its row in SETTLE_MISSES of 60 runs at ss_cold, where CMFB1 of the drawn core leaves o1's common mode low and starves the second stage (see the README). The output common mode of such samples was not held by a row: one sample at ss_cold sat 271 mV under vcm_out at zero input in a trial run. The clock range was run at tt and ff_hot only, before the push-pull second stage, and the overload and rrl_en cases over six samples at each corner.
+- The ripple settling with +-10 mV in misses its row in 1 of 60 runs at ss_cold, where CMFB1 of the drawn core leaves o1's common mode low and starves the second stage (see the README). The output common mode of such samples was not held by a row: one sample (20) at ss_cold sat 271 mV under vcm_out at zero input in a trial probe. The clock range was run at tt and ff_hot only. The overload and rrl_en cases ran over six samples at each corner, before the integrator pair was enlarged.
 - The ripple-reduction loop's integrator noise is a hand figure, because the noise bench holds the loop.

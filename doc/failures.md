@@ -236,9 +236,9 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Fix: two 3 pF MIMs across the outputs. The edge charge leaves one output and enters the other, so each side sees twice that capacitance while CMFB2 sees none. The jump then read 8.6 mV.
 
 ## Edge tail above its aim
-- Failure: the tail 1 us after each phase edge reads 0.53 mV at +10 mV in and ss_cold, against an aim of 0.5 mV (1.79 mV before the push-pull stage).
+- Failure: the tail 1 us after each phase edge reads 0.63 mV at +10 mV in and ss_cold, against an aim of 0.5 mV (1.79 mV before the push-pull stage, 0.53 mV with the first 1.46 pF level shift).
 - Cause: it is set ahead of the second stage. A scratch copy with an ideal 100 pF across the outputs cut the jump to 1.4 mV but left a tail of 0.74 mV, and with the loop held the tail was 0.75 mV. From 2 to 4 us after the edge the output sits 0.65 to 0.75 mV off in every case, which is the closed loop re-settling from fp's charge.
-- Fix: none in the second stage. The level-shift resistor only moves the 1 us reading (0.24 mV at 0.48 MOhm, 0.78 mV at 1.9 MOhm), and 0.95 MOhm was kept for CMFB2's margin. The feedback path belongs to the redrawn core.
+- Fix: none in the second stage. The level-shift resistor only moves the 1 us reading (0.24 mV at 0.48 MOhm, 0.78 mV at 1.9 MOhm), and 0.95 MOhm was kept for CMFB2's margin. The level-shift capacitors were then doubled to 2.9 pF, which took the noise row from 32.52 to 32.44 nV/rtHz at ss_hot and the tail from 0.53 to 0.63 mV. The feedback path belongs to the redrawn core.
 
 ## Output PMOS held off at power-up
 - Failure: with the level shift in, the CMFB1 step row read 763 % at ss_hot and 10.8 to 11.8 % at the other corners.
@@ -263,7 +263,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 ## Ripple settling with +-10 mV in, fourth attempt
 - Failure: with the push-pull second stage and the repaired loop, 57 of 60 runs at ss_cold settle in 58 to 78 us, but samples 26 (both signs) and 12 (+10 mV) still hold 5.5 to 6.9 mV pp outside the 1 us after each edge at the end of the run. In sample 26 the output is still 6.7 mV off 1 us after each edge and 2.3 mV off after 2 us.
 - Cause: in those samples the second stage is starved. CMFB1 of the drawn core holds o1's common mode 86 mV (sample 26) and 40 mV (sample 12) below its replica reference, because the folded branches' load current is the small difference of the sink and tail currents and CMFB1 reaches the end of its range. A trial copy of the offset bench that read o1's common mode against the reference over 30 samples at ss_cold found a mean of -24 mV and a sigma of 23 mV. The output devices then carry 0.7 to 2.3 uA a side instead of about 8 uA, so their edge recovery is slow, and the integrator, which sees that recovery through Cs, adds a slower correction. With the loop held, sample 26 reads a 9.2 mV jump and a 0.19 mV tail. One sample (20) sits 29 mV above the reference, and its output common mode is 271 mV below vcm_out at zero input. More current in the PMOS cascode bias moved the load drains off triode (0.25 V left instead of 0.16 V) but left CMFB1 where it was.
-- Fix: none yet. The row stays in signoff/pending. It needs CMFB1 with more range and gain in the redrawn core, or a second stage whose current does not follow o1's common mode.
+- Fix: none yet. After the integrator pair was enlarged and the level-shift capacitors doubled, the clean-clone CI run read 59 of 60 runs settled in 58 to 71.5 us, and sample 26 at -10 mV still missed. The row stays in signoff/pending. It needs CMFB1 with more range and gain in the redrawn core, or a second stage whose current does not follow o1's common mode.
 
 ## Ripple floor from the integrator's offset
 - Failure: in the first whole run with the push-pull second stage and the repaired loop, sample 12 kept 5.21 mV pp of ripple at ss_cold, ss_hot and ff_hot and 4.88 mV at tt, so its ripple never settled under 5 mV and the offset and ripple rows got no value from it.
