@@ -101,13 +101,14 @@ noise-table: all
 		cat build/noise_table/$$view/spec/noise/ss_hot/noise_loop.md; echo; \
 	done
 
-# Each block's shortest bench at the crossed corners, two runs at a time
+# Each block's shortest bench at the crossed corners, CROSSING_JOBS runs at a time
+CROSSING_JOBS ?= 2
 CROSSED_CORNERS := fs_cold fs_hot sf_cold sf_hot ff_cold ff_hot_1v62 ss_hot_rc_low
 CROSSED_BENCHES := startup powerdown leak noise loop cmstep cmgain function
 crossings: all
 	@mkdir -p build/crossings
 	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
-		xargs -P 2 -n 2 sh -c 'signoff sim signoff/crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; grep -h "^row\|^$$0 " build/crossings/$$0_$$1.log'
+		xargs -P $(CROSSING_JOBS) -n 2 sh -c 'signoff sim signoff/crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; grep -h "^row\|^$$0 " build/crossings/$$0_$$1.log'
 	@grep -h "^row" build/crossings/*.log | sort > build/crossings/rows.txt
 	@echo; grep -c ", met" build/crossings/rows.txt | sed 's/^/rows met: /'; grep -v ", met" build/crossings/rows.txt || true
 

@@ -4,7 +4,7 @@ headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on
 
 The input chopper turns the detector's DC output into a 50 kHz square wave ahead of the input capacitors, and the feedback chopper does the same to the output ahead of the feedback capacitors. The output chopper sits inside the folded-cascode first stage, with one switch quad at the folding nodes and one at the drains of the PMOS loads, so the offset and 1/f noise of the input pair, the sinks and the loads all leave as ripple at 50 kHz. Only the cascodes and CMFB1 stay unchopped. The gain is the ratio of 100 to 1 cap_mim_m3_1 units. A 450 um res_high_po in series with each feedback capacitor delays the feedback charge by the time constant of the input path through the detector, so the loop does not re-settle after every chopper edge.
 
-A ripple-reduction loop senses the chopper ripple at the output and nulls the chopped offset current at its source, so the output carries under 3 mV pp of ripple where it carried up to 174 mV. The second stage is push-pull, with each output PMOS driven from its own first-stage output through a level shift and a capacitor across the outputs, so the output stays within a few millivolts of its level at every chopper edge at the detector's real signal level. It senses its output common mode through a resistive average, so both outputs swing and the amplifier stays linear to +-10 mV of input.
+A ripple-reduction loop senses the chopper ripple at the output and nulls the chopped offset current at its source, so the output carries under 4 mV pp of ripple where it carried up to 174 mV. The second stage is push-pull, with each output PMOS driven from its own first-stage output through a level shift and a capacitor across the outputs, so the output stays within a few millivolts of its level at every chopper edge at the detector's real signal level. It senses its output common mode through a resistive average, so both outputs swing and the amplifier stays linear to +-10 mV of input.
 
 ```
                         phi1 phi2 en rst rrl_en              sequencer (SystemVerilog in d_cosim): en, clk2x -> rst, rdy
@@ -62,7 +62,7 @@ When rrl_en falls while the amplifier runs, the integrator is shorted at once, t
 
 The overload figure includes the amplifier's own recovery from its output limits.
 
-The ripple of the worst of the 30 mismatch samples at each corner, read over the last chopper period of the offset bench (88 us after the reset), with the loop held (`make ripple-loop-off`, 2026-12-20) and running (the sign-off run named under Results), extracted core:
+The ripple of the worst of the 30 mismatch samples at each corner, read over the last chopper period of the offset bench (88 us after the reset), with the loop held (`make ripple-loop-off`, 2026-12-20) and running (the CI run named under Results), extracted core:
 
 | Corner | Loop held, mV pp | Loop running, mV pp |
 |---|---|---|
@@ -96,7 +96,7 @@ The second stage's quiescent current follows o1's common mode, which CMFB1 of th
 
 ## Input and output range
 
-The gain holds for a detector common mode from 0.1 V to 1.0 V at every corner, because every input switch has lvt halves on both sides (NMOS 4.4/0.15, PMOS 8.8/0.35). Cin blocks the common mode, so the input switches alone set this range. The row gain_cm_mid holds the dip between the ends, at 0.85 V, where ss_cold reads 39.932 dB (extracted core, in the sign-off run named under Results).
+The gain holds for a detector common mode from 0.1 V to 1.0 V at every corner, because every input switch has lvt halves on both sides (NMOS 4.4/0.15, PMOS 8.8/0.35). Cin blocks the common mode, so the input switches alone set this range. The row gain_cm_mid holds the dip between the ends, at 0.85 V, where ss_cold reads 39.930 dB (extracted core, in the CI run named under Results).
 
 The settling resistors match the detector's 5 kOhm. With 10 kOhm a side the gain at 1 kHz reads 39.885 dB at ss_cold and a 0.5 V common mode, against 39.981 dB at 5 kOhm (`make source-range`, 2026-12-20, extracted core). The gain row is stated for sources up to 10 kOhm, with the caveat that a held-out review run of the earlier design read 39.79 dB at 10 kOhm and a 0.8 V common mode at ss_cold (extracted core), a case this revision has not rerun.
 
@@ -238,7 +238,7 @@ Each current source of the loop now carries a resistor whose noise current, 4kT/
 
 ## Crossed corners
 
-The specification's ranges allow corners beyond the four signed-off ones. `make crossings` runs each block's shortest bench once at each of them: startup (bias), powerdown, leak (capacitor array), noise, loop (first and second stage), cmstep (CMFB1), cmgain at both ends of the input range and function (clock driver and sequencer). Run of 2026-12-20, extracted core, on the revision with the push-pull second stage and the repaired loop but before the integrator pair was enlarged and the level-shift capacitors doubled:
+The specification's ranges allow corners beyond the four signed-off ones. `make crossings` runs each block's shortest bench once at each of them: startup (bias), powerdown, leak (capacitor array), noise, loop (first and second stage), cmstep (CMFB1), cmgain at both ends of the input range and function (clock driver and sequencer). Run of 2026-12-20 on this revision, extracted core, six runs at a time (`make crossings CROSSING_JOBS=6`):
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -248,7 +248,7 @@ The specification's ranges allow corners beyond the four signed-off ones. `make 
 | ff_hot_1v62 | ff | 1.62 V | 85 C | high |
 | ss_hot_rc_low | ss | 1.62 V | 85 C | low |
 
-All 119 row results were met. The worst figures over these corners were 39.947 dB of DC gain, 39.933 dB at the common-mode rows, 32.91 nV/rtHz of noise (ff_hot_1v62), 88.9 deg and 64.5 deg of phase margin, 72 us of wake-up (ff_hot_1v62), 45.7 nA in power-down (fs_hot) and 4.7 us of bias start-up. The active power reached 129.0 uW at ss_hot_rc_low, where the low resistors raise every bias current; the power row holds tt only, at 130 uW.
+All 119 row results were met. The worst figures over these corners were 39.947 dB of DC gain, 39.933 dB at the common-mode rows, 32.82 nV/rtHz of noise (ff_hot_1v62), 89.1 deg and 60.7 deg of phase margin, 72 us of wake-up (ff_hot_1v62), 45.7 nA in power-down (fs_hot) and 4.7 us of bias start-up. The active power reached 129.0 uW at ss_hot_rc_low, where the low resistors raise every bias current. The power row holds tt only, at 130 uW. An earlier pass on the revision before the integrator pair was enlarged and the level shift doubled also met all 119 results.
 
 The first pass of the target, before the ripple-reduction loop, failed two ways. The leak row read 8.1 mV at sf_hot and 6.3 mV at ss_hot_rc_low, because the pseudo-resistor wells then hung on their middle nodes, and the loop bench stopped at the three cold crossings because its schematic copy of the first stage shared the bias lines with the core. Both were mended then.
 
@@ -308,8 +308,9 @@ The planted faults are patches under `tests/faults/`:
 | `bash .ci/run` on a clean clone with an empty HOME: install, build, 169 unit tests, both configurations with their faults | 16 min 40 s | 109 min | 8 |
 | The same on the final revision of the documents, with identical figures | 19 min 19 s | 125 min | 8 |
 | `bash .ci/run` on a clean clone with the push-pull second stage and the repaired loop: 201 unit tests, both configurations with their faults | 20 min 32 s | 130 min | 8 |
+| The same on the revision of the documents, 203 unit tests, with identical figures | 19 min 9 s | 124 min | 8 |
 
-`.ci/run` prints the sign-off wall time and the core count on its last lines (1211 s of sign-off on 8 cores in the run with the push-pull second stage). The CPU time is the user and system time of the whole `.ci/run` under `time`. Before the ripple-reduction loop and the range rows, clean-clone runs took 5 min 58 s to 7 min 28 s and 31 to 40 CPU-minutes. Each bench's share of the same run, from the start and end times of its run folders (one ngspice thread a run, eight runs at a time):
+`.ci/run` prints the sign-off wall time and the core count on its last lines (1211 s and 1130 s of sign-off on 8 cores in these two runs). The CPU time is the user and system time of the whole `.ci/run` under `time`. Before the ripple-reduction loop and the range rows, clean-clone runs took 5 min 58 s to 7 min 28 s and 31 to 40 CPU-minutes. Each bench's share of the same run, from the start and end times of its run folders (one ngspice thread a run, eight runs at a time):
 
 | Bench | Runs | Run-minutes | Seconds a run |
 |---|---|---|---|

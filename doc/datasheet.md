@@ -219,6 +219,6 @@ rst comes from a flip-flop that en low sets asynchronously, and rdy from one tha
 - Density rules and chip-level fill were not run on the drawn core. Antennas were checked with Magic's antennacheck only.
 - The ripple-reduction loop, the second stage, the bias and the clock driver are not drawn.
 - The sequencer's routed layout was not checked with the kit's DRC deck.
-- The corners beyond the four above were run with `make crossings` on the revision before the integrator pair was enlarged, and are recorded in the README, not in CI.
+- The corners beyond the four above were run once with `make crossings`, and are recorded in the README, not in CI.
 - The ripple settling with +-10 mV in misses its row in 1 of 60 runs at ss_cold, where CMFB1 of the drawn core leaves o1's common mode low and starves the second stage (see the README). The output common mode of such samples was not held by a row: one sample (20) at ss_cold sat 271 mV under vcm_out at zero input in a trial probe. The clock range was run at tt and ff_hot only. The overload and rrl_en cases ran over six samples at each corner, before the integrator pair was enlarged.
 - The ripple-reduction loop's integrator noise is a hand figure, because the noise bench holds the loop.
