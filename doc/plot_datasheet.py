@@ -10,6 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import measure  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 
@@ -152,14 +155,13 @@ def edges(before, after, out, corner="ss_cold"):
         for folder, name, colour in runs:
             data = table(os.path.join(folder, f"spec/offset/{corner}_vin_{vin}/offset.dat"))
             time, vd, phase = data["time"], data["vd"], data["phi1_in"]
-            high = phase.max() / 2
-            crossing = np.nonzero((phase[:-1] < high) != (phase[1:] < high))[0]
-            last = time[crossing][(time[crossing] > 79e-6) & (time[crossing] < 99e-6)]
+            crossings = measure.crossings(time, phase, phase.max() / 2)
+            last = crossings[(crossings > 79e-6) & (crossings < 99e-6)]
             if last.size != 2:
                 raise SystemExit(f"expected two phase edges in the last period of {folder}, found {last.size}")
             for column, edge in enumerate(sorted(last)):
                 window = (time > edge - 0.5e-6) & (time < edge + 3e-6)
-                level = np.interp(edge - 0.1e-6, time, vd)
+                level = np.interp(edge - measure.EDGE_LEAD, time, vd)
                 axes[row, column].plot((time[window] - edge) * 1e6, (vd[window] - level) * 1e3,
                                        color=colour, lw=0.8, label=name)
         for column, edge_name in enumerate(["phi1 rises", "phi1 falls"]):
