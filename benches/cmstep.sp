@@ -15,9 +15,9 @@ Vcm cm 0 0.5
 Xdet cm cm inp inn 0 detector
 
 * AMPLIFIER, AS IN chopamp
-Xclk vdda 0 phi1 phi2 en rst rrl_en c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb hold clk2x pd clock_driver
+Xclk vdda 0 phi1 phi2 en rst rrl_en c1 c1b c2 c2b i1 i1b i2 i2b rstv rsts rstsb hold clk2x pd clock_driver
 Xbias vdda 0 pd ibn_ota ibn_cas ibn_s2 ibn_rrl ibp_ota ibp_cas vcm_in vcm_out bias
-Xcore vdda 0 inp inn outp outn o1p o1n vgp vgn c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb
+Xcore vdda 0 inp inn outp outn o1p o1n vgp vgn c1 c1b c2 c2b i1 i1b i2 i2b rstv rsts rstsb
 + ibn_ota ibn_cas ibp_ota ibp_cas vcm_in core
 Xs2 vdda 0 o1p o1n outp outn vcm_out ibn_s2 rsts rstsb stage2
 * The ripple loop is held (rrl_en low) with Gm3 biased. With static choppers it would close a DC

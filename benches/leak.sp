@@ -12,7 +12,6 @@ Vcm vcm_in 0 0.15
 
 * RESET OPEN
 Vrstv rstv 0 0
-Vrstvb rstvb 0 {vdd}
 
 * BOTTOM PLATES AT THEIR DC LEVELS
 Vap ap 0 0.5
@@ -24,7 +23,7 @@ Vfn fn 0 0.67
 Vhold_p vgp vcm_in 0
 Vhold_n vgn vcm_in 0
 
-Xarray vdda vssa ap an fp fn vgp vgn vcm_in rstv rstvb capacitor_array
+Xarray vdda vssa ap an fp fn vgp vgn vcm_in rstv capacitor_array
 
 * PSEUDO-RESISTOR WELLS
 * The FET models carry no n-well junction, so each well's diode to the substrate is added here at the

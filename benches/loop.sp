@@ -16,11 +16,11 @@ Vrrl rrl_en 0 0
 Vcm cm 0 0.5
 Xdet cm cm inp inn 0 detector
 
-Xclk vdda 0 phi1 phi2 en rst rrl_en c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb hold clk2x pd clock_driver
+Xclk vdda 0 phi1 phi2 en rst rrl_en c1 c1b c2 c2b i1 i1b i2 i2b rstv rsts rstsb hold clk2x pd clock_driver
 Xbias vdda 0 pd ibn_ota ibn_cas ibn_s2 ibn_rrl ibp_ota ibp_cas vcm_in vcm_out bias
 
 * DIFFERENTIAL LOOP AND CMFB2, BROKEN OUTSIDE THE CORE
-Xcore vdda 0 inp inn xp xn o1p o1n vgp vgn c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb
+Xcore vdda 0 inp inn xp xn o1p o1n vgp vgn c1 c1b c2 c2b i1 i1b i2 i2b rstv rsts rstsb
 + ibn_ota ibn_cas ibp_ota ibp_cas vcm_in core
 Xs2 vdda 0 o1p o1n outp outn rsts rstsb vbp_x stage2_amp
 Xcmfb2 vdda 0 outp outn vcm_out ibn_s2 vbp_y cmfb2
@@ -38,7 +38,7 @@ Gdcn vgn 0 xn xp 1p
 * own bias, because the bias lines end in diodes inside each first stage.
 Xbias_s vdda 0 pd ibn_ota_s ibn_cas_s ibn_s2_s ibn_rrl_s ibp_ota_s ibp_cas_s vcm_in_s vcm_out_s bias
 Xin_s vdda 0 inp inn ap_s an_s i1 i1b i2 i2b rsts rstsb input_chopper
-Xcap_s vdda 0 ap_s an_s fp_s fn_s vgp_s vgn_s vcm_in_s rstv rstvb capacitor_array
+Xcap_s vdda 0 ap_s an_s fp_s fn_s vgp_s vgn_s vcm_in_s rstv capacitor_array
 Xfb_s vdda 0 outp_s outn_s fp_s fn_s c1 c1b c2 c2b rsts rstsb feedback_chopper
 Xota_s vdda 0 vgp_s vgn_s o1p_s o1n_s c1 c1b c2 c2b ibn_ota_s ibn_cas_s ibp_ota_s ibp_cas_s vbl_x ota_amp
 Xcmfb1_s vdda 0 o1p_s o1n_s vbl_y ibp_ota_s cmfb1

@@ -1,4 +1,4 @@
-.subckt capacitor_array vdda vssa ap an fp fn vgp vgn vcm_in rstv rstvb
+.subckt capacitor_array vdda vssa ap an fp fn vgp vgn vcm_in rstv
 
 * INPUT CAPACITORS
 * Units are separate instances, not m=, because copies made with m share one mismatch draw.
@@ -220,7 +220,7 @@ Xpseudo_n1 vgn vgn_well vgn_well vcm_in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 
 Xpseudo_n2 vcm_in vgn_well vgn_well vcm_in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RESET SWITCHES
-* rstvb is left unused. A dummy would add its junctions to the largest leakage already on vg.
+* No complementary device. A pfet would add its junctions to the largest leakage already on vg.
 * Both switches sit in an isolated p-well in deep n-well, the deep n-well tied to vdda in layout.
 * The p-well is tied to vcm_in to hold the drain junction on vg at zero bias, which removes its leakage into vg.
 Xreset_p vgp rstv vcm_in vcm_in sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, isolated p-well on vcm_in

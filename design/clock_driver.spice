@@ -1,4 +1,4 @@
-.subckt clock_driver vdda vssa phi1 phi2 en rst rrl_en c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb hold clk2x pd
+.subckt clock_driver vdda vssa phi1 phi2 en rst rrl_en c1 c1b c2 c2b i1 i1b i2 i2b rstv rsts rstsb hold clk2x pd
 
 * All pfets have l=0.25. At 0.15 a pfet leaks about 60 nA/um at ff_hot, which
 * would take most of the power-down budget with en low.
@@ -95,12 +95,10 @@ Xi2b_p i2b i2b_b vdda vdda sky130_fd_pr__pfet_01v8 w=12.75 l=0.25 ad=3.6975 as=3
 * RESET BUFFERS
 Xrn_n rn rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, three gate loads
 Xrn_p rn rst vdda vdda sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ balances the nfet
-Xrp_n rp rn vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay resistor and rstvb input
-Xrp_p rp rn vdda vdda sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ delay resistor and rstvb input
+Xrp_n rp rn vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the delay resistor
+Xrp_p rp rn vdda vdda sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ drives the delay resistor
 Xrstv_n rstv rn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 100 fF line
 Xrstv_p rstv rn vdda vdda sky130_fd_pr__pfet_01v8 w=6.12 l=0.25 ad=1.7748 as=1.7748 pd=12.82 ps=12.82 $ 100 fF line
-Xrstvb_n rstvb rp vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 100 fF line
-Xrstvb_p rstvb rp vdda vdda sky130_fd_pr__pfet_01v8 w=6.12 l=0.25 ad=1.7748 as=1.7748 pd=12.82 ps=12.82 $ 100 fF line
 
 * RSTS FALL DELAY
 * rsts rises with rst but falls once rdel has decayed through the trip of the sense
@@ -140,7 +138,6 @@ Cwire_i1b i1b vssa 20f
 Cwire_i2 i2 vssa 20f
 Cwire_i2b i2b vssa 20f
 Cwire_rstv rstv vssa 20f
-Cwire_rstvb rstvb vssa 20f
 Cwire_rsts rsts vssa 20f
 Cwire_rstsb rstsb vssa 20f
 Cwire_hold hold vssa 20f

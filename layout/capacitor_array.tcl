@@ -15,8 +15,11 @@ set pitchx 9.6
 set pitchy 10.6
 set ncol 12
 set nrow 17
-set pcols {1 3 4 5 9 11}
-set ncols {0 2 6 7 8 10}      ;# mirror images of pcols
+# Each side has three columns in each half, so as many of its units are drawn
+# mirrored as not. An exact common centroid is then out of reach: the
+# centroids sit a third of a column apart.
+set pcols {1 2 5 7 8 11}
+set ncols {0 3 4 6 9 10}      ;# mirror images of pcols
 set fbcols {5 6}              ;# Cfb at row 8, a spare unit at row 16
 set fbrow 8
 set sparerow 16
@@ -287,11 +290,24 @@ foreach {side yv contacts} [list 1 $yvgp {topc 0} -1 $yvgn {botc 0}] {
     rect metal1 [expr {$xr + 0.105}] [expr {$y - 0.18}] [expr {$xr + 0.875}] [expr {$y + 0.18}]
 }
 
-# deep n-well tap
-rect nsubdiff [expr {$xr + 1.9}] [expr {$yc - 3.3}] [expr {$xr + 2.5}] [expr {$yc + 3.3}]
-rect nsubdiffcont [expr {$xr + 2.1}] [expr {$yc - 3.1}] [expr {$xr + 2.3}] [expr {$yc + 3.1}]
-rect locali [expr {$xr + 2.0}] [expr {$yc - 3.2}] [expr {$xr + 2.4}] [expr {$yc + 3.2}]
+# DEEP N-WELL TAPS
+# One in each side of the well ring. rstv crosses the left one in metal1, so
+# that tap is joined in local interconnect under it and rises above and below,
+# to vdda lines that pass the vgp and vgn stacks alike.
+foreach x [list [expr {$xr + 2.2}] [expr {$xr - 2.2}]] {
+    rect nsubdiff [expr {$x - 0.3}] [expr {$yc - 3.3}] [expr {$x + 0.3}] [expr {$yc + 3.3}]
+    rect nsubdiffcont [expr {$x - 0.1}] [expr {$yc - 3.1}] [expr {$x + 0.1}] [expr {$yc + 3.1}]
+    rect locali [expr {$x - 0.2}] [expr {$yc - 3.2}] [expr {$x + 0.2}] [expr {$yc + 3.2}]
+}
 rect viali [expr {$xr + 2.115}] [expr {$yc - 3.0}] [expr {$xr + 2.285}] [expr {$yc + 3.0}]
+foreach side {1 -1} {
+    set y1 [expr {$yc + $side * 0.7}]
+    set y2 [expr {$yc + $side * 3.0}]
+    rect viali [expr {$xr - 2.285}] [expr {min($y1, $y2)}] [expr {$xr - 2.115}] [expr {max($y1, $y2)}]
+    set y3 [expr {$yc + $side * 6.2}]
+    rect metal1 [expr {$xr - 2.35}] [expr {min($y1, $y3)}] [expr {$xr - 2.05}] [expr {max($y1, $y3)}]
+    rect metal1 [expr {$xr - 2.35}] [expr {$y3 - 0.15}] [expr {$xr + 2.7}] [expr {$y3 + 0.15}]
+}
 
 # LINES TO THE BOTTOM EDGE
 # The vdda, rstv and vcm_in lines run on past the axis and under the vgp
@@ -357,8 +373,9 @@ rect via1 [expr {$x1 + 0.3}] 2.6 [expr {$x2 - 0.3}] 3.0
 rect metal2 [expr {[X $ncol] + 1.6}] 2.4 $x2 3.2
 rect metal2 [expr {[X $ncol] + 1.6}] 0 [expr {[X $ncol] + 3.6}] $ring_hi
 
-# rstvb has no device
-rect metal2 [expr {$xr + 11.5}] 0 [expr {$xr + 12.1}] 1.0
+# FILL BLOCKING
+# Chip-level fill stays off the plates, the vg buses and the reset switches.
+rect fillblock 0 0 $xright $ytop
 
 # PINS
 proc pin {name layer order x1 y1 x2 y2} {
@@ -384,7 +401,6 @@ pin vgp metal4 7 [expr {$xright - 1.0}] [expr {$yvgp - 0.8}] $xright [expr {$yvg
 pin vgn metal4 8 [expr {$xright - 1.0}] [expr {$yvgn - 0.8}] $xright [expr {$yvgn + 0.8}]
 pin vcm_in metal2 9 [expr {$xv - 0.3}] 0 [expr {$xv + 0.3}] 1.0
 pin rstv metal2 10 [expr {$xr - 3.7}] 0 [expr {$xr - 3.1}] 1.0
-pin rstvb metal2 11 [expr {$xr + 11.5}] 0 [expr {$xr + 12.1}] 1.0
 
 property FIXED_BBOX ""
 cellname filepath capacitor_array build/layout

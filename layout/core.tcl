@@ -47,7 +47,7 @@ variable sizes
 foreach {block names} {
     input_chopper {vdda vssa inp inn ap an i1 i1b i2 i2b rsts rstsb}
     feedback_chopper {vdda vssa outp outn fp fn c1 c1b c2 c2b rsts rstsb}
-    capacitor_array {vdda vssa ap an fp fn vgp vgn vcm_in rstv rstvb}
+    capacitor_array {vdda vssa ap an fp fn vgp vgn vcm_in rstv}
     ota {vdda vssa vgp vgn o1p o1n c1 c1b c2 c2b ibn_ota ibn_cas ibp_ota ibp_cas}
 } {
     load $block
@@ -65,11 +65,21 @@ foreach {block names} {
     }
 }
 
+# Blocks in the list turned are placed rotated by 180 degrees about their centre.
+variable turned {}
+
 proc pin {block name} {
     variable origin
     variable pins
+    variable sizes
+    variable turned
     lassign $pins($block,$name) x y
     lassign $origin($block) ox oy
+    if {$block in $turned} {
+        lassign $sizes($block) w h
+        set x [expr {$w - $x}]
+        set y [expr {$h - $y}]
+    }
     return [list [expr {$ox + $x}] [expr {$oy + $y}]]
 }
 
@@ -80,20 +90,23 @@ proc terminal {name layer order x1 y1 x2 y2} {
 }
 
 # FLOORPLAN
-# The array sits above the supply rails with the OTA to its right, vg pins facing.
-# Both choppers sit above the array, and the phase lines run in a channel on top.
+# The array sits on the supply rails with the OTA to its right, vg pins facing.
+# Both choppers are turned over and stand on the OTA, with their capacitor pins
+# on top, level with the array's, and their phase pins facing the phase tracks
+# between them and the OTA. Supply straps run up the right-hand edge.
 lassign $sizes(capacitor_array) array_w array_h
 lassign $sizes(ota) ota_w ota_h
 lassign $sizes(input_chopper) in_w in_h
 lassign $sizes(feedback_chopper) fb_w fb_h
+set turned {input_chopper feedback_chopper}
 
 set rails 8.0                      ;# two supply rails along the bottom
-set straps 8.0                     ;# two supply straps along the left side
 set vg_gap 6.0                     ;# array to OTA, room for the vg jogs
-set channel 9.0                    ;# array to choppers, ap an fp fn
-set tracks 8.0                     ;# phase-line tracks above the choppers
+set phase_nets {c1 c1b c2 c2b rsts rstsb i1 i1b i2 i2b}
+set channel 7.5                    ;# ap an fp fn above the array and the choppers
+set chopper_gap 3.0
 
-set ax $straps
+set ax 0.5
 set ay $rails
 set origin(capacitor_array) [list $ax $ay]
 
@@ -101,43 +114,49 @@ set origin(capacitor_array) [list $ax $ay]
 set array_vg [expr {([lindex $pins(capacitor_array,vgp) 1] + [lindex $pins(capacitor_array,vgn) 1]) / 2.0}]
 set ota_vg [expr {([lindex $pins(ota,vgp) 1] + [lindex $pins(ota,vgn) 1]) / 2.0}]
 set ox [expr {$ax + $array_w + $vg_gap}]
-set oy [expr {$ay + $array_vg - $ota_vg}]
+set oy [expr {round(($ay + $array_vg - $ota_vg) * 2) / 2.0}]
 set origin(ota) [list $ox $oy]
+set ota_top [expr {$oy + $ota_h}]
 
-# choppers either side of the array's input pins, input on the left
-lassign [pin capacitor_array ap] array_ap -
-lassign [pin capacitor_array an] array_an -
-set middle [expr {($array_ap + $array_an) / 2.0}]
-set cy [expr {$ay + $array_h + $channel}]
-set ix [expr {round(($middle - 14.0 - $in_w) * 2) / 2.0}]
-set fx [expr {round(($middle + 14.0) * 2) / 2.0}]
-set origin(input_chopper) [list $ix $cy]
-set origin(feedback_chopper) [list $fx $cy]
+# phase tracks above the OTA, then the choppers with their tops level
+set track_base [expr {$ota_top + 1.5}]
+set chopper_bottom [expr {$track_base + [llength $phase_nets] + 1.0}]
+set chopper_top [expr {max($ay + $array_h, $chopper_bottom + $fb_h)}]
+# The feedback chopper's phase pins land just left of the OTA's, so the lines
+# that rise and the lines that fall never run side by side.
+set fx [expr {round(([lindex $pins(ota,c1) 0] - 0.8 - ($fb_w - [lindex $pins(feedback_chopper,c1) 0]) + $ox) * 2) / 2.0}]
+set ix [expr {$fx - $chopper_gap - $in_w}]
+set origin(feedback_chopper) [list $fx [expr {$chopper_top - $fb_h}]]
+set origin(input_chopper) [list $ix [expr {$chopper_top - $in_h}]]
 
-set width [expr {$ox + $ota_w + 2.0}]
-set top_tracks [expr {$cy + max($in_h, $fb_h) + 1.5}]
-set height [expr {$top_tracks + $tracks + 3.0}]
+set straps 5.0                     ;# vssa and vdda straps on the right
+set width [expr {$ox + $ota_w + $straps}]
+set height [expr {$chopper_top + $channel}]
+set vdda_x [expr {$width - 1.0}]
+set vssa_x [expr {$width - 3.5}]
 
 load core -silent
 box values 0 0 0 0
 foreach block {capacitor_array ota input_chopper feedback_chopper} {
     lassign $origin($block) x y
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $block
+    if {$block in $turned} {
+        lassign $sizes($block) w h
+        getcell $block 180 child 0 0 parent [um [expr {$x + $w}]] [um [expr {$y + $h}]]
+    } else {
+        getcell $block child 0 0 parent [um $x] [um $y]
+    }
 }
 select clear
 
 # SUPPLY RAILS AND STRAPS
-# vssa along the bottom and up the left to the choppers, vdda along the
-# bottom, up the far left and along the top.
+# vssa and vdda along the bottom; vdda straps up the right edge in metal1 and
+# vssa in metal3, clear of the rails and of o1p and o1n.
 hwire metal1 0 $width 1.0 2.0
 hwire metal1 0 $width 4.0 2.0
-hwire metal1 0 $width [expr {$height - 1.0}] 2.0
-vwire metal2 1.0 3.0 $height 2.0
-foreach y {3.5 4.5} { via via1 1.0 $y }
-foreach y [list [expr {$height - 1.5}] [expr {$height - 0.5}]] { via via1 1.0 $y }
-vwire metal2 4.5 0 [expr {$cy + 1.0}] 2.0
-foreach y {0.5 1.5} { via via1 4.5 $y }
+set vdda_line [expr {$chopper_top - $fb_h + 0.5}]
+vwire metal1 $vdda_x 3.0 [expr {$vdda_line + 0.5}] 2.0
+vwire metal3 $vssa_x 0 $chopper_top 1.0
+foreach y {0.5 1.5} { via via1 $vssa_x $y; via via2 $vssa_x $y }
 
 # array supplies
 lassign [pin capacitor_array vssa] x y
@@ -146,20 +165,23 @@ foreach y {0.5 1.5} { via via1 $x $y }
 lassign [pin capacitor_array vdda] x y
 vwire metal1 $x 3.0 $y 1.0
 
-# OTA supplies
+# OTA supplies, vdda up to the choppers' vdda line
 lassign [pin ota vssa] x y
 vwire metal2 $x 0 $y 1.2
 foreach y {0.5 1.5} { via via1 $x $y }
 lassign [pin ota vdda] x y
-vwire metal2 $x $y $height 1.2
-foreach y [list [expr {$height - 1.5}] [expr {$height - 0.5}]] { via via1 $x $y }
+vwire metal2 $x $y [expr {$vdda_line + 0.3}] 1.2
+via via1 $x $vdda_line
 
-# chopper supplies, their rails joined along their bottom and top edges
-hwire metal1 4.5 [expr {$fx + 1.0}] [expr {$cy + 0.5}] 1.0
-foreach x {4.0 5.0} { via via1 $x [expr {$cy + 0.5}] }
-foreach {x h} [list $ix $in_h $fx $fb_h] {
-    vwire metal1 [expr {$x + 0.5}] [expr {$cy + $h - 1.0}] $height 1.0
-}
+# Chopper vdda on their lower edges, vssa on their upper edges. The input
+# chopper is shorter and reaches the vdda line through a strap of its own.
+hwire metal1 $x $width $vdda_line 1.0
+lassign $origin(input_chopper) - in_y
+vwire metal1 [expr {$ix + 4.0}] $vdda_line [expr {$in_y + 0.5}] 1.0
+set vssa_line [expr {$chopper_top - 0.5}]
+hwire metal1 $ix [expr {$vssa_x + 0.3}] $vssa_line 1.0
+via via1 $vssa_x $vssa_line
+via via2 $vssa_x $vssa_line
 
 # VIRTUAL GROUND
 # Each pair jogs by the same length in the middle of the gap, vgp down and vgn up.
@@ -178,101 +200,107 @@ lassign [pin ota vgn] - y
 terminal vgn metal3 10 [expr {$xj + 0.4}] [expr {$y - 0.2}] [expr {$xj + 1.0}] [expr {$y + 0.2}]
 
 # INPUT AND FEEDBACK CAPACITOR PINS
-# ap and an on metal3, fp and fn on metal2, with fp above the others, so
-# every crossing is between metal2 and metal3.
-set base [expr {$ay + $array_h}]
-foreach {net level} {ap 2.5 an 4.5} {
-    lassign [pin input_chopper $net] x1 y1
+# Each line rises from its chopper, runs left and drops to the array. fp is
+# outermost and fn innermost, so the only crossings are fn under ap and an,
+# which cross metal2 against metal3.
+set base $chopper_top
+foreach {net block layer width_line level} {
+    fn feedback_chopper metal2 0.3 1.5
+    an input_chopper metal3 0.4 3.0
+    ap input_chopper metal3 0.4 4.5
+    fp feedback_chopper metal2 0.3 6.0
+} {
+    lassign [pin $block $net] x1 y1
     lassign [pin capacitor_array $net] x2 y2
     set y [expr {$base + $level}]
-    vwire metal3 $x1 $y $y1 0.4
-    hwire metal3 [expr {$x1 - 0.2}] [expr {$x2 + 0.3}] $y 0.4
-    vwire metal3 $x2 [expr {$base + 1.0}] [expr {$y + 0.2}] 0.4
-    vwire metal2 $x2 $y2 [expr {$base + 1.3}] 0.4
-    via via2 $x2 [expr {$base + 1.0}]
-}
-foreach {net level} {fp 6.5 fn 2.5} {
-    lassign [pin feedback_chopper $net] x1 y1
-    lassign [pin capacitor_array $net] x2 y2
-    set y [expr {$base + $level}]
-    vwire metal2 $x1 $y $y1 0.3
-    hwire metal2 [expr {min($x1, $x2) - 0.15}] [expr {max($x1, $x2) + 0.15}] $y 0.3
-    vwire metal2 $x2 $y2 [expr {$y + 0.15}] 0.3
+    set half [expr {$width_line / 2.0}]
+    vwire $layer $x1 $y1 [expr {$y + $half}] $width_line
+    hwire $layer [expr {$x2 - $half}] [expr {$x1 + $half}] $y $width_line
+    if {$layer eq "metal3"} {
+        vwire metal3 $x2 [expr {$base + 1.0}] [expr {$y + $half}] 0.4
+        vwire metal2 $x2 $y2 [expr {$base + 1.3}] 0.4
+        via via2 $x2 [expr {$base + 1.0}]
+    } else {
+        vwire metal2 $x2 $y2 [expr {$y + $half}] 0.3
+    }
 }
 
 # PHASE AND RESET LINES
-# Tracks on metal4 above the choppers, each beside its complement, with drops
-# on metal3. The reset pins of the feedback chopper are metal4 and rise
-# straight to their tracks, which end there so that neither crosses the other.
+# Tracks on metal4 from the right edge, each beside its complement. Pins above
+# and below reach them in metal3; the feedback chopper's reset pins are metal4
+# and step down to metal3 just below the chopper.
 set level 0
-foreach net {rsts rstsb c1 c1b c2 c2b} {
-    set track($net) [expr {$top_tracks + 0.5 + $level}]
+foreach net $phase_nets {
+    set track($net) [expr {$track_base + 0.5 + $level}]
     incr level
 }
-set port_x(rsts) [expr {$ix - 2.0}]
-set port_x(rstsb) [expr {$ix - 1.3}]
-foreach net {rsts rstsb} {
-    lassign [pin feedback_chopper $net] x y
-    vwire metal4 $x $y [expr {$track($net) + 0.2}] 0.3
-    lassign [pin input_chopper $net] x0 y0
-    vwire metal3 $x0 $y0 $track($net) 0.3
-    drop $x0 $track($net)
-    hwire metal4 [expr {$port_x($net) - 0.2}] [expr {$x + 0.15}] $track($net) 0.4
-}
-set level 0
-set last 0
-foreach net {c1 c1b c2 c2b} {
-    set last [expr {max($last, [lindex [pin ota $net] 0])}]
-}
-foreach net {c1 c1b c2 c2b} {
-    lassign [pin feedback_chopper $net] x1 y1
-    lassign [pin ota $net] x2 y2
-    set port_x($net) [expr {$last + 2.0 + 0.7 * $level}]
-    incr level
-    foreach {x y} [list $x1 $y1 $x2 $y2] {
+foreach net $phase_nets {
+    set xs {}
+    foreach block {ota feedback_chopper input_chopper} {
+        if {![info exists pins($block,$net)]} continue
+        lassign [pin $block $net] x y
+        lappend xs $x
+        if {$block eq "feedback_chopper" && $net in {rsts rstsb}} {
+            set y_step [expr {$y - 0.6}]
+            vwire metal4 $x [expr {$y_step - 0.2}] $y 0.4
+            drop $x $y_step
+            set y $y_step
+        }
         vwire metal3 $x $y $track($net) 0.3
         drop $x $track($net)
     }
-    hwire metal4 [expr {$x1 - 0.2}] [expr {$port_x($net) + 0.2}] $track($net) 0.4
+    hwire metal4 [expr {[lindex [lsort -real $xs] 0] - 0.2}] $width $track($net) 0.4
 }
 
 # TOP PORTS
 set order 1
-foreach net {vdda vssa inp inn outp outn o1p o1n vgp vgn c1 c1b c2 c2b i1 i1b i2 i2b rstv rstvb rsts rstsb
+foreach net {vdda vssa inp inn outp outn o1p o1n vgp vgn c1 c1b c2 c2b i1 i1b i2 i2b rstv rsts rstsb
         ibn_ota ibn_cas ibp_ota ibp_cas vcm_in} {
     set number($net) $order
     incr order
 }
-terminal vdda metal1 $number(vdda) 0 [expr {$height - 2.0}] 2.0 $height
+terminal vdda metal1 $number(vdda) 0 3.0 2.0 5.0
 terminal vssa metal1 $number(vssa) 0 0 2.0 2.0
 
-foreach {block nets} {input_chopper {inp inn i1 i1b i2 i2b} feedback_chopper {outp outn}} {
+# Inputs and outputs rise in metal4 over their choppers' edges to the top.
+foreach {block nets} {input_chopper {inp inn} feedback_chopper {outp outn}} {
     foreach net $nets {
         lassign [pin $block $net] x y
-        vwire metal3 $x $y $height 0.3
-        terminal $net metal3 $number($net) [expr {$x - 0.15}] [expr {$height - 0.5}] [expr {$x + 0.15}] $height
+        via via3 $x $y
+        vwire metal4 $x [expr {$y - 0.3}] $height 0.4
+        terminal $net metal4 $number($net) [expr {$x - 0.2}] [expr {$height - 0.5}] [expr {$x + 0.2}] $height
     }
 }
-foreach net {rsts rstsb c1 c1b c2 c2b} {
-    set x $port_x($net)
-    drop $x $track($net)
-    vwire metal3 $x $track($net) $height 0.3
-    terminal $net metal3 $number($net) [expr {$x - 0.15}] [expr {$height - 0.5}] [expr {$x + 0.15}] $height
-}
 
-# BOTTOM AND SIDE PORTS
-foreach {block net} {capacitor_array vcm_in capacitor_array rstv capacitor_array rstvb
-        ota ibn_ota ota ibn_cas ota ibp_ota ota ibp_cas} {
-    lassign [pin $block $net] x y
-    set layer [expr {$block eq "ota" ? "metal3" : "metal2"}]
-    vwire $layer $x 0 $y 0.3
-    terminal $net $layer $number($net) [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.5
+# RIGHT PORTS
+foreach net $phase_nets {
+    set y $track($net)
+    terminal $net metal4 $number($net) [expr {$width - 0.5}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
 }
 foreach net {o1p o1n} {
     lassign [pin ota $net] x y
     hwire metal2 $x $width $y 0.3
     terminal $net metal2 $number($net) [expr {$width - 0.5}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
 }
+
+# BOTTOM PORTS
+foreach {block net} {capacitor_array vcm_in capacitor_array rstv
+        ota ibn_ota ota ibn_cas ota ibp_ota ota ibp_cas} {
+    lassign [pin $block $net] x y
+    set layer [expr {$block eq "ota" ? "metal3" : "metal2"}]
+    vwire $layer $x 0 $y 0.3
+    terminal $net $layer $number($net) [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.5
+}
+
+# FILL BLOCKING
+# Chip-level fill stays off the vg jogs, as the array and the OTA keep it off
+# their own vg nodes.
+set ys {}
+foreach net {vgp vgn} {
+    lappend ys [lindex [pin capacitor_array $net] 1] [lindex [pin ota $net] 1]
+}
+set ys [lsort -real $ys]
+rect fillblock [expr {$ax + $array_w}] [expr {[lindex $ys 0] - 2.0}] $ox [expr {[lindex $ys end] + 2.0}]
 
 select top cell
 cellname filepath core build/layout

@@ -304,6 +304,9 @@ proc ::ota_layout::draw {} {
     }
     rect nwell [expr {$pair_left - 0.6}] [expr {$::ota_layout::track(pair_lower/sd,ts) - 0.6}] [expr {$pair_right + 0.6}] [expr {$::ota_layout::track(pair_upper/sd,ts) + 0.6}]
 
+    # Chip-level fill stays off the pair and its vg tracks.
+    rect fillblock 0 [expr {$::ota_layout::track(pair_lower/sd,ts) - 0.6}] [expr {$pair_right + 0.6}] [expr {$::ota_layout::track(pair_upper/sd,ts) + 0.6}]
+
     # CASCODES, OUTPUT CHOPPER AND CMFB1
     set right_x 63.0
     set quad_x 117.2
