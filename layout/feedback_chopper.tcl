@@ -58,14 +58,16 @@ proc draw {} {
 
     # DEVICES
     # A finger pitch of 0.54 um keeps both gate contacts of the nfet on top.
-    set switch {w 0.42 nf 2 topc 1 botc 0 viagl 100 viagr 100}
-    set short {w 0.42 nf 1 viagl 100 viagr 100}
+    set sw 0.84                      ;# switch and short width
+    set run [expr {460.0 / 9}]       ;# resistor run length
+    set switch [list w $sw nf 2 topc 1 botc 0 viagl 100 viagr 100]
+    set short [list w $sw nf 1 viagl 100 viagr 100]
     device feedback_chopper_nfet nfet_01v8_lvt [concat $switch {l 0.15 min_allc 0 min_effl 0.245}]
     device feedback_chopper_pfet pfet_01v8_lvt [concat $switch {l 0.35}]
     device feedback_chopper_nshort nfet_01v8_lvt [concat $short {l 0.15 topc 1 botc 0}]
     device feedback_chopper_pshort pfet_01v8_lvt [concat $short {l 0.35 topc 0 botc 1}]
-    # nine runs of 50 um, 450 um in all
-    device feedback_chopper_res res_high_po_0p35 {l 50 nx 9 snake 1 guard 1 viagl 100 viagr 100}
+    # nine runs, 460 um in all
+    device feedback_chopper_res res_high_po_0p35 [list l $run nx 9 snake 1 guard 1 viagl 100 viagr 100]
 
     load feedback_chopper -silent
     set oldsnap [snap]
@@ -73,19 +75,21 @@ proc draw {} {
 
     # GEOMETRY (um, left half; the right half is its mirror about axis)
     set width [expr {2 * $axis}]
-    set height 70.5
+    set rise [expr {$run - 50.0}]    ;# everything above the resistors moves up by this
+    set half [expr {$run / 2.0}]
+    set height [expr {70.5 + $rise}]
     set nx [expr {$axis - 3.5}]      ;# switch nfet origin
-    set ny 65.0
+    set ny [expr {65.0 + $rise}]
     set px [expr {$axis - 7.0}]      ;# switch pfet origin
-    set py 65.2
+    set py [expr {65.2 + $rise}]
     set rx [expr {$axis - 4.8}]      ;# resistor origin, flipped
-    set ry 34.4
+    set ry [expr {34.4 + $rise / 2.0}]
     set sny 2.6                      ;# reset nfet, on the axis
     set spy 5.9                      ;# reset pfet, on the axis
     set strips {fsn outp fsp}
 
-    array set track {outp 63.4 fsn 62.7 fsp 62.0}
-    array set bus {c1 67.0 c1b 67.6 c2 68.2 c2b 68.8}
+    array set track [list outp [expr {63.4 + $rise}] fsn [expr {62.7 + $rise}] fsp [expr {62.0 + $rise}]]
+    array set bus [list c1 [expr {67.0 + $rise}] c1b [expr {67.6 + $rise}] c2 [expr {68.2 + $rise}] c2b [expr {68.8 + $rise}]]
     set resetbus {rsts 4.1 rstsb 4.7}
     set fdrop [expr {$axis - 2.2}]   ;# fp down to its pin
     set supply 7.9                   ;# vdda under the resistors
@@ -102,7 +106,7 @@ proc draw {} {
     getcell feedback_chopper_pshort child 0 0 parent ${axis}um ${spy}um
 
     # RAILS
-    set upper 60.4                   ;# vssa above the resistors
+    set upper [expr {60.4 + $rise}] ;# vssa above the resistors
     rect metal1 0 0 $width 1.0
     rect metal1 0 $upper $width [expr {$upper + 1.0}]
     rect metal1 0 [expr {$height - 1.0}] $width $height
@@ -115,9 +119,9 @@ proc draw {} {
         both metal1 [expr {$px + $side - 0.115}] [expr {$py + 0.5}] [expr {$px + $side + 0.115}] [expr {$height - 0.5}]
     }
     foreach side {-4.06 4.06} {
-        both metal1 [expr {$rx + $side - 0.115}] [expr {$ry + 25.0}] [expr {$rx + $side + 0.115}] [expr {$upper + 0.5}]
+        both metal1 [expr {$rx + $side - 0.115}] [expr {$ry + $half}] [expr {$rx + $side + 0.115}] [expr {$upper + 0.5}]
     }
-    both metal1 [expr {$rx - 4.175}] 0.5 [expr {$rx - 3.945}] [expr {$ry - 25.0}]
+    both metal1 [expr {$rx - 4.175}] 0.5 [expr {$rx - 3.945}] [expr {$ry - $half}]
     both metal1 [expr {$axis - 0.905}] 0.5 [expr {$axis - 0.675}] $sny
 
     # vdda under the resistors, strapped up both edges in metal3
@@ -131,7 +135,7 @@ proc draw {} {
     both_via via2 $strap [expr {$height - 0.5}]
 
     # SWITCH STRIPS
-    foreach {origin pitch bottom} [list $nx 0.54 [expr {$ny - 0.365}] $px 0.64 [expr {$py - 0.39}]] {
+    foreach {origin pitch bottom} [list $nx 0.54 [expr {$ny - $sw / 2.0 - 0.155}] $px 0.64 [expr {$py - $sw / 2.0 - 0.18}]] {
         for {set k 0} {$k < 3} {incr k} {
             set x [expr {$origin + ($k - 1) * $pitch}]
             set y $track([lindex $strips $k])
@@ -141,7 +145,7 @@ proc draw {} {
     }
 
     # SWITCH GATES
-    foreach {origin pitch top gates} [list $nx 0.54 [expr {$ny + 0.215}] {c1 c2} $px 0.64 [expr {$py + 0.235}] {c1b c2b}] {
+    foreach {origin pitch top gates} [list $nx 0.54 [expr {$ny + $sw / 2.0 + 0.005}] {c1 c2} $px 0.64 [expr {$py + $sw / 2.0 + 0.025}] {c1b c2b}] {
         for {set k 0} {$k < 2} {incr k} {
             set x [expr {$origin + ($k - 0.5) * $pitch}]
             set y $bus([lindex $gates $k])
@@ -179,16 +183,16 @@ proc draw {} {
     # The kit draws the snake ends in li only.
     set top [expr {$rx - 3.32}]
     set bottom [expr {$rx + 3.32}]
-    both mcon [expr {$top - 0.175}] [expr {$ry + 23.1}] [expr {$top + 0.175}] [expr {$ry + 24.7}]
-    both_via via1 $top [expr {$ry + 24.4}]
-    both metal2 [expr {$top - 0.16}] [expr {$ry + 24.4}] [expr {$top + 0.16}] $track(fsp)
-    both mcon [expr {$bottom - 0.175}] [expr {$ry - 24.7}] [expr {$bottom + 0.175}] [expr {$ry - 23.1}]
-    both_via via1 $bottom [expr {$ry - 24.4}]
-    both metal2 $fdrop [expr {$ry - 24.56}] $bottom [expr {$ry - 24.24}]
+    both mcon [expr {$top - 0.175}] [expr {$ry + $half - 1.9}] [expr {$top + 0.175}] [expr {$ry + $half - 0.3}]
+    both_via via1 $top [expr {$ry + $half - 0.6}]
+    both metal2 [expr {$top - 0.16}] [expr {$ry + $half - 0.6}] [expr {$top + 0.16}] $track(fsp)
+    both mcon [expr {$bottom - 0.175}] [expr {$ry - $half + 0.3}] [expr {$bottom + 0.175}] [expr {$ry - $half + 1.9}]
+    both_via via1 $bottom [expr {$ry - $half + 0.6}]
+    both metal2 $fdrop [expr {$ry - $half + 0.44}] $bottom [expr {$ry - $half + 0.76}]
 
     # RESET SHORT
     # fp and fn leave both reset devices sideways in metal2 to the drops.
-    both metal2 [expr {$fdrop - 0.16}] 0 [expr {$fdrop + 0.16}] [expr {$ry - 24.24}]
+    both metal2 [expr {$fdrop - 0.16}] 0 [expr {$fdrop + 0.16}] [expr {$ry - $half + 0.76}]
     foreach {strip y} [list 0.22 [expr {$sny - 0.155}] 0.32 [expr {$spy + 0.18}]] {
         set x [expr {$axis - $strip}]
         narrow_via $x $y
@@ -198,8 +202,8 @@ proc draw {} {
     # gates from the metal4 pair on the axis
     set rsts [dict get $resetbus rsts]
     set rstsb [dict get $resetbus rstsb]
-    rect metal1 [expr {$axis - 0.145}] [expr {$sny + 0.215}] [expr {$axis + 0.145}] [expr {$rsts + 0.16}]
-    rect metal1 [expr {$axis - 0.145}] [expr {$rstsb - 0.16}] [expr {$axis + 0.145}] [expr {$spy - 0.235}]
+    rect metal1 [expr {$axis - 0.145}] [expr {$sny + $sw / 2.0 + 0.005}] [expr {$axis + 0.145}] [expr {$rsts + 0.16}]
+    rect metal1 [expr {$axis - 0.145}] [expr {$rstsb - 0.16}] [expr {$axis + 0.145}] [expr {$spy - $sw / 2.0 - 0.025}]
     via via1 $axis $rsts
     via via1 $axis $rstsb
     foreach {name offset} {rsts -0.35 rstsb 0.35} {
