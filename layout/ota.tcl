@@ -199,6 +199,56 @@ proc ::ota_layout::tracks {} {
     }
 }
 
+# Kit res_high_po of 0.35 um in its guard ring, drawn at the origin and moved
+# so that its body is centred on (x, y); nx above one draws a snake.
+proc ::ota_layout::resistor {x y l nx} {
+    set p [::sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set p l $l
+    dict set p nx $nx
+    dict set p snake [expr {$nx > 1}]
+    dict set p guard 1
+    ::sky130::sky130_fd_pr__res_high_po_0p35_draw $p
+    box values -12um -40um 12um 40um
+    select area
+    set dx [expr {round(($x + $::ota_layout::origin) * 200.0)}]
+    set dy [expr {round(($y + $::ota_layout::origin) * 200.0)}]
+    move e [um [expr {$dx / 200.0}]]
+    move n [um [expr {$dy / 200.0}]]
+    select clear
+}
+
+# Substrate tap ring, 0.5 um wide, centred on the given rectangle, with
+# local interconnect, metal1 and a contact every 2 um.
+proc ::ota_layout::ring {x1 y1 x2 y2} {
+    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 [expr {$y1 + 0.001}] $x1 $y2 $x2 [expr {$y2 + 0.001}]] {
+        rect psd [expr {$a1 - 0.25}] [expr {$b1 - 0.25}] [expr {$a2 + 0.25}] [expr {$b1 + 0.25}]
+        rect li [expr {$a1 - 0.085}] [expr {$b1 - 0.085}] [expr {$a2 + 0.085}] [expr {$b1 + 0.085}]
+        rect m1 [expr {$a1 - 0.15}] [expr {$b1 - 0.15}] [expr {$a2 + 0.15}] [expr {$b1 + 0.15}]
+        for {set a [expr {$a1 + 0.5}]} {$a < $a2 - 0.4} {set a [expr {$a + 2.0}]} {
+            rect mcon [expr {$a - 0.085}] [expr {$b1 - 0.085}] [expr {$a + 0.085}] [expr {$b1 + 0.085}]
+        }
+    }
+    foreach a [list $x1 $x2] {
+        rect psd [expr {$a - 0.25}] [expr {$y1 - 0.25}] [expr {$a + 0.25}] [expr {$y2 + 0.25}]
+        rect li [expr {$a - 0.085}] [expr {$y1 - 0.085}] [expr {$a + 0.085}] [expr {$y2 + 0.085}]
+        rect m1 [expr {$a - 0.15}] [expr {$y1 - 0.15}] [expr {$a + 0.15}] [expr {$y2 + 0.15}]
+        for {set b [expr {$y1 + 0.5}]} {$b < $y2 - 0.4} {set b [expr {$b + 2.0}]} {
+            rect mcon [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$a + 0.085}] [expr {$b + 0.085}]
+        }
+    }
+}
+
+# A resistor head up to metal2. The kit leaves snake ends in li only.
+proc ::ota_layout::head {x y snake} {
+    if {$snake} {
+        foreach dy {-0.5 0 0.5} {
+            rect mcon [expr {$x - 0.085}] [expr {$y + $dy - 0.085}] [expr {$x + 0.085}] [expr {$y + $dy + 0.085}]
+        }
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.65}] [expr {$x + 0.145}] [expr {$y + 0.65}]
+    }
+    via1 $x $y
+}
+
 # Kit diode drawn at the origin, then moved so its junction is centred on (x, y).
 proc ::ota_layout::diode {x y} {
     ::sky130::sky130_fd_pr__diode_pw2nd_05v5_draw [::sky130::sky130_fd_pr__diode_pw2nd_05v5_defaults]
@@ -225,6 +275,8 @@ proc ::ota_layout::draw {} {
     variable pair_finger
     array unset ::ota_layout::track
     array unset ::ota_layout::span
+    array unset ::ota_layout::reach
+    array unset ::ota_layout::column
 
     set drc_state [drc status]
     drc off
@@ -235,31 +287,68 @@ proc ::ota_layout::draw {} {
     delete
 
     # SINKS
-    # Rows of seven w=2 l=16 units in a checkerboard of A (fa) and B (fb), with
-    # MBN in the middle and spare slots as dummies. fa and fb trade tracks from
-    # row to row to even out their wiring loads.
-    set sink {nfet_01v8 2 16 1 ibn_ota vssa}
-    set sink_end {nfet_01v8 2 1 1 vssa vssa vssa}
-    set slots {}
-    for {set k 0} {$k < 2 * $sink_units} {incr k} {lappend slots [expr {$k % 2 ? "B" : "A"}]}
-    set slots [linsert $slots $sink_units M]
-    while {[llength $slots] % 7} {lappend slots D}
-    set y 3.8
-    for {set r 1} {$r <= [llength $slots] / 7} {incr r} {
+    # Two rows of fourteen w=8 l=8 units, A (fa, source sa) and B (fb, source
+    # sb) in ABBA order, with MBN and one dummy in the middle of the upper row.
+    # fa and fb trade tracks from row to row to even out their wiring loads.
+    set sink_a {nfet_01v8 8 8 1 ibn_ota sa fa}
+    set sink_b {nfet_01v8 8 8 1 ibn_ota sb fb}
+    set sink_m {nfet_01v8 8 8 1 ibn_ota sbn ibn_ota}
+    set sink_d {nfet_01v8 8 8 1 vssa vssa vssa}
+    set sink_end {nfet_01v8 8 1 1 vssa vssa vssa}
+    set y 5.0
+    foreach {r pattern order} {
+        1 {A B B A A B B A A B B A A B} {fa fb sa sb vssa}
+        2 {B A A B B A M D A B B A A B} {fb fa sa sb ibn_ota sbn vssa}
+    } {
         set items [list $sink_end]
-        foreach slot [lrange $slots [expr {($r - 1) * 7}] [expr {$r * 7 - 1}]] {
-            switch $slot {
-                A {lappend items [concat $sink fa]}
-                B {lappend items [concat $sink fb]}
-                M {lappend items {nfet_01v8 2 16 1 ibn_ota vssa ibn_ota}}
-                D {lappend items {nfet_01v8 2 16 1 vssa vssa vssa}}
-            }
+        foreach slot $pattern {
+            lappend items [set sink_[string tolower $slot]]
         }
         lappend items $sink_end
-        set order [expr {$r % 2 ? {fa fb ibn_ota vssa} : {fb fa ibn_ota vssa}}]
         row sink$r 2.0 $y 0 $order {ibn_ota} $items
-        set y [expr {$y + 7.1}]
+        set y [expr {$y + 15.2}]
     }
+
+    # NMOS CASCODES
+    # Unchopped, so drawn ABBA with a dummy at each end.
+    set cas_a {nfet_01v8 10 5 1 ibn_cas na o1p}
+    set cas_b {nfet_01v8 10 5 1 ibn_cas nb o1n}
+    set cas_d {nfet_01v8 10 5 1 vssa vssa vssa}
+    set items [list $cas_d]
+    foreach slot {A B B A A B B A} {
+        lappend items [set cas_[string tolower $slot]]
+    }
+    lappend items $cas_d
+    row ncas 2.0 34.0 0 {o1p o1n na nb vssa} {ibn_cas} $items
+
+    # SINK DEGENERATION
+    # One 7.6 kOhm resistor under each side's thirteen units and a 99 kOhm snake
+    # under MBN, beside the cascodes. Their lower ends rise on trunks from the
+    # sink rows, their upper ends join vssa on a metal2 line.
+    set res_y 39.2
+    set vssa_line [expr {$res_y + 3.395 + 1.04}]
+    foreach {net x} {sa 68.0 sb 71.0} {
+        resistor $x $res_y 6.79 1
+        set low [expr {$res_y - 3.395 - 1.04}]
+        head $x $low 0
+        via2 $x $low
+        lappend ::ota_layout::reach($net) $low
+        set ::ota_layout::column($net) $x
+        head $x $vssa_line 0
+    }
+    set snake_x 78.5
+    resistor $snake_x $res_y 11.46 9
+    set low [expr {$res_y - 11.46 / 2.0 + 1.08}]
+    set high [expr {$res_y + 11.46 / 2.0 - 1.08}]
+    head [expr {$snake_x - 3.32}] $low 1
+    via2 [expr {$snake_x - 3.32}] $low
+    lappend ::ota_layout::reach(sbn) $low
+    set ::ota_layout::column(sbn) [expr {$snake_x - 3.32}]
+    head [expr {$snake_x + 3.32}] $high 1
+    rect m2 [expr {$snake_x + 3.32 - 0.16}] [expr {min($high, $vssa_line) - 0.16}] [expr {$snake_x + 3.32 + 0.16}] [expr {max($high, $vssa_line) + 0.16}]
+    rect m2 53.3 [expr {$vssa_line - 0.16}] [expr {$snake_x + 3.32 + 0.16}] [expr {$vssa_line + 0.16}]
+    via2 53.5 $vssa_line
+    lappend ::ota_layout::reach(vssa) $vssa_line
 
     # INPUT PAIR
     # Two rows, BAAB under ABBA, gates facing a shared channel that holds only
@@ -278,7 +367,7 @@ proc ::ota_layout::draw {} {
     lappend lower $pair_end
     lappend upper $pair_end
 
-    set pair_y $y
+    set pair_y 49.7
     set pair_x 3.0
     row pair_lower $pair_x $pair_y 0 {fa fb ts} {vgn vgp} $lower 1.0
     set channel [expr {$pair_y + $pair_finger + 0.435 + 0.8 + 0.5}]
@@ -307,17 +396,25 @@ proc ::ota_layout::draw {} {
     # Chip-level fill stays off the pair and its vg tracks.
     rect fillblock 0 [expr {$::ota_layout::track(pair_lower/sd,ts) - 0.6}] [expr {$pair_right + 0.6}] [expr {$::ota_layout::track(pair_upper/sd,ts) + 0.6}]
 
-    # CASCODES, OUTPUT CHOPPER AND CMFB1
-    set right_x 63.0
-    set quad_x 117.2
+    # A substrate ring on vssa round the pair's well, joined to the vssa trunk
+    # in metal2 halfway up the lower row.
+    set ring_x1 [expr {$pair_left - 1.35}]
+    set ring_x2 [expr {$pair_right + 1.35}]
+    set ring_y1 [expr {$::ota_layout::track(pair_lower/sd,ts) - 1.35}]
+    set ring_y2 [expr {$::ota_layout::track(pair_upper/sd,ts) + 1.35}]
+    ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    set y [expr {$pair_y + 10.0}]
+    via1 $ring_x2 $y
+    rect m2 $ring_x2 [expr {$y - 0.16}] 53.7 [expr {$y + 0.16}]
+    via2 53.5 $y
+    lappend ::ota_layout::reach(vssa) $y
+
+    # OUTPUT CHOPPER, PMOS CASCODES AND CMFB1
+    set right_x 65.0
+    set quad_x 119.2
     set nquad_end {nfet_01v8 2 0.15 1 vssa vssa vssa}
     set pquad_end {pfet_01v8 4 0.15 1 vdda vdda vdda}
     row nmos $right_x [expr {$pair_y + 4.9}] 0 {fa na o1p o1n nb fb cx vbl vref ibn_cas vssa} {ibn_cas vref cx c1 c2} [list \
-        {nfet_01v8 5 2 1 vssa vssa vssa} \
-        {nfet_01v8 5 2 4 ibn_cas na o1p} \
-        {nfet_01v8 5 2 4 ibn_cas nb o1n} \
-        {nfet_01v8 5 2 1 vssa vssa vssa} \
-        {skip 0.6} \
         {nfet_01v8 0.5 12 1 ibn_cas vssa ibn_cas} \
         {skip 0.6} \
         {nfet_01v8 2 4 1 cx vssa cx} \
@@ -332,11 +429,16 @@ proc ::ota_layout::draw {} {
         $nquad_end]
 
     set pmos_y [expr {$pair_y + 23.4}]
-    row pmos $right_x $pmos_y 0 {pa qa o1p o1n qb pb ta tb cx vssa ibp_cas vdda} {ibp_cas vref o1p o1n c1b c2b} [list \
-        {pfet_01v8 5 1 1 vdda vdda vdda} \
-        {pfet_01v8 5 1 4 ibp_cas qa o1p} \
-        {pfet_01v8 5 1 4 ibp_cas qb o1n} \
-        {pfet_01v8 5 1 1 vdda vdda vdda} \
+    # The unchopped PMOS cascodes ABBA between dummies.
+    set pcas_a {pfet_01v8_lvt 10 2 1 ibp_cas qa o1p}
+    set pcas_b {pfet_01v8_lvt 10 2 1 ibp_cas qb o1n}
+    set pcas_d {pfet_01v8_lvt 10 2 1 vdda vdda vdda}
+    set pcas [list $pcas_d]
+    foreach slot {A B B A A B B A} {
+        lappend pcas [set pcas_[string tolower $slot]]
+    }
+    lappend pcas $pcas_d
+    row pmos $right_x $pmos_y 0 {pa qa o1p o1n qb pb ta tb cx vssa ibp_cas vdda} {ibp_cas vref o1p o1n c1b c2b} [concat $pcas [list \
         {skip 0.6} \
         {pfet_01v8 0.5 4 1 ibp_cas vdda ibp_cas} \
         {skip 0.6} \
@@ -350,7 +452,7 @@ proc ::ota_layout::draw {} {
         {pfet_01v8 4 0.15 1 c2b qb pa} \
         {pfet_01v8 4 0.15 1 c2b pb qa} \
         {pfet_01v8 4 0.15 1 c1b pb qb} \
-        $pquad_end]
+        $pquad_end]]
 
     # Loads around the MZ master. Three a side fit a common centroid on MZ,
     # other counts are mirrored with the sides swapped.
@@ -372,10 +474,10 @@ proc ::ota_layout::draw {} {
         }
     }
     lappend items $load_end
-    lassign [row loads $right_x [expr {$pair_y + 37.04}] 0 {pa pb vbl vdda} {vbl} $items] loads_left loads_right
+    lassign [row loads $right_x [expr {$pair_y + 42.04}] 0 {pa pb vbl vdda} {vbl} $items] loads_left loads_right
 
     # TAIL
-    set tail_y [expr {$pair_y + 50.2}]
+    set tail_y [expr {$pair_y + 55.2}]
     set tail_unit {pfet_01v8 4 4 1 ibp_ota vdda}
     set tail_end {pfet_01v8 4 4 1 vdda vdda vdda}
     lassign [row tail 3.0 $tail_y 0 {ts ta tb vref ibp_ota vdda} {ibp_ota} [list \
@@ -393,44 +495,49 @@ proc ::ota_layout::draw {} {
     rect nwell [expr {$right_x - 0.6}] [expr {$::ota_layout::track(pmos/sd,vdda) - 0.6}] [expr {$loads_right + 0.6}] [expr {$well_bottom + 0.5}]
 
     # TRUNKS
-    set width 128.5
-    set height [expr {$pair_y + 57.1}]
+    set width 130.5
+    set height [expr {$pair_y + 62.1}]
     trunk fa 50.5
     trunk fb 51.5
     trunk ts 52.5
-    trunk vssa 53.5 {0.2}
+    trunk vssa 53.5 [concat 0.2 $::ota_layout::reach(vssa)]
     trunk ibn_ota 54.5 {0.2}
     trunk ibn_cas 55.5 {0.2}
     trunk ibp_cas 56.5 {0.2}
     trunk ibp_ota 57.5 {0.2}
     trunk vdda 59.5 [list [expr {$height - 0.6}]]
-    trunk o1p 68.0
-    trunk o1n 74.0
-    trunk ta 96.0
-    trunk tb 97.0
-    trunk vref 98.0
-    trunk cx 99.0
-    trunk vbl 100.0
-    trunk pa 112.0
-    trunk pb 113.0
+    foreach net {o1p o1n} {lappend ::ota_layout::span(nmos/sd,$net) [expr {$width - 0.2}]}
+    trunk o1p 60.5
+    trunk o1n 61.5
+    trunk na 62.5
+    trunk nb 63.5
+    foreach net {sa sb sbn} {
+        trunk $net $::ota_layout::column($net) $::ota_layout::reach($net)
+    }
+    trunk ta 98.0
+    trunk tb 99.0
+    trunk vref 100.0
+    trunk cx 101.0
+    trunk vbl 102.0
+    trunk pa 114.0
+    trunk pb 115.0
 
     # Phase lines come straight down to the quads in complementary pairs, with
     # a grounded line on either side of the bundle.
-    trunk vssa 116.0 [list [expr {$height - 0.2}]]
-    trunk c1 118.0 [list [expr {$height - 0.2}]]
-    trunk c1b 119.0 [list [expr {$height - 0.2}]]
-    trunk c2 120.0 [list [expr {$height - 0.2}]]
-    trunk c2b 121.0 [list [expr {$height - 0.2}]]
-    trunk vssa 123.0 [list [expr {$height - 0.2}]]
+    trunk vssa 118.0 [list [expr {$height - 0.2}]]
+    trunk c1 120.0 [list [expr {$height - 0.2}]]
+    trunk c1b 121.0 [list [expr {$height - 0.2}]]
+    trunk c2 122.0 [list [expr {$height - 0.2}]]
+    trunk c2b 123.0 [list [expr {$height - 0.2}]]
+    trunk vssa 125.0 [list [expr {$height - 0.2}]]
 
-    foreach net {o1p o1n} {lappend ::ota_layout::span(nmos/sd,$net) [expr {$width - 0.2}]}
     tracks
 
     # ANTENNA DIODES
     # One diode on c1 and one on c2 right of the NMOS quad, each joined on metal1
     # to its net's last gate stub. The c2 stub rises past the c1 track, so its
     # wire clears the c1 stub on the way.
-    set diode_x 126.6
+    set diode_x 128.6
     set quad_y [expr {$pair_y + 4.9}]
     foreach {net dy} {c1 3.8 c2 6.8} {
         set stub [lindex [lsort -real $::ota_layout::span(nmos/g,$net)] end]
@@ -459,7 +566,7 @@ proc ::ota_layout::draw {} {
         set y $::ota_layout::track(nmos/sd,$name)
         pin $name $number m2 [expr {$width - 1.0}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
     }
-    foreach {name number x} {c1 7 118.0 c1b 8 119.0 c2 9 120.0 c2b 10 121.0} {
+    foreach {name number x} {c1 7 120.0 c1b 8 121.0 c2 9 122.0 c2b 10 123.0} {
         pin $name $number m3 [expr {$x - 0.2}] [expr {$height - 1.0}] [expr {$x + 0.2}] $height
     }
     foreach {name number x} {ibn_ota 11 54.5 ibn_cas 12 55.5 ibp_ota 13 57.5 ibp_cas 14 56.5} {
