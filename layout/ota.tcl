@@ -217,11 +217,14 @@ proc ::ota_layout::resistor {x y l nx} {
     select clear
 }
 
-# Substrate tap ring, 0.5 um wide, centred on the given rectangle, with
-# local interconnect, metal1 and a contact every 2 um.
-proc ::ota_layout::ring {x1 y1 x2 y2} {
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 [expr {$y1 + 0.001}] $x1 $y2 $x2 [expr {$y2 + 0.001}]] {
-        rect psd [expr {$a1 - 0.25}] [expr {$b1 - 0.25}] [expr {$a2 + 0.25}] [expr {$b1 + 0.25}]
+# Tap ring, 0.5 um wide, centred on the given rectangle, with local
+# interconnect, metal1 and a contact every 2 um. A ring of kind n lies in a
+# well, of kind p in the substrate; sides listed in open are left out.
+proc ::ota_layout::ring {x1 y1 x2 y2 {kind p} {open {}}} {
+    set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
+    foreach {side a1 b1 a2} [list bottom $x1 $y1 $x2 top $x1 $y2 $x2] {
+        if {$side in $open} continue
+        rect $diff [expr {$a1 - 0.25}] [expr {$b1 - 0.25}] [expr {$a2 + 0.25}] [expr {$b1 + 0.25}]
         rect li [expr {$a1 - 0.085}] [expr {$b1 - 0.085}] [expr {$a2 + 0.085}] [expr {$b1 + 0.085}]
         rect m1 [expr {$a1 - 0.15}] [expr {$b1 - 0.15}] [expr {$a2 + 0.15}] [expr {$b1 + 0.15}]
         for {set a [expr {$a1 + 0.5}]} {$a < $a2 - 0.4} {set a [expr {$a + 2.0}]} {
@@ -229,7 +232,7 @@ proc ::ota_layout::ring {x1 y1 x2 y2} {
         }
     }
     foreach a [list $x1 $x2] {
-        rect psd [expr {$a - 0.25}] [expr {$y1 - 0.25}] [expr {$a + 0.25}] [expr {$y2 + 0.25}]
+        rect $diff [expr {$a - 0.25}] [expr {$y1 - 0.25}] [expr {$a + 0.25}] [expr {$y2 + 0.25}]
         rect li [expr {$a - 0.085}] [expr {$y1 - 0.085}] [expr {$a + 0.085}] [expr {$y2 + 0.085}]
         rect m1 [expr {$a - 0.15}] [expr {$y1 - 0.15}] [expr {$a + 0.15}] [expr {$y2 + 0.15}]
         for {set b [expr {$y1 + 0.5}]} {$b < $y2 - 0.4} {set b [expr {$b + 2.0}]} {
@@ -551,6 +554,18 @@ proc ::ota_layout::draw {} {
             rect m1 [expr {$diode_x - 0.15}] $y [expr {$diode_x + 0.15}] [expr {$track + 0.13}]
         }
     }
+
+    # GUARD RINGS
+    # A substrate ring on vssa round the NMOS quad and its diodes, and a well
+    # ring on vdda round the PMOS quad, whose lower and upper sides are the well
+    # taps of its own row and of the loads.
+    set x1 [expr {$quad_x - 0.9}]
+    set y1 [expr {$::ota_layout::track(nmos/sd,vssa) - 0.9}]
+    set y2 [expr {$quad_y + 8.4}]
+    ring $x1 $y1 [expr {$diode_x + 1.6}] $y2
+    set y1 $::ota_layout::track(pmos/sd,vdda)
+    set y2 $::ota_layout::track(loads/sd,vdda)
+    ring $x1 $y1 [expr {$quad_x + 9.0}] $y2 n {bottom top}
 
     # PINS
     pin vdda 1 m2 58.9 [expr {$height - 1.2}] 60.1 $height
