@@ -21,8 +21,8 @@ XM2 fb vgn ts ts sky130_fd_pr__pfet_01v8 w=300 l=2 ad=87 as=87 pd=600.6 ps=600.6
 * FOLDED BRANCHES
 XM3 fa ibn_ota sa vssa sky130_fd_pr__nfet_01v8 w=8 l=8 m=13 mult=13 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 13 units, W/L of 1 leaves room for the resistor, chopped
 XM4 fb ibn_ota sb vssa sky130_fd_pr__nfet_01v8 w=8 l=8 m=13 mult=13 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR3 sa vssa vssa sky130_fd_pr__res_high_po_0p35 l=6.79                                                $ 7.6 kOhm under the 13 units, sink noise toward 4kT/R
-XR4 sb vssa vssa sky130_fd_pr__res_high_po_0p35 l=6.79
+XR3 sa vssa vssa sky130_fd_pr__res_high_po_2p85 l=66.7                                                $ 7.6 kOhm under the 13 units, sink noise toward 4kT/R, 190 um2 for its chopped mismatch
+XR4 sb vssa vssa sky130_fd_pr__res_high_po_2p85 l=66.7
 XM5 o1p ibn_cas na vssa sky130_fd_pr__nfet_01v8 w=10 l=5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ unchopped, 200 um2, more area left the offset where it was
 XM6 o1n ibn_cas nb vssa sky130_fd_pr__nfet_01v8 w=10 l=5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM7 o1p ibp_cas qa vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unchopped, 4 units, lvt keeps the loads out of triode at ss_cold

@@ -199,22 +199,31 @@ proc ::ota_layout::tracks {} {
     }
 }
 
-# Kit res_high_po of 0.35 um in its guard ring, drawn at the origin and moved
-# so that its body is centred on (x, y); nx above one draws a snake.
-proc ::ota_layout::resistor {x y l nx} {
-    set p [::sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+# Kit res_high_po of the given width code (0p35, 2p85) in its guard ring,
+# drawn at the origin and moved so that its body is centred on (x, y); nx
+# above one draws a snake. Returns the offsets of the upper right head's
+# centre, the lower left head being its mirror.
+proc ::ota_layout::resistor {x y l nx code} {
+    set p [::sky130::sky130_fd_pr__res_high_po_${code}_defaults]
     dict set p l $l
     dict set p nx $nx
     dict set p snake [expr {$nx > 1}]
     dict set p guard 1
-    ::sky130::sky130_fd_pr__res_high_po_0p35_draw $p
-    box values -12um -40um 12um 40um
+    ::sky130::sky130_fd_pr__res_high_po_${code}_draw $p
+    box values -30um -40um 30um 40um
+    select area xpolycontact
+    lassign [select bbox] x1 y1 x2 y2
+    set w [dict get $p w]
+    set dx [expr {$x2 / 200.0 - $w / 2.0}]
+    set dy [expr {$y2 / 200.0 - 1.08}]
+    box values -30um -40um 30um 40um
     select area
-    set dx [expr {round(($x + $::ota_layout::origin) * 200.0)}]
-    set dy [expr {round(($y + $::ota_layout::origin) * 200.0)}]
-    move e [um [expr {$dx / 200.0}]]
-    move n [um [expr {$dy / 200.0}]]
+    set mx [expr {round(($x + $::ota_layout::origin) * 200.0)}]
+    set my [expr {round(($y + $::ota_layout::origin) * 200.0)}]
+    move e [um [expr {$mx / 200.0}]]
+    move n [um [expr {$my / 200.0}]]
     select clear
+    return [list $dx $dy]
 }
 
 # Tap ring, 0.5 um wide, centred on the given rectangle, with local
@@ -325,31 +334,32 @@ proc ::ota_layout::draw {} {
     row ncas 2.0 34.0 0 {o1p o1n na nb vssa} {ibn_cas} $items
 
     # SINK DEGENERATION
-    # One 7.6 kOhm resistor under each side's thirteen units and a 99 kOhm snake
-    # under MBN, beside the cascodes. Their lower ends rise on trunks from the
-    # sink rows, their upper ends join vssa on a metal2 line.
-    set res_y 39.2
-    set vssa_line [expr {$res_y + 3.395 + 1.04}]
-    foreach {net x} {sa 68.0 sb 71.0} {
-        resistor $x $res_y 6.79 1
-        set low [expr {$res_y - 3.395 - 1.04}]
-        head $x $low 0
-        via2 $x $low
+    # A 7.6 kOhm snake of 2.85 um under each side's thirteen units, wide for
+    # matching because its mismatch is chopped into ripple, and a 99 kOhm snake
+    # under MBN, beside the cascodes. Lower ends rise on trunks from the sink
+    # rows, upper ends join vssa on a metal2 line.
+    set res_y 45.0
+    set vssa_line [expr {$res_y + 9.1}]
+    foreach {net x} {sa 75.0 sb 93.5} {
+        lassign [resistor $x $res_y 15.0 5 2p85] dx dy
+        set low [expr {$res_y - $dy}]
+        head [expr {$x - $dx}] $low 1
+        via2 [expr {$x - $dx}] $low
         lappend ::ota_layout::reach($net) $low
-        set ::ota_layout::column($net) $x
-        head $x $vssa_line 0
+        set ::ota_layout::column($net) [expr {$x - $dx}]
+        head [expr {$x + $dx}] [expr {$res_y + $dy}] 1
     }
-    set snake_x 78.5
-    resistor $snake_x $res_y 11.46 9
-    set low [expr {$res_y - 11.46 / 2.0 + 1.08}]
-    set high [expr {$res_y + 11.46 / 2.0 - 1.08}]
-    head [expr {$snake_x - 3.32}] $low 1
-    via2 [expr {$snake_x - 3.32}] $low
+    set snake_x 108.0
+    lassign [resistor $snake_x $res_y 11.46 9 0p35] dx dy
+    set low [expr {$res_y - $dy}]
+    set high [expr {$res_y + $dy}]
+    head [expr {$snake_x - $dx}] $low 1
+    via2 [expr {$snake_x - $dx}] $low
     lappend ::ota_layout::reach(sbn) $low
-    set ::ota_layout::column(sbn) [expr {$snake_x - 3.32}]
-    head [expr {$snake_x + 3.32}] $high 1
-    rect m2 [expr {$snake_x + 3.32 - 0.16}] [expr {min($high, $vssa_line) - 0.16}] [expr {$snake_x + 3.32 + 0.16}] [expr {max($high, $vssa_line) + 0.16}]
-    rect m2 53.3 [expr {$vssa_line - 0.16}] [expr {$snake_x + 3.32 + 0.16}] [expr {$vssa_line + 0.16}]
+    set ::ota_layout::column(sbn) [expr {$snake_x - $dx}]
+    head [expr {$snake_x + $dx}] $high 1
+    rect m2 [expr {$snake_x + $dx - 0.16}] [expr {$high - 0.16}] [expr {$snake_x + $dx + 0.16}] [expr {$vssa_line + 0.16}]
+    rect m2 53.3 [expr {$vssa_line - 0.16}] [expr {$snake_x + $dx + 0.16}] [expr {$vssa_line + 0.16}]
     via2 53.5 $vssa_line
     lappend ::ota_layout::reach(vssa) $vssa_line
 
@@ -370,7 +380,7 @@ proc ::ota_layout::draw {} {
     lappend lower $pair_end
     lappend upper $pair_end
 
-    set pair_y 49.7
+    set pair_y 59.7
     set pair_x 3.0
     row pair_lower $pair_x $pair_y 0 {fa fb ts} {vgn vgp} $lower 1.0
     set channel [expr {$pair_y + $pair_finger + 0.435 + 0.8 + 0.5}]
