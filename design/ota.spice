@@ -32,15 +32,23 @@ Xchop vdda vssa fa fb na nb pa pb qa qb c1 c1b c2 c2b output_chopper
 
 .subckt cmfb1 vdda vssa o1p o1n vbl ibp_ota
 * DIFFERENCE PAIRS
-XMT1 ta ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 1 uA tail
-XMT2 tb ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA1 cx o1p ta vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ lvt, gates near 0.6 V at 1.62 V
-XMA2 vssa vref ta vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB1 cx o1n tb vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 vssa vref tb vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMX cx cx vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ sense current, 1 uA at balance
-XMY vbl cx vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMZ vbl vbl vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58               $ 1 uA unit, master of the loads
+* The o1 sides feed the diode XMX and the vref sides feed vbl, where XMY draws 1.5 times the o1 sides.
+* XMZ then carries 1 uA at balance and 2.5 times every change of the o1 sides, about six times the gain
+* of one side into a diode. The loads' current varies by 12 % (one sigma) over mismatch, and this gain
+* keeps o1 within a few mV of vref while supplying it.
+* The drains sit at cx and vbl, 0.3 V apart at ss_cold and 0.2 V the other way at ff_hot, so the pairs
+* are long to keep DIBL out of the balance.
+XMT1 ta ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ two units, 2 uA, sets the sense gm
+XMT2 tb ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA1 cx o1p ta vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58          $ lvt for gates near 0.6 V, weak inversion, 320 um2 for offset
+XMA2 vbl vref ta vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMB1 cx o1n tb vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMB2 vbl vref tb vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* CURRENT MIRRORS
+XMX cx cx vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ two units, long against the drain step to vbl
+XMY vbl cx vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ three units, 3:2 sets the gain and the balance current
+XMZ vbl vbl vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58                     $ 1 uA unit, master of the loads
 
 * REPLICA OF THE SECOND-STAGE INPUT
 XMRS vref ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 1 uA
