@@ -43,10 +43,10 @@ Xchop vdda vssa fa fb na nb pa pb qa qb c1 c1b c2 c2b output_chopper
 * are long to keep DIBL out of the balance.
 XMT1 ta ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ two units, 2 uA, sets the sense gm
 XMT2 tb ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA1 cx o1p ta vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58          $ lvt for gates near 0.6 V, weak inversion, 320 um2 for offset
-XMA2 vbl vref ta vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMB1 cx o1n tb vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMB2 vbl vref tb vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMA1 cx o1p ta vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58              $ lvt for gates near 0.6 V, 60 um2, a quarter of the area costs 2 mV of spread
+XMA2 vbl vref ta vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB1 cx o1n tb vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB2 vbl vref tb vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * CURRENT MIRRORS
 XMX cx cx vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ two units, long against the drain step to vbl

@@ -416,22 +416,25 @@ proc ::ota_layout::draw {} {
     set ring_y1 [expr {$::ota_layout::track(pair_lower/sd,ts) - 1.35}]
     set ring_y2 [expr {$::ota_layout::track(pair_upper/sd,ts) + 1.35}]
     ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
-    set y [expr {$pair_y + 10.0}]
+    set y [expr {$pair_y + 6.5}]
     via1 $ring_x2 $y
     rect m2 $ring_x2 [expr {$y - 0.16}] 53.7 [expr {$y + 0.16}]
     via2 53.5 $y
     lappend ::ota_layout::reach(vssa) $y
 
     # OUTPUT CHOPPER, PMOS CASCODES AND CMFB1
-    set right_x 65.0
-    set quad_x 119.2
+    set right_x 53.0
+    set quad_x 122.0
     set nquad_end {nfet_01v8 2 0.15 1 vssa vssa vssa}
     set pquad_end {pfet_01v8 4 0.15 1 vdda vdda vdda}
     row nmos $right_x [expr {$pair_y + 4.9}] 0 {fa na o1p o1n nb fb cx vbl vref ibn_cas vssa} {ibn_cas vref cx c1 c2} [list \
         {nfet_01v8 0.5 12 1 ibn_cas vssa ibn_cas} \
         {skip 0.6} \
-        {nfet_01v8 2 4 1 cx vssa cx} \
-        {nfet_01v8 2 4 1 cx vssa vbl} \
+        {nfet_01v8 4 8 1 cx vssa vbl} \
+        {nfet_01v8 4 8 1 cx vssa cx} \
+        {nfet_01v8 4 8 1 cx vssa vbl} \
+        {nfet_01v8 4 8 1 cx vssa cx} \
+        {nfet_01v8 4 8 1 cx vssa vbl} \
         {nfet_01v8 2 1 1 vref vssa vref} \
         [list at $quad_x] \
         $nquad_end \
@@ -451,21 +454,21 @@ proc ::ota_layout::draw {} {
         lappend pcas [set pcas_[string tolower $slot]]
     }
     lappend pcas $pcas_d
-    row pmos $right_x $pmos_y 0 {pa qa o1p o1n qb pb ta tb cx vssa ibp_cas vdda} {ibp_cas vref o1p o1n c1b c2b} [concat $pcas [list \
+    lassign [row pmos $right_x $pmos_y 0 {pa qa o1p o1n qb pb ta tb cx vbl ibp_cas vdda} {ibp_cas vref o1p o1n c1b c2b} [concat $pcas [list \
         {skip 0.6} \
         {pfet_01v8 0.5 4 1 ibp_cas vdda ibp_cas} \
         {skip 0.6} \
-        {pfet_01v8_lvt 4 1 1 o1p ta cx} \
-        {pfet_01v8_lvt 4 1 1 vref ta vssa} \
-        {pfet_01v8_lvt 4 1 1 vref tb vssa} \
-        {pfet_01v8_lvt 4 1 1 o1n tb cx} \
+        {pfet_01v8_lvt 10 3 2 o1p ta cx} \
+        {pfet_01v8_lvt 10 3 2 vref ta vbl} \
+        {pfet_01v8_lvt 10 3 2 vref tb vbl} \
+        {pfet_01v8_lvt 10 3 2 o1n tb cx} \
         [list at $quad_x] \
         $pquad_end \
         {pfet_01v8 4 0.15 1 c1b qa pa} \
         {pfet_01v8 4 0.15 1 c2b qb pa} \
         {pfet_01v8 4 0.15 1 c2b pb qa} \
         {pfet_01v8 4 0.15 1 c1b pb qb} \
-        $pquad_end]]
+        $pquad_end]]] - pmos_right
 
     # Loads around the MZ master. Three a side fit a common centroid on MZ,
     # other counts are mirrored with the sides swapped.
@@ -498,17 +501,19 @@ proc ::ota_layout::draw {} {
         [concat $tail_unit ibp_ota] \
         [list pfet_01v8 4 4 $tail_units ibp_ota vdda ts] \
         [concat $tail_unit ta] \
+        [concat $tail_unit ta] \
         [concat $tail_unit vref] \
+        [concat $tail_unit tb] \
         [concat $tail_unit tb] \
         $tail_end]] tail_left tail_right
 
     # WELLS
     set well_bottom [expr {$::ota_layout::track(tail/sd,vdda) - 0.6}]
     rect nwell [expr {$tail_left - 0.6}] $well_bottom [expr {$tail_right + 0.6}] [expr {$tail_y + 4.435 + 0.3}]
-    rect nwell [expr {$right_x - 0.6}] [expr {$::ota_layout::track(pmos/sd,vdda) - 0.6}] [expr {$loads_right + 0.6}] [expr {$well_bottom + 0.5}]
+    rect nwell [expr {$right_x - 0.6}] [expr {$::ota_layout::track(pmos/sd,vdda) - 0.6}] [expr {max($loads_right, $pmos_right + 1.2) + 0.6}] [expr {$well_bottom + 0.5}]
 
     # TRUNKS
-    set width 130.5
+    set width 135.0
     set height [expr {$pair_y + 62.1}]
     trunk fa 50.5
     trunk fb 51.5
@@ -537,12 +542,12 @@ proc ::ota_layout::draw {} {
 
     # Phase lines come straight down to the quads in complementary pairs, with
     # a grounded line on either side of the bundle.
-    trunk vssa 118.0 [list [expr {$height - 0.2}]]
-    trunk c1 120.0 [list [expr {$height - 0.2}]]
-    trunk c1b 121.0 [list [expr {$height - 0.2}]]
-    trunk c2 122.0 [list [expr {$height - 0.2}]]
-    trunk c2b 123.0 [list [expr {$height - 0.2}]]
-    trunk vssa 125.0 [list [expr {$height - 0.2}]]
+    trunk vssa 120.8 [list [expr {$height - 0.2}]]
+    trunk c1 122.8 [list [expr {$height - 0.2}]]
+    trunk c1b 123.8 [list [expr {$height - 0.2}]]
+    trunk c2 124.8 [list [expr {$height - 0.2}]]
+    trunk c2b 125.8 [list [expr {$height - 0.2}]]
+    trunk vssa 127.8 [list [expr {$height - 0.2}]]
 
     tracks
 
@@ -550,7 +555,7 @@ proc ::ota_layout::draw {} {
     # One diode on c1 and one on c2 right of the NMOS quad, each joined on metal1
     # to its net's last gate stub. The c2 stub rises past the c1 track, so its
     # wire clears the c1 stub on the way.
-    set diode_x 128.6
+    set diode_x 131.4
     set quad_y [expr {$pair_y + 4.9}]
     foreach {net dy} {c1 3.8 c2 6.8} {
         set stub [lindex [lsort -real $::ota_layout::span(nmos/g,$net)] end]
@@ -571,11 +576,11 @@ proc ::ota_layout::draw {} {
     # taps of its own row and of the loads.
     set x1 [expr {$quad_x - 0.9}]
     set y1 [expr {$::ota_layout::track(nmos/sd,vssa) - 0.9}]
-    set y2 [expr {$quad_y + 8.4}]
+    set y2 [expr {$quad_y + 8.8}]
     ring $x1 $y1 [expr {$diode_x + 1.6}] $y2
     set y1 $::ota_layout::track(pmos/sd,vdda)
     set y2 $::ota_layout::track(loads/sd,vdda)
-    ring $x1 $y1 [expr {$quad_x + 9.0}] $y2 n {bottom top}
+    ring $x1 $y1 [expr {$pmos_right + 0.9}] $y2 n {bottom top}
 
     # PINS
     pin vdda 1 m2 58.9 [expr {$height - 1.2}] 60.1 $height
@@ -591,7 +596,7 @@ proc ::ota_layout::draw {} {
         set y $::ota_layout::track(nmos/sd,$name)
         pin $name $number m2 [expr {$width - 1.0}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
     }
-    foreach {name number x} {c1 7 120.0 c1b 8 121.0 c2 9 122.0 c2b 10 123.0} {
+    foreach {name number x} {c1 7 122.8 c1b 8 123.8 c2 9 124.8 c2b 10 125.8} {
         pin $name $number m3 [expr {$x - 0.2}] [expr {$height - 1.0}] [expr {$x + 0.2}] $height
     }
     foreach {name number x} {ibn_ota 11 54.5 ibn_cas 12 55.5 ibp_ota 13 57.5 ibp_cas 14 56.5} {
