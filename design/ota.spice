@@ -10,7 +10,7 @@ Xcmfb vdda vssa o1p o1n vbl ibp_ota cmfb1
 XMBN ibn_ota ibn_ota sbn vssa sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ 1 uA unit, master of the sinks
 XRBN sbn vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100                                              $ unit degeneration, as in the sinks
 XMBP ibp_ota ibp_ota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ 1 uA master of tail and CMFB1
-XMNC ibn_cas ibn_cas vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ weak diode, folding nodes near 0.35 V
+XMNC ibn_cas ibn_cas vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ weak diode, folding nodes 0.25 V at ss_cold and 0.36 V hot, cascodes keep 0.19 V
 XMPC ibp_cas ibp_cas vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ weak diode, the load drains sit 0.5 to 0.9 V below vdda
 
 * INPUT PAIR AND TAIL

@@ -9,8 +9,8 @@ Xcmfb vdda vssa outp outn vcm_out ibn_s2 vbp cmfb2
 * that edge from o1 through the level shift, so both devices push, while XM5 and XM6 stay on vbp
 * alone as CMFB2's direct path. With the whole PMOS behind the level shift, CMFB2 would see the
 * shift's pole with no zero after it.
-XM1 outp o1p vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ CMFB1's replica density, so 8 uA and o1 where it was
-XM2 outn o1n vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1 outp o1p vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ CMFB1's replica density for 8 uA, 64 um2 because its offset reaches the input
+XM2 outn o1n vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM3 outp pgp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ 6 uA, 170 nA/sq, where the PMOS gm/Id levels off
 XM4 outn pgn vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM5 outp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ 2 uA, a quarter keeps CMFB2's doublet shallow
