@@ -428,14 +428,14 @@ proc ::ota_layout::draw {} {
     set nquad_end {nfet_01v8 2 0.15 1 vssa vssa vssa}
     set pquad_end {pfet_01v8 4 0.15 1 vdda vdda vdda}
     row nmos $right_x [expr {$pair_y + 4.9}] 0 {fa na o1p o1n nb fb cx vbl vref ibn_cas vssa} {ibn_cas vref cx c1 c2} [list \
-        {nfet_01v8 0.5 12 1 ibn_cas vssa ibn_cas} \
+        {nfet_01v8 0.5 8 1 ibn_cas vssa ibn_cas} \
         {skip 0.6} \
         {nfet_01v8 4 8 1 cx vssa vbl} \
         {nfet_01v8 4 8 1 cx vssa cx} \
         {nfet_01v8 4 8 1 cx vssa vbl} \
         {nfet_01v8 4 8 1 cx vssa cx} \
         {nfet_01v8 4 8 1 cx vssa vbl} \
-        {nfet_01v8 2 1 1 vref vssa vref} \
+        {nfet_01v8 4 2 1 vref vssa vref} \
         [list at $quad_x] \
         $nquad_end \
         {nfet_01v8 2 0.15 1 c1 na fa} \

@@ -274,3 +274,43 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: the function bench with en 0.1 us before a phase edge stopped at ff_hot with "Timestep too small" at 140.02 us, at a phase edge, on a node of the clock driver (c1b_a), in the first whole run with the repaired loop and the push-pull second stage.
 - Cause: not found. The run is a numerical failure of ngspice at a switching edge. With the integrator pair enlarged the same run completed (wake_edge 50 us).
 - Fix: none in the circuit. A recurrence shows as a failed run of the row wake_edge, never as a figure.
+
+## Residual offset: a larger NMOS cascode did not help
+- Failure: with the sinks degenerated and the PMOS cascodes in lvt, raising the NMOS cascodes from 4 units of 10/5 (200 um2) to 8 units of 6/8 (384 um2) moved the stretch figure at ss_cold from 11.27 to 11.11 uV (30 samples, schematic, same draws, 0.35 uV rms per sample).
+- Cause: the cascodes no longer set the residual. Nominal runs with 1 mV on one gate gave 4.4 uV/mV for the NMOS cascode, 0.16 uV/mV for the PMOS cascode and 0.1 uV/mV for a sink at ss_cold. Rerunning single samples with one block's mismatch removed pointed at the second stage's input pair.
+- Fix: the drawn core keeps 4 units of 10/5 a side, which cost less area for the same figure.
+
+## Folding-node bias cannot be held flat by a diode and a resistor
+- Failure: the folding nodes sit at 0.30 V at ss_cold and 0.47 V at ss_hot and ff_hot, leaving the NMOS cascodes 0.11 to 0.13 V at the hot corners with o1 near 0.58 V.
+- Cause: XMNC runs in strong inversion, so its gate voltage rises with temperature. A flat ibn_cas near 1.08 V would suit every corner, but one NMOS diode is flat only near 0.83 V, a series res_high_po adds a PTAT drop, and two stacked diodes fall from 1.32 to 1.10 V.
+- Fix: none. The sinks were sized to work with the folding nodes where they are.
+
+## Sink degeneration of 2.4 um2 put the ripple over its row
+- Failure: with one 0.35 by 6.79 um res_high_po under each side's thirteen sink units in place of thirteen 0.35 by 100 um units, the ripple row read 5.45 mV at ss_cold on the schematic (one of 30 samples over 5 mV, against 2.63 mV with the thirteen units), and on the extracted core 5 of 30 samples still held more than 5 mV pp at the end of the run.
+- Cause: the resistors carry each side's 13 uA, and their mismatch changes the two sides' currents. The sinks are chopped, so the difference is an input-referred offset of about 0.5 mV that leaves as ripple and that the ripple-reduction loop must null. The small resistor had some 14 times the mismatch of the thirteen units.
+- Fix: a 2.85 um wide snake of 66.7 um a side (190 um2, 7.6 kOhm), drawn beside the cascodes. The extracted core then read 2.17 mV at ss_cold with every sample settled.
+
+## Feedback switches three times minimum raised the edge ripple
+- Failure: feedback chopper switches of 1.26 um with 450 um settling resistors raised the nominal edge jump at +10 mV and ss_cold from 7.64 to 7.88 mV, and with 460 um resistors ripple_10mv rose from 13.15 to 13.52 mV (30 samples, schematic), although thd reached -87.1 dB.
+- Cause: the switches' channel and junction capacitance at fsp and fsn. The output supplies a larger charge at each edge, and it arrives earlier through the lower on-resistance.
+- Fix: twice minimum (0.84 um) with 460 um resistors: -83.9 dB and 13.24 mV on the schematic. Resistors of 472 or 480 um left a late overshoot (edge tail 0.53 and 0.84 mV) because fp then settles after vg.
+
+## CMFB1 spread from the branch current, not from its own pairs
+- Failure: a static probe of o1's common mode against vref (reset held, choppers static, 1 kOhm across o1p and o1n, 30 samples at ss_cold, schematic) read a sigma of 21 mV with the first CMFB1. A CMFB1 whose vref sides fed vbl against a 2:1 mirror, with 1 uA tails and 40/2 lvt pairs, still read a mean of -6.1 mV and a sigma of 5.9 mV.
+- Cause: removing one group's mismatch at a time showed the bias block's ibn/ibp ratio (15.2 mV), the tail (12.9 mV), CMFB1's sense pairs (7.6 mV) and the sinks (6 mV). The load current that the folded branch needs varies by 12 % (one sigma), and CMFB1's gain was about 18 uS a side.
+- Fix: the vref sides into vbl against a 3:2 mirror, with 2 uA tails, raising the loop's DC gain by 15 to 16 dB.
+
+## CMFB1 with a halved master
+- Failure: the 3:2 mirror with 1 uA tails and XMZ halved read a sigma of 4.3 mV but a mean of -10 mV, and cmfb1_step rose to 17 % at ss_cold and 20 % at ff_hot.
+- Cause: the halved XMZ halves the gm at vbl, whose 2 pF of load gates then sets a pole near the crossover.
+- Fix: XMZ kept at one 6/6 unit and 1 uA, and the tails doubled instead (3.6 uW at tt).
+
+## DIBL in CMFB1's pairs
+- Failure: 2 uA tails, the 3:2 mirror and 80/2 lvt pairs read a mean of -5.4 mV and a sigma of 3.6 mV, with a nominal error of -4.7 mV at ss_cold and +4.4 mV at ff_hot.
+- Cause: the o1 sides drain into cx (0.69 V at ss_cold) and the vref sides into vbl (0.35 V), so DIBL favours one side, and at ff_hot vbl sits 0.2 V above cx.
+- Fix: longer pairs. 80/4 read a mean of -3.7 mV and a sigma of 3.5 mV. The drawn core uses 20/3, a quarter of the area, to fit the OTA's PMOS row: on the merged schematic at ss_cold the probe read 15.2 mV (abs(mean) + 3 sigma) with 80/4 and 17.3 mV with 20/3.
+
+## Static probe of o1's common mode
+- Failure: the first static probe of o1's common mode read one CMFB1 pair fully switched.
+- Cause: with the reset held and the choppers static the differential loop is open, and o1p - o1n sat near 0.24 V.
+- Fix: a 1 kOhm resistor across o1p and o1n in the trial copy only, which loads the difference and leaves the common mode where the running amplifier puts it. Over 30 samples the probe tracks the transient with the loop running to 0.3 mV.
