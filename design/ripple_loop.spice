@@ -23,12 +23,13 @@ XMRD pbr pbr rd vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1
 XRRD vdda rd vssa sky130_fd_pr__res_high_po w=0.35 l=600                                              $ 600 kOhm, 0.3 V
 
 * O1 REPLICA
-* vo1r sits at the gate-source voltage of stage2's input NMOS at its current density, 0.25 uA in W/L of
-* 0.525 against 1 uA in 4/2. It is the gap clamp's level and the reference of Gm3's source level.
-* A change of stage2's input device is followed by resizing XMRN alone.
+* vo1r sits at the gate-source voltage of stage2's input NMOS, 0.25 uA in W/L of 0.445 against 1 uA
+* in 4/2. It is the gap clamp's level and the reference of Gm3's source level. Its W is trimmed to
+* where CMFB1 holds o1 in nominal runs with the core extracted: within 2.4 mV at the four corners.
+* A change of stage2's input device or of CMFB1 is followed by resizing XMRN alone.
 XMRP vo1r pbr rr vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ one 0.25 uA unit
 XRRP vdda rr vssa sky130_fd_pr__res_high_po w=0.35 l=1200
-XMRN vo1r vo1r vssa vssa sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.609 as=0.609 pd=4.78 ps=4.78              $ stage2's density, W trimmed to hold vo1r within 5 mV of o1
+XMRN vo1r vo1r vssa vssa sky130_fd_pr__nfet_01v8 w=1.78 l=4 ad=0.5162 as=0.5162 pd=4.14 ps=4.14              $ stage2's density, W trimmed to hold vo1r within 5 mV of o1
 XCR vo1r vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                    $ 200 fF, holds the level through the gap
 
 * SENSE CAPACITORS
