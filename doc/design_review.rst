@@ -80,7 +80,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R9
      - The feedback charge reached vg tens of nanoseconds before the input charge, which comes through the detector's 5 kOhm, so the loop re-settled after every chopper edge and the period average sat 1.5 % low.
      - Costs most of the gain margin
-     - A res_high_po_0p35 of 450 um (about 410 kOhm) in series with each feedback capacitor delays the feedback charge by the input path's time constant.
+     - A res_high_po_0p35 of 450 um (about 410 kOhm, 460 um since the switches were widened) in series with each feedback capacitor delays the feedback charge by the input path's time constant.
      - Rows ``gain``, ``function`` and ``function_tt`` on the extracted core; the README gives the gain before and after.
    * - R10
      - The noise sat at 32.1 of 35 nV/rtHz at ss_hot before any wiring at vg, and most of it came from the NMOS sinks of the folded branches.
@@ -165,13 +165,13 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R26
      - The kit's fill generator would put metal over the array, vg and the pair, which raises vg's capacitance by 44 %.
      - Costs noise and gain margin after chip assembly
-     - Open. The fill-blocking layer goes in with the redrawn core.
-     - Not covered yet.
+     - The kit's fill-blocking layer covers the array in the capacitor array's script, the input pair and its vg tracks in the OTA's, and the vg jogs in the core's.
+     - The layout scripts and the datasheet. The extraction of the blocked core with the kit's fill generator was not run, because its density check refuses blocks under 700 by 700 um.
    * - R27
      - 37 % of the core's box is empty, the cascodes are drawn side by side and the array's mirrored units split 66/34.
      - Costs area and small offset and gain terms
-     - Open. The core is redrawn with the whole amplifier.
-     - Not covered yet; ``core.area_um2`` records today's area.
+     - The core is redrawn with both choppers turned over on the OTA and the phase tracks between them, 72,256 um2 against 98,399. The unchopped cascodes are drawn ABBA with a dummy at each end, and each side has three columns in each half of the array, so its units split equally between drawn and mirrored (the two sides' centroids then sit a third of a column apart). The pair and the output chopper's quads sit in guard rings, the deep n-well is tapped on both sides, the array's unused rstvb port is gone, and inp no longer runs on the input chopper's supply strap.
+     - ``core.area_um2``; the offset rows on the redrawn core; ``phase_coupling`` at 10 aF.
    * - R28
      - The model's k_f is the static amplifier's 1/f term, which chopping moves to 50 kHz.
      - The model's headline figure does not describe the product
@@ -200,8 +200,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R33
      - Five times the cascode area reads 14.8 to 19.3 uV at ss_cold, against the 10 uV stretch row.
      - The stretch row cannot be met as planned
-     - Open. Taken with the redrawn core.
-     - Stretch row ``offset_10uv``, listed in ``signoff/pending``.
+     - Sized at ss_cold, the cascodes stopped being the main term: degenerated sinks and lvt PMOS cascodes took the figure to 11 uV on the schematic, and more NMOS cascode area then moved it by 0.16 uV. The rest came from the second stage's input pair, through o1's output conductance and through Gm3 leaving saturation when CMFB1 let o1 fall under its replica. The second stage's input pair went to 8 units of 4/2, CMFB1 was redesigned for gain, and XMNC lowered to give the hot cascodes 0.19 V. The extracted core reads 7.06 to 8.25 uV over the four corners in the CI run.
+     - Stretch row ``offset_10uv`` (30 samples at every corner, extracted core); ``phase_coupling`` held at 10 aF.
    * - R34
      - With tau_rrl near 20 us the ripple has not settled at rdy at the slow corners, and the release kicks the loop with the output's settling step.
      - Blocks the ripple row at rdy

@@ -225,6 +225,12 @@ foreach {net block layer width_line level} {
     }
 }
 
+# fp runs some 30 um further than fn, so fn carries an open metal2 stub into
+# the empty space above the OTA that gives it the same wiring capacitance in
+# the extraction.
+set fn_stub 28.0
+vwire metal2 [expr {$ox + 20.0}] [expr {$base + 1.5 - $fn_stub}] [expr {$base + 1.65}] 0.3
+
 # PHASE AND RESET LINES
 # Tracks on metal4 from the right edge, each beside its complement. Pins above
 # and below reach them in metal3; the feedback chopper's reset pins are metal4

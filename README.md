@@ -2,9 +2,9 @@
 
 headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on SKY130. It reads the differential square-law detector of a Ka-band radiometer at 40 dB of closed-loop gain, with a residual offset below 50 uV, from the 1.8 V analog rail (1.62 to 1.98 V, -40 to 85 C) that it shares with the Dicke-switch and converter logic.
 
-The input chopper turns the detector's DC output into a 50 kHz square wave ahead of the input capacitors, and the feedback chopper does the same to the output ahead of the feedback capacitors. The output chopper sits inside the folded-cascode first stage, with one switch quad at the folding nodes and one at the drains of the PMOS loads, so the offset and 1/f noise of the input pair, the sinks and the loads all leave as ripple at 50 kHz. Only the cascodes and CMFB1 stay unchopped. The gain is the ratio of 100 to 1 cap_mim_m3_1 units. A 450 um res_high_po in series with each feedback capacitor delays the feedback charge by the time constant of the input path through the detector, so the loop does not re-settle after every chopper edge.
+The input chopper turns the detector's DC output into a 50 kHz square wave ahead of the input capacitors, and the feedback chopper does the same to the output ahead of the feedback capacitors. The output chopper sits inside the folded-cascode first stage, with one switch quad at the folding nodes and one at the drains of the PMOS loads, so the offset and 1/f noise of the input pair, the sinks and the loads all leave as ripple at 50 kHz. Only the cascodes and CMFB1 stay unchopped. The gain is the ratio of 100 to 1 cap_mim_m3_1 units. A 460 um res_high_po in series with each feedback capacitor delays the feedback charge by the time constant of the input path through the detector, so the loop does not re-settle after every chopper edge.
 
-A ripple-reduction loop senses the chopper ripple at the output and nulls the chopped offset current at its source, so the output carries under 4 mV pp of ripple where it carried up to 174 mV. The second stage is push-pull, with each output PMOS driven from its own first-stage output through a level shift and a capacitor across the outputs, so the output stays within a few millivolts of its level at every chopper edge at the detector's real signal level. It senses its output common mode through a resistive average, so both outputs swing and the amplifier stays linear to +-10 mV of input.
+A ripple-reduction loop senses the chopper ripple at the output and nulls the chopped offset current at its source, so the output carries under 2 mV pp of ripple where it carried up to 174 mV. The second stage is push-pull, with each output PMOS driven from its own first-stage output through a level shift and a capacitor across the outputs, so the output stays within a few millivolts of its level at every chopper edge at the detector's real signal level. It senses its output common mode through a resistive average, so both outputs swing and the amplifier stays linear to +-10 mV of input.
 
 ```
                         phi1 phi2 en rst rrl_en              sequencer (SystemVerilog in d_cosim): en, clk2x -> rst, rdy
@@ -77,7 +77,7 @@ The worst sample falls by 28 dB at ss_hot to 31 dB at ff_hot. With the loop runn
 
 At every phase edge the feedback chopper turns each feedback capacitor's driven plate around, so at 1 V out about 156 fC a side is drawn from the output through the settling resistor within some 100 ns. Both edges pull the output toward zero, so this transient repeats at twice the chopper frequency and the ripple-reduction loop does not see it. The second stage takes it with three measures:
 
-- Each output PMOS is split. Six 6/1 units are driven from their own o1 node through a 2.9 pF level shift, which holds their gate at vbp through 0.95 MOhm (a corner near 58 kHz), and two units stay on vbp alone, so CMFB2 keeps a direct path to the output. The NMOS carries 8 uA a side at tt, at the density of CMFB1's replica, so o1 stays at its old level.
+- Each output PMOS is split. Six 6/1 units are driven from their own o1 node through a 2.9 pF level shift, which holds their gate at vbp through 0.95 MOhm (a corner near 58 kHz), and two units stay on vbp alone, so CMFB2 keeps a direct path to the output. The NMOS is 8 units of 4/2 a side at 8 uA, at the density of CMFB1's replica.
 - Two 3 pF MIMs across the outputs take the edge charge from one output into the other, so each side sees twice that capacitance while CMFB2 sees none.
 - Minimum transmission gates tie the PMOS gates to vbp while rsts is high, so the output PMOS starts with CMFB2 after power-up.
 
@@ -92,7 +92,7 @@ The offset bench reads, in its last chopper period, the largest move of the diff
 
 The tail misses its aim of 0.5 mV at 1 V out. Most of it is set ahead of the second stage: a scratch copy with an ideal 100 pF across the outputs cut the jump to 1.4 mV and left 0.74 mV, because the output stays 0.65 to 0.75 mV off from 2 to 4 us after each edge while the closed loop re-settles from fp's charge. The level shift's own time constant adds to it: with 1.46 pF of level shift the tail read 0.53 mV, and with the 2.9 pF that keeps the noise under its target it reads 0.63 mV.
 
-The second stage's quiescent current follows o1's common mode, which CMFB1 of the drawn core holds against its replica only within its limited gain. A trial copy of the offset bench that read the difference over 30 samples at ss_cold (2026-12-20, not kept) found a mean of -24 mV and a sigma of 23 mV, from -86 mV (sample 26) to +29 mV (sample 20). In the low samples the output devices carry 0.7 to 2.3 uA a side instead of about 8 uA (trial runs of samples 26 and 12 that saved their currents, not kept), their recovery from each edge is slow, and the ripple settling at +-10 mV misses its row in one of 60 runs (sample 26 at -10 mV). In sample 20 the output common mode sits 271 mV under vcm_out at zero input. CMFB1's range and gain go with the redrawn core.
+The second stage's quiescent current follows o1's common mode. With the first drawn core CMFB1 held o1 against its replica only within its limited gain, and in the low samples the output devices carried 0.7 to 2.3 uA a side instead of about 8 uA, so their recovery from each edge was slow. CMFB1 was redesigned with the redrawn first stage (see The first stage redrawn), and the ripple settling at +-10 mV now settles in every run.
 
 ## Input and output range
 
@@ -119,34 +119,32 @@ The figures below come from the CI run on a clean clone of this revision's desig
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Gain at 1 kHz | 39.7 to 40.3 dB | 39.960 dB (39.960 to 39.981) | ff_hot | extracted core |
-| Residual offset, abs(mean) + 3 sigma | 50 uV | 27.7 uV | ss_cold | extracted core, 30 samples |
-| Ripple at 50 kHz, every sample | 300 mV | 3.80 mV | ss_cold | extracted core, 30 samples |
-| Noise at 50 kHz, choppers static, loop held | 35 nV/rtHz | 32.44 nV/rtHz | ss_hot | extracted core, .noise estimate |
-| Noise of the core's own configuration (core_noise), loop held | 35 nV/rtHz | 32.44 nV/rtHz | ss_hot | extracted core, .noise estimate |
-| PSRR, 20 mV at 1 kHz | 70 dB | 110.3 dB | ss_cold | extracted core, one mismatch sample |
+| Gain at 1 kHz | 39.7 to 40.3 dB | 40.007 dB (39.995 to 40.007) | ss_hot | extracted core |
+| Residual offset, abs(mean) + 3 sigma | 50 uV | 8.25 uV | ss_cold | extracted core, 30 samples |
+| Ripple at 50 kHz, every sample | 300 mV | 1.91 mV | ff_hot | extracted core, 30 samples |
+| Noise at 50 kHz, choppers static, loop held | 35 nV/rtHz | 27.97 nV/rtHz | ss_hot | extracted core, .noise estimate |
+| Noise of the core's own configuration (core_noise), loop held | 35 nV/rtHz | 27.97 nV/rtHz | ss_hot | extracted core, .noise estimate |
+| PSRR, 20 mV at 1 kHz | 70 dB | 101.2 dB | ss_cold | extracted core, one mismatch sample |
 | Wake-up, en 0.5 us after a phase edge | 100 us | 71 us | ss_cold, ss_hot | extracted core |
-| Wake-up, en 0.1 us before a phase edge | 100 us | 61.5 us | ss_cold, ss_hot | extracted core |
-| Active power | 130 uW | 105.7 uW | tt | extracted core |
-| Power-down current | 500 nA | 22.6 nA | ff_hot | extracted core |
-| DC gain of the whole amplifier with the sequencer | 39.7 to 40.3 dB | 39.965 dB (39.965 to 39.993) | ff_hot | extracted core |
-| Phase margin, differential loop | 60 deg | 89.0 deg | ss_cold | extracted core |
-| Phase margin, CMFB2 | 45 deg | 64.6 deg | ff_hot | extracted core |
-| Phase margin, CMFB1 | 45 deg | 61.1 deg | ff_hot | schematic copy with wire estimates |
+| Wake-up, en 0.1 us before a phase edge | 100 us | 62 us | ss_cold | extracted core |
+| Active power | 130 uW | 114.1 uW | tt | extracted core |
+| Power-down current | 500 nA | 22.7 nA | ff_hot | extracted core |
+| DC gain of the whole amplifier with the sequencer | 39.7 to 40.3 dB | 40.019 dB (40.000 to 40.019) | ss_hot | extracted core |
+| Phase margin, differential loop | 60 deg | 89.3 deg | ss_cold | extracted core |
+| Phase margin, CMFB2 | 45 deg | 58.6 deg | ff_hot | extracted core |
+| Phase margin, CMFB1 | 45 deg | 77.1 deg | ss_cold | schematic copy with wire estimates |
 | Bias start-up, current and vcm_in within 5 % | 20 us | 5.1 us | ss_hot | schematic |
-| Residual offset (stretch) | 10 uV | 27.7 uV, missed | ss_cold | extracted core, 30 samples |
-| PSRR, 10 MHz square-wave bounce (stretch) | 40 dB | 95.3 dB | tt | extracted core, one mismatch sample |
-| Model gain against the transistors at 1 kHz | 0.2 dB | 0.013 dB | ss_cold | model against extracted core |
-| Dicke record rms against sqrt(k_w^2/tau + 2 k_f^2 ln(t_c/tau)) | 20 % | 7.65 % | ff_hot | model, 400 periods, fit of the extracted core's .noise |
+| Residual offset (stretch) | 10 uV | 8.25 uV | ss_cold | extracted core, 30 samples |
+| PSRR, 10 MHz square-wave bounce (stretch) | 40 dB | 91.7 dB | ss_cold | extracted core, one mismatch sample |
+| Model gain against the transistors at 1 kHz | 0.2 dB | 0.024 dB | ss_hot | model against extracted core |
+| Dicke record rms against sqrt(k_w^2/tau + 2 k_f^2 ln(t_c/tau)) | 20 % | 7.66 % | ff_hot | model, 400 periods, fit of the extracted core's .noise |
 | Sequencer bench, failed checks | 0 | 0 | Icarus | model at tt around the RTL |
 | Sequencer outputs unknown or wrong from power-up | 0 | 0 | Icarus | RTL and synthesised netlist |
 | Sequencer routing violations | 0 | 0 | OpenROAD | sky130hd, routed |
 | Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 13.49 ns | slow | OpenROAD at a 20 ns clock |
 | Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.170 ns | fast | OpenROAD at a 20 ns clock |
 
-The residual offset misses the stretch goal because of the unchopped cascode pairs of the first stage. Their mismatch predicts a sigma of 7.0 uV at tt, as `doc/failures.md` records. It rose from 23.0 to 27.5 uV at ss_cold with the ripple-reduction loop and reads 27.7 uV now. With rrl_en low the samples of the loop's first revision read 27.8 uV, so the loop is not the cause, and the cause was not analysed further.
-
-The push-pull second stage costs 9.2 uW at tt and the loop's repairs 1.4 uW (function bench at tt, trial runs of each change alone, 2026-12-20), so the active power rose from 95.1 to 105.7 uW. The PSRR to a 10 MHz bounce fell from 110.5 to 95.3 dB at its worst with the push-pull second stage, which keeps 55 dB over its stretch row. The cause of the fall was not analysed.
+The residual offset now meets its stretch row at every corner (see The first stage redrawn). CMFB1's 2 uA tails cost 3.6 uW at tt, and the second stage, which follows o1's common mode, returned to its design current of 8 uA a side once CMFB1 held o1 at its replica (6.7 uA before, at tt), which costs another 4.8 uW: the active power rose from 105.7 to 114.1 uW (function bench at tt, schematic trial runs of 2026-12-20 and the CI run). The PSRR at 1 kHz fell from 110.3 to 101.2 dB at ss_cold and the PSRR to a 10 MHz bounce from 95.3 to 91.7 dB, both on one mismatch sample. The causes of both falls were not analysed. CMFB2's phase margin fell from 64.6 to 58.6 deg once the second stage carried its full current (the same trial runs).
 
 The sequencer's flow times only the clocked paths, because en is asynchronous in its constraints and reaches the flip-flops only at their set and clear pins. Worst slack of each path group, from the flow bench in the same run:
 
@@ -161,46 +159,72 @@ The project's own rows, from the same runs:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Ripple with the loop on, every sample (rrl_ripple) | 5 mV | 3.80 mV | ss_cold | extracted core, 30 samples |
-| Time from the reset's release until the ripple stays within 5 mV (rrl_settle) | 100 us | 69.5 us | ss_cold | extracted core, 30 samples |
-| The same with +-10 mV in (rrl_settle_10mv) | 100 us | missed in 1 of 60 runs, 58 to 71.5 us in the others | ss_cold | extracted core, 30 samples at each sign |
-| Plain peak-to-peak over the last period at +-10 mV in (ripple_10mv) | 20 mV | 16.4 mV in 59 runs, one run unmeasured | ss_cold | extracted core, 30 samples at each sign |
-| DC gain at +-10 mV in (swing_gain) | 39.7 to 40.3 dB | 39.960 dB | ff_hot | extracted core |
-| Output common-mode shift at +-10 mV in (swing_cm) | 30 mV | 4.1 mV | ff_hot | extracted core |
-| THD at 8 mV peak and 1 kHz (thd) | -70 dB | -75.5 dB | ss_cold | extracted core |
-| Gain with the detector's common mode at 0.1 V (gain_cm_low) | 39.7 to 40.3 dB | 39.966 dB | ff_hot | extracted core |
-| Gain with the detector's common mode at 0.85 V (gain_cm_mid) | 39.7 to 40.3 dB | 39.930 dB | ss_cold | extracted core |
-| Gain with the detector's common mode at 1.0 V (gain_cm_high) | 39.7 to 40.3 dB | 39.963 dB | ff_hot | extracted core |
-| Ripple after wake-up with the 2 mV input (wake_ripple) | 300 mV | 1.94 mV | ss_cold | extracted core |
-| vg common mode against vcm_in after wake-up (vg_common_mode) | 20 mV | 0.17 mV | ff_hot | extracted core |
-| Ripple of every offset sample with room for the leakage shift (ripple_with_leakage) | 235 mV | 3.80 mV | ss_cold | extracted core, 30 samples |
-| Leakage shift between vgp and vgn (vg_leakage) | 0.3 mV | 4e-15 mV | tt | schematic, DC |
-| Overshoot of the o1 common mode after a 100 nA step (cmfb1_step) | 23 % | 0.24 % | ss_hot | extracted core |
-| Phase-line coupling imbalance between vgp and vgn (phase_coupling) | 50 aF | 0 aF | all | extraction |
-| fp to vgp coupling beyond a matched input unit (feedback_coupling) | 0.5 fF | 0.146 fF | all | extraction |
+| Ripple with the loop on, every sample (rrl_ripple) | 5 mV | 1.91 mV | ff_hot | extracted core, 30 samples |
+| Time from the reset's release until the ripple stays within 5 mV (rrl_settle) | 100 us | 68.5 us | ss_cold | extracted core, 30 samples |
+| The same with +-10 mV in (rrl_settle_10mv) | 100 us | 78 us (62 to 78 us over 60 runs) | ss_cold | extracted core, 30 samples at each sign |
+| Plain peak-to-peak over the last period at +-10 mV in (ripple_10mv) | 20 mV | 13.26 mV | ss_cold | extracted core, 30 samples at each sign |
+| DC gain at +-10 mV in (swing_gain) | 39.7 to 40.3 dB | 40.016 dB | ss_hot | extracted core |
+| Output common-mode shift at +-10 mV in (swing_cm) | 30 mV | 3.9 mV | ff_hot | extracted core |
+| THD at 8 mV peak and 1 kHz (thd) | -80 dB | -82.6 dB | ss_cold | extracted core |
+| Gain with the detector's common mode at 0.1 V (gain_cm_low) | 39.7 to 40.3 dB | 40.020 dB | ss_hot | extracted core |
+| Gain with the detector's common mode at 0.85 V (gain_cm_mid) | 39.7 to 40.3 dB | 39.953 dB | ss_cold | extracted core |
+| Gain with the detector's common mode at 1.0 V (gain_cm_high) | 39.7 to 40.3 dB | 39.987 dB | ss_cold | extracted core |
+| Noise at 50 kHz held to the project's target (noise_target, and core_noise_target in the core's configuration) | 30 nV/rtHz | 27.97 nV/rtHz | ss_hot | extracted core, .noise estimate |
+| Ripple after wake-up with the 2 mV input (wake_ripple) | 300 mV | 2.35 mV | ss_hot | extracted core |
+| vg common mode against vcm_in after wake-up (vg_common_mode) | 20 mV | 0.18 mV | ff_hot | extracted core |
+| Ripple of every offset sample with room for the leakage shift (ripple_with_leakage) | 235 mV | 1.91 mV | ff_hot | extracted core, 30 samples |
+| Leakage shift between vgp and vgn (vg_leakage) | 0.3 mV | 2e-15 mV | tt | schematic, DC |
+| Overshoot of the o1 common mode after a 100 nA step (cmfb1_step) | 23 % | 13.5 % | ff_hot | extracted core |
+| Phase-line coupling imbalance between vgp and vgn (phase_coupling) | 10 aF | 0 aF | all | extraction |
+| fp to vgp coupling beyond a matched input unit (feedback_coupling) | 0.5 fF | 0.036 fF | all | extraction |
 | Antenna violations on the drawn core, Magic's antennacheck (antenna) | 0 | 0 | all | drawn core, flattened |
-| White input noise k_w that the model carries (model_noise_tt) | 35 nV/rtHz | 28.8 nV/rtHz | tt | fit of the extracted core's .noise |
+| White input noise k_w that the model carries (model_noise_tt) | 35 nV/rtHz | 24.5 nV/rtHz | tt | fit of the extracted core's .noise |
 
-The rows rrl_settle_10mv and ripple_10mv stay in `signoff/pending`. In sample 26 at -10 mV the ripple over the last period, with 1 us after each edge left out, is still above 5 mV pp at the end of the run, so the measure fails that run and its plain peak-to-peak (18.2 mV when the same measure is applied to its table by hand) is not reported. That sample is one where CMFB1 starves the second stage (see Output at the chopper edges). The settling figure leaves out 1 us after each phase edge, where the edge transient would hide the loop. The ripple rows read the plain peak-to-peak.
+The settling figure leaves out 1 us after each phase edge, where the edge transient would hide the loop. The ripple rows read the plain peak-to-peak. The rows thd, noise_target and core_noise_target were tightened to -80 dB and 30 nV/rtHz with the redrawn first stage, and phase_coupling from 50 to 10 aF, because 50 aF of imbalance is 3.7 uV of systematic offset. cmfb1_step rose from 0.24 to 13.5 % with CMFB1's new gain. For a second-order loop that overshoot means about 55 deg of margin, while the loop bench reads 77 to 80 deg for CMFB1: its break is a voltage injected at vbl, where the master's 1/gm is not small against the load gates above a few hundred kHz, so its return ratio rises again above 0.2 MHz and the margin it reads is optimistic. The step row is the figure to trust.
 
 The leak figure is a DC bench on the schematic of the capacitor array. It adds the kit's n-well diode at each drawn pseudo-resistor well (115.5 um2, 54.4 um), 10 % apart between the sides. Those wells are tied to vcm_in, so their 0.12 pA difference at 85 C is supplied by vcm_in and reaches neither virtual ground, and every junction on vg sits at zero bias.
 
 Before the feedback settling resistors, the gain at 1 kHz read 39.82 dB at ss_hot and the ripple after wake-up 18.1 mV, both on the schematic (`signoff run signoff/chopamp.toml` of 2026-12-19).
 
+## The first stage redrawn
+
+The first stage was resized and redrawn for the residual offset, the noise and the distortion, and CMFB1 was redesigned. Residual offset (abs(mean) + 3 sigma over 30 mismatch samples, extracted core), in the CI runs before and after:
+
+| Corner | Before | After |
+|---|---|---|
+| tt | 24.3 uV | 7.25 uV |
+| ss_cold | 27.7 uV | 8.25 uV |
+| ss_hot | 20.4 uV | 7.06 uV |
+| ff_hot | 24.8 uV | 7.71 uV |
+
+What moved it, in the order it was found (schematic runs at ss_cold, 30 samples, unless named):
+
+- The folded branches' sinks are 13 units of 8/8 a side over a 7.6 kOhm res_high_po, which cuts their output conductance as well as their noise, and the PMOS cascodes are lvt (four 10/2 units a side), which leaves the loads 0.53 V instead of 0.20 V at ss_cold and cuts their output conductance ninefold. The figure fell from 26.8 to 11.1 uV.
+- From there more NMOS cascode area moved it by 0.16 uV. Nominal runs with 1 mV on one gate gave 4.4 uV/mV for an NMOS cascode, 0.16 uV/mV for a PMOS cascode and 0.1 uV/mV for a sink. The NMOS cascodes are four 10/5 units a side.
+- The rest came from the second stage's input pair, whose offset puts a DC difference on o1 that the first stage's unchopped output conductance turns into an input offset. In the worst sample the term was six times its nominal 0.8 uV/mV, because CMFB1 let o1 fall 70 mV under the ripple-reduction loop's replica and took Gm3's NMOS out of saturation, so Gm3 loaded o1. The second stage's input devices went from 2/1 to 4/2 units at the same density, with CMFB1's and the loop's replicas following, and XMNC from 0.5/12 to 0.5/8, which gives the NMOS cascodes 0.19 V instead of 0.11 to 0.13 V at the hot corners. The schematic read 7.1 uV at ss_cold and 5.8 uV at the other corners with the old CMFB1.
+- CMFB1 feeds the vref sides of its two pairs into vbl against a 3:2 mirror, with 2 uA tails and 20/3 lvt pairs, which raises its loop gain by 15 to 16 dB. A static probe of o1's common mode against CMFB1's reference over 30 samples at ss_cold (reset held, choppers static, 1 kOhm across o1p and o1n, schematic, not kept) read 83 mV of abs(mean) + 3 sigma with the old CMFB1 and 17.3 mV with the new one on the merged design. The spread that remains is the load current that the folded branch needs, which varies by 12 % (one sigma) with the bias block's ratio, the tail and the sinks. With o1 held, the second stage keeps its current in every sample, and the ripple settling at +-10 mV, which had missed in one of 60 runs, settles in all 60 (62 to 78 us).
+- The loop's o1 replica (XMRN) was then trimmed to 1.78/4, which holds it within 2.4 mV of o1 at the four corners (nominal offset-bench runs with the core extracted that saved both, 2026-12-20, not kept).
+
+The noise floor at ss_hot fell from 32.44 to 27.97 nV/rtHz (extracted core, the CI runs), because each side's sinks now read 10.8 nV/rtHz against 15.6 (see Noise contributors). The feedback chopper's switches are twice as wide (0.84 um) with 460 um settling resistors, which takes the distortion at ss_cold from -75.5 to -82.6 dB (extracted core). Three times the width read -87.1 dB on the schematic but raised ripple_10mv, so twice was kept. The core's area fell from 98,399 to 72,256 um2 (below). Trials that did not work are in `doc/failures.md`.
+
 ## The drawn core
 
 ![Drawn core](doc/core_layout.png)
 
-The core measures 314.8 by 312.6 um (98,399 um2, from `signoff/core.toml` in the CI run named under Results). The capacitor array takes the lower left, with the OTA to its right so that vgp and vgn run 6 um from the array's top-plate buses to the pair's gates. The two choppers sit above the array, and the phase lines run in metal4 tracks along the top, each beside its complement.
+The core measures 316.8 by 228.1 um (72,256 um2, from `signoff/core.toml` in the CI run named under Results), against 314.8 by 312.6 um (98,399 um2) before it was redrawn. The capacitor array takes the left, with the OTA to its right so that vgp and vgn run 6 um from the array's top-plate buses to the pair's gates. Both choppers are turned over and stand on the OTA, with their capacitor pins on top, level with the array's, and their phase pins facing metal4 tracks that run between them and the OTA, each beside its complement, to ports on the right edge. Supply straps run up the right edge.
 
-- Cin and Cfb share one array of 12 by 17 units with a ring of dummies. Each column belongs to one side, in a pattern whose column positions sum alike for both, and the two Cfb units sit at the centre. Every unit, Cfb included, has the same bottom-plate tab and top-plate strap.
+- Cin and Cfb share one array of 12 by 17 units with a ring of dummies. Each column belongs to one side, three of each side's six columns in each half of the array, so as many of a side's units are drawn mirrored as not. The two Cfb units sit at the centre, and every unit has the same bottom-plate tab and top-plate strap. An exact common centroid is out of reach with that split: the two sides' centroids sit a third of a column apart.
 - vg is carried on metal5 buses over the top plates and leaves on metal4. fp and fn run on metal2 under their own side's Cin bottom plates.
-- The input pair is four units of four 18.75/2 fingers a side, in BAAB over ABBA rows in one n-well tied to the tail, with shorted dummies at both ends. Sinks, loads and tail are unit rows with dummies.
-- The reset switches share an isolated p-well on vcm_in inside a deep n-well on vdda. The pseudo-resistor n-wells are tied to vcm_in, so their junction leakage never flows through the pseudo-resistors.
+- The input pair is four units of four 18.75/2 fingers a side, in BAAB over ABBA rows in one n-well tied to the tail, with shorted dummies at both ends, inside a substrate ring on vssa.
+- The sinks are two rows of fourteen 8/8 units in ABBA order, with the master and one dummy in the middle. Each side's thirteen units share one 2.85 um res_high_po snake of 7.6 kOhm, and the master sits on a 0.35 um snake of 99 kOhm.
+- The unchopped cascodes are drawn ABBA with a dummy at each end: four 10/5 NMOS units a side below the pair, and four 10/2 lvt PMOS units a side in the PMOS row.
+- The output chopper's NMOS quad, with its antenna diodes, sits in a substrate ring on vssa, and its PMOS quad in a well ring on vdda closed by the taps of its row and of the loads.
+- The reset switches share an isolated p-well on vcm_in inside a deep n-well on vdda, tapped on both sides. The pseudo-resistor n-wells are tied to vcm_in, so their junction leakage never flows through the pseudo-resistors.
+- The kit's fill-blocking layer (`fillblock` in Magic, FILLOBSM1 to FILLOBSM5 in the GDS) covers the array, the vg jogs and the input pair with its vg tracks, so chip-level fill stays off every vg node.
 
-In that run's extracted netlist there is no capacitance between any phase line and vgp or vgn, so the phase_coupling row reads 0 aF. Each kit MIM unit carries about 5.6 fF of fringe between its plates, the same for Cfb as for every Cin unit, so the feedback_coupling row counts only what the Cfb unit carries beyond a matched input unit: 0.146 fF on each side.
+In that run's extracted netlist there is no capacitance between any phase line and vgp or vgn, so the phase_coupling row reads 0 aF against its 10 aF. Each kit MIM unit carries about 5.6 fF of fringe between its plates, the same for Cfb as for every Cin unit, so the feedback_coupling row counts only what the Cfb unit carries beyond a matched input unit: 0.036 fF on each side, against 0.146 fF before the redraw.
 
-The kit's smallest sky130_fd_pr__diode_pw2nd_05v5 (0.45 by 0.45 um) sits at the output-chopper gates on c1 and c2 and at the reset switches on rstv, on metal1 beside the gate. Without them the antenna bench (Magic's antennacheck on the flattened core, 2026-12-20) found five violations: c1 and c2 on metal3 (ratios 614 and 618) and metal4 (490 and 485), and rstv on metal2 (577), against 400. signoff does not check antennas, so the command bench `antenna` (`benches/antenna.py`) reads the built GDS into Magic, flattens it, extracts it and runs antennacheck, and the row antenna holds its count at zero. The flat copy matters, because on the hierarchical core Magic checks each gate net once, from the first gate it reaches, and saw only three of the five.
+The kit's smallest sky130_fd_pr__diode_pw2nd_05v5 (0.45 by 0.45 um) sits at the output-chopper gates on c1 and c2 and at the reset switches on rstv, on metal1 beside the gate. Without them the antenna bench (Magic's antennacheck on the flattened core) found five violations on the first drawing: c1 and c2 on metal3 (ratios 614 and 618) and metal4 (490 and 485), and rstv on metal2 (577), against 400. signoff does not check antennas, so the command bench `antenna` (`benches/antenna.py`) reads the built GDS into Magic, flattens it, extracts it and runs antennacheck, and the row antenna holds its count at zero. The flat copy matters, because on the hierarchical core Magic checks each gate net once, from the first gate it reaches.
 
 `make layout` builds `build/layout/core.gds` from the scripts, and `make layout-plot` redraws the picture above with `doc/plot_layout.py`.
 

@@ -1,6 +1,6 @@
 # headstage-chopamp datasheet
 
-headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on SKY130. It reads the differential square-law detector of a Ka-band radiometer at a closed-loop gain of 100 (40 dB), with a residual offset below 50 uV, and runs from the 1.8 V rail that it shares with the radiometer's logic. The input and feedback choppers run at 50 kHz from an external two-phase clock, the gain is set by a ratio of 100 to 1 MIM capacitor units, and a small sequencer holds the virtual grounds in reset after enable and then flags ready. A ripple-reduction loop keeps the chopper ripple at the output under 4 mV pp, a push-pull second stage keeps the output within a few millivolts of its level at every chopper edge, and the output stays linear for +-10 mV of input.
+headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on SKY130. It reads the differential square-law detector of a Ka-band radiometer at a closed-loop gain of 100 (40 dB), with a residual offset below 10 uV (50 uV specified), and runs from the 1.8 V rail that it shares with the radiometer's logic. The input and feedback choppers run at 50 kHz from an external two-phase clock, the gain is set by a ratio of 100 to 1 MIM capacitor units, and a small sequencer holds the virtual grounds in reset after enable and then flags ready. A ripple-reduction loop keeps the chopper ripple at the output under 2 mV pp, a push-pull second stage keeps the output within a few millivolts of its level at every chopper edge, and the output stays linear for +-10 mV of input.
 
 The first stage (choppers, capacitor array, folded-cascode OTA with its output chopper) is drawn, and every figure below is simulated with its extracted netlist. The second stage, the bias, the clock driver and the ripple-reduction loop are schematics with estimated wire loads and junction areas.
 
@@ -79,36 +79,38 @@ All figures come from the CI run on a clean clone of this revision's design on 2
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Gain at 1 kHz, 2 mV peak (dB) | 39.7 to 40.3 | 39.971 | 39.981 | 39.977 | 39.960 | extracted, transient |
-| DC gain with the sequencer, +-2 mV (dB) | 39.7 to 40.3 | 39.978 | 39.993 | 39.989 | 39.965 | extracted, transient |
-| DC gain, +-10 mV (dB) | 39.7 to 40.3 | 39.978 | 39.984 | 39.986 | 39.960 | extracted, transient |
-| Output common-mode shift at +-10 mV (mV) | 30 | 1.4 | 0.4 | 2.2 | 4.1 | extracted, transient |
-| Output levels at +-10 mV (V) | | 0.173, 1.171 | 0.231, 1.230 | 0.148, 1.146 | 0.125, 1.120 | extracted, transient |
-| THD, 8 mV peak at 1 kHz (dB) | -70 at ss_cold | -88.9 | -75.5 | -82.6 | -82.8 | extracted, transient; tt, ss_hot and ff_hot from `make thd-corners` |
-| DC gain, detector common mode 0.1 V (dB) | 39.7 to 40.3 | 39.979 | 39.994 | 39.990 | 39.966 | extracted, transient |
-| DC gain, detector common mode 0.85 V (dB) | 39.7 to 40.3 | 39.974 | 39.930 | 39.967 | 39.964 | extracted, transient |
-| DC gain, detector common mode 1.0 V (dB) | 39.7 to 40.3 | 39.970 | 39.965 | 39.967 | 39.963 | extracted, transient |
-| Closed-loop bandwidth, choppers static (kHz) | | 22.2 | 18.4 | 18.0 | 28.2 | extracted, .ac |
-| Residual offset, abs(mean) + 3 sigma (uV) | 50 | 24.3 | 27.7 | 20.4 | 24.8 | extracted, 30 samples |
-| Output ripple at 50 kHz, worst sample (mV p-p) | 300 | 3.43 | 3.80 | 3.80 | 3.78 | extracted, 30 samples |
+| Gain at 1 kHz, 2 mV peak (dB) | 39.7 to 40.3 | 39.999 | 40.004 | 40.007 | 39.995 | extracted, transient |
+| DC gain with the sequencer, +-2 mV (dB) | 39.7 to 40.3 | 40.007 | 40.016 | 40.019 | 40.000 | extracted, transient |
+| DC gain, +-10 mV (dB) | 39.7 to 40.3 | 40.007 | 40.012 | 40.016 | 39.997 | extracted, transient |
+| Output common-mode shift at +-10 mV (mV) | 30 | 0.8 | 0.1 | 2.3 | 3.9 | extracted, transient |
+| Output levels at +-10 mV (V) | | 0.155, 1.155 | 0.208, 1.209 | 0.123, 1.125 | 0.111, 1.110 | extracted, transient |
+| THD, 8 mV peak at 1 kHz (dB) | -70 at ss_cold (-80 project) | THD_TT | -82.6 | THD_SSH | THD_FFH | extracted, transient; tt, ss_hot and ff_hot from `make thd-corners` |
+| DC gain, detector common mode 0.1 V (dB) | 39.7 to 40.3 | 40.008 | 40.016 | 40.020 | 40.001 | extracted, transient |
+| DC gain, detector common mode 0.85 V (dB) | 39.7 to 40.3 | 40.003 | 39.953 | 39.996 | 39.999 | extracted, transient |
+| DC gain, detector common mode 1.0 V (dB) | 39.7 to 40.3 | 39.998 | 39.987 | 39.996 | 39.998 | extracted, transient |
+| Closed-loop bandwidth, choppers static (kHz) | | 22.3 | 18.4 | 18.1 | 28.3 | extracted, .ac |
+| Residual offset, abs(mean) + 3 sigma (uV) | 50 (10 stretch) | 7.25 | 8.25 | 7.06 | 7.71 | extracted, 30 samples |
+| Output ripple at 50 kHz, worst sample (mV p-p) | 300 | 1.52 | 1.67 | 1.75 | 1.91 | extracted, 30 samples |
 | Output ripple, worst sample, ripple-reduction loop off (mV p-p) | | 120.3 | 106.5 | 99.7 | 135.1 | extracted, 30 samples, `make ripple-loop-off` |
-| Ripple settling after the reset, worst sample (us) | 100 | 59.5 | 69.5 | 68.5 | 58 | extracted, 30 samples |
-| Plain output peak-to-peak at +-10 mV in, worst sample (mV p-p) | 20 at ss_cold | | 16.4, one run unmeasured | | | extracted, 30 samples at each sign |
-| Output ripple after wake-up, 2 mV input (mV p-p) | 300 | 1.6 | 1.9 | 1.7 | 1.7 | extracted |
-| Input noise at 50 kHz, choppers static, loop held (nV/rtHz) | 35 | 28.7 | 26.3 | 32.4 | 29.7 | extracted, .noise estimate |
-| PSRR, 20 mV at 1 kHz (dB) | 70 | 121.1 | 110.3 | 122.6 | 140.0 | extracted, one mismatch sample |
-| PSRR, 10 MHz square-wave bounce (dB, stretch) | 40 | 95.3 | 100.7 | 102.8 | 105.1 | extracted, one mismatch sample |
+| Ripple settling after the reset, worst sample (us) | 100 | 58 | 68.5 | 60 | 50 | extracted, 30 samples |
+| Ripple settling after the reset at +-10 mV in, worst sample (us) | 100 at ss_cold | | 78 | | | extracted, 30 samples at each sign |
+| Plain output peak-to-peak at +-10 mV in, worst sample (mV p-p) | 20 at ss_cold | | 13.26 | | | extracted, 30 samples at each sign |
+| Output ripple after wake-up, 2 mV input (mV p-p) | 300 | 2.1 | 2.2 | 2.3 | 2.0 | extracted |
+| Input noise at 50 kHz, choppers static, loop held (nV/rtHz) | 35 (30 project) | 25.0 | 22.3 | 28.0 | 26.6 | extracted, .noise estimate |
+| PSRR, 20 mV at 1 kHz (dB) | 70 | 117.2 | 101.2 | 105.3 | 127.3 | extracted, one mismatch sample |
+| PSRR, 10 MHz square-wave bounce (dB, stretch) | 40 | 102.3 | 91.7 | 97.0 | 109.6 | extracted, one mismatch sample |
 | Wake-up, en 0.5 us after a phase edge (us) | 100 | 64 | 71 | 71 | 59.5 | extracted, sequencer in d_cosim |
-| Wake-up, en 0.1 us before a phase edge (us) | 100 | 55 | 61.5 | 61.5 | 50 | extracted, sequencer in d_cosim |
-| Active power (uW) | 130 at tt | 105.7 | | | | extracted |
-| Power-down current (nA) | 500 at ff_hot | | | | 22.6 | extracted |
-| Phase margin, differential loop (deg) | 60 | 89.4 | 89.0 | 89.4 | 89.6 | extracted |
-| Phase margin, CMFB1 and CMFB2, worse of the two (deg) | 45 | 61.5 | 62.2 | 61.9 | 61.1 | CMFB1 schematic copy, CMFB2 extracted |
+| Wake-up, en 0.1 us before a phase edge (us) | 100 | 54.5 | 62 | 61.5 | 50 | extracted, sequencer in d_cosim |
+| Active power (uW) | 130 at tt | 114.1 | | | | extracted |
+| Power-down current (nA) | 500 at ff_hot | | | | 22.7 | extracted |
+| Phase margin, differential loop (deg) | 60 | 89.4 | 89.3 | 89.5 | 89.4 | extracted |
+| Phase margin, CMFB2 (deg) | 45 | 58.9 | 58.8 | 59.4 | 58.6 | extracted |
+| Overshoot of o1's common mode after a 100 nA step (%) | 23 | 13.0 | 11.4 | 12.2 | 13.5 | extracted |
 | Bias start-up (us) | 20 | 2.7 | 3.8 | 5.1 | 2.5 | schematic |
 
-The residual offset misses the stretch goal of 10 uV at every corner. It comes from the two cascode pairs of the first stage, which sit outside the output chopper. At tt their threshold differences have a sigma of 0.97 mV (NMOS 20/2) and 2.07 mV (PMOS 20/1) at their 3 uA, and 10 mV in series with one cascode gate moves the offset by 67.7 uV (NMOS) and 11.7 uV (PMOS). Together that predicts a sigma of 7.0 uV, against 6.9 uV from the 30 samples at tt before the ripple-reduction loop. These figures come from scratch runs at tt (30 mismatch samples of the two pairs alone, and the offset bench on the schematic with the series source), which are not kept in the project.
+The residual offset meets the stretch goal of 10 uV at every corner. What is left of it comes from the second stage's input pair through the first stage's unchopped output conductance, and from the unchopped cascodes, which are drawn ABBA with dummies. CMFB1's phase margin is held by the overshoot row above rather than by the loop bench, whose break at vbl reads it optimistically (77 to 80 deg).
 
-The core measures 314.8 by 312.6 um (98,399 um2), with zero DRC errors in Magic's and KLayout's decks, an LVS match and no antenna violation in Magic's antennacheck, from `signoff/core.toml` in the same run. The second stage adds about 5,900 um2 of MIM capacitance (the level shift and the capacitors across the outputs), which is not drawn yet.
+The core measures 316.8 by 228.1 um (72,256 um2, against 98,399 um2 before it was redrawn), with zero DRC errors in Magic's and KLayout's decks, an LVS match and no antenna violation in Magic's antennacheck, from `signoff/core.toml` in the same run. The kit's fill-blocking layer covers the array, the vg jogs and the input pair, so chip-level fill stays off vg. The second stage adds about 5,900 um2 of MIM capacitance (the level shift and the capacitors across the outputs), which is not drawn yet.
 
 ![Drawn core](core_layout.png)
 
@@ -130,7 +132,7 @@ When rrl_en falls, the integrator is shorted at once and the output returns to i
 | Settled shift when rrl_en falls (uV) | 1.05 | 1.17 | 0.74 | 2.07 |
 | Settled shift when rrl_en rises (uV) | 1.04 | 1.39 | 0.92 | 2.07 |
 
-The overload figure includes the amplifier's own recovery from its output limits. These runs used the integrator pair at a quarter of its present area.
+The overload figure includes the amplifier's own recovery from its output limits. These runs used the integrator pair at a quarter of its present area and the first stage before it was redrawn, and were not repeated on this revision.
 
 ## Output at the phase edges
 
@@ -147,11 +149,11 @@ The class-A second stage before read 6.19 and 0.59 mV at 0.2 V out, and 32.74 an
 
 ## Input, output and clock range
 
-The feedback settling resistors match a 5 kOhm source. With 10 kOhm a side the gain at 1 kHz reads 39.885 dB at ss_cold and a 0.5 V common mode, against 39.981 dB at 5 kOhm (`make source-range`, 2026-12-20, extracted core). An earlier design read 39.79 dB at 10 kOhm and a 0.8 V common mode at ss_cold, which this revision has not rerun.
+The feedback settling resistors match a 5 kOhm source. With 10 kOhm a side the gain at 1 kHz read 39.885 dB at ss_cold and a 0.5 V common mode, against 39.981 dB at 5 kOhm (`make source-range`, 2026-12-20, extracted core, on the revision before the first stage was redrawn; not rerun since). An earlier design read 39.79 dB at 10 kOhm and a 0.8 V common mode at ss_cold.
 
 The output common mode is sensed through a resistive average, so with +-10 mV in the outputs reach 0.230 and 1.228 V at ss_cold (table above). The detector's common mode may lie from 0.1 to 1.0 V.
 
-The chopper clock may run from 40 to 60 kHz. `make clock-range` ran the gain bench and the offset bench (30 samples, loop running) at both ends, at tt and ff_hot, on 2026-12-20 with the core extracted. The slow corners were not run at these clocks.
+The chopper clock may run from 40 to 60 kHz. `make clock-range` ran the gain bench and the offset bench (30 samples, loop running) at both ends, at tt and ff_hot, on 2026-12-20 with the core extracted, on the revision before the first stage was redrawn; it was not rerun since. The slow corners were not run at these clocks.
 
 | Clock | Corner | Gain at 1 kHz (dB) | Worst ripple (mV pp) | Worst ripple settling (us) |
 |---|---|---|---|---|
@@ -220,5 +222,7 @@ rst comes from a flip-flop that en low sets asynchronously, and rdy from one tha
 - The ripple-reduction loop, the second stage, the bias and the clock driver are not drawn.
 - The sequencer's routed layout was not checked with the kit's DRC deck.
 - The corners beyond the four above were run once with `make crossings`, and are recorded in the README, not in CI.
-- The ripple settling with +-10 mV in misses its row in 1 of 60 runs at ss_cold, where CMFB1 of the drawn core leaves o1's common mode low and starves the second stage (see the README). The output common mode of such samples was not held by a row: one sample (20) at ss_cold sat 271 mV under vcm_out at zero input in a trial probe. The clock range was run at tt and ff_hot only. The overload and rrl_en cases ran over six samples at each corner, before the integrator pair was enlarged.
+- The output common mode over mismatch is held by no row. CMFB1's spread of o1 was probed on the schematic only (17.3 mV of abs(mean) + 3 sigma at ss_cold).
+- The clock range, the source range and the overload and rrl_en cases were run on the revision before the first stage was redrawn, and the clock range at tt and ff_hot only.
+- The drawn core's extraction with the kit's fill generator was not run: its density check refuses blocks under 700 by 700 um.
 - The ripple-reduction loop's integrator noise is a hand figure, because the noise bench holds the loop.
