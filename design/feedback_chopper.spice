@@ -14,9 +14,11 @@ Xdirect_n_p outn c2b fsn vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.243
 
 * SETTLING RESISTORS
 * The input charge reaches vg through the detector's 5 kOhm against about 15 pF, some 76 ns after
-* the feedback charge. These resistors delay the feedback charge by the same time constant.
-XRp fsp fp vssa sky130_fd_pr__res_high_po_0p35 l=460 $ about 420 kOhm, lengthened with the wider switches for the least ripple at 10 mV
-XRn fsn fn vssa sky130_fd_pr__res_high_po_0p35 l=460
+* the feedback charge. These resistors delay the feedback charge by the same time constant, together
+* with the wiring capacitance on fp and fn, about 20 fF to ground in the drawn core, so their length is
+* set on the extracted core.
+XRp fsp fp vssa sky130_fd_pr__res_high_po_0p35 l=420 $ about 385 kOhm, set on the extracted core where the output has settled 1 us after each edge
+XRn fsn fn vssa sky130_fd_pr__res_high_po_0p35 l=420
 
 * RESET SHORT
 Xshort_n fp rsts fn vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as chopper switch

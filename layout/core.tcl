@@ -93,7 +93,10 @@ proc terminal {name layer order x1 y1 x2 y2} {
 # The array sits on the supply rails with the OTA to its right, vg pins facing.
 # Both choppers are turned over and stand on the OTA, with their capacitor pins
 # on top, level with the array's, and their phase pins facing the phase tracks
-# between them and the OTA. Supply straps run up the right-hand edge.
+# between them and the OTA. The feedback chopper stands nearest the array,
+# because fp and fn settle through 460 um of res_high_po and their wiring
+# capacitance to ground delays the feedback charge. Supply straps run up the
+# right-hand edge.
 lassign $sizes(capacitor_array) array_w array_h
 lassign $sizes(ota) ota_w ota_h
 lassign $sizes(input_chopper) in_w in_h
@@ -122,10 +125,10 @@ set ota_top [expr {$oy + $ota_h}]
 set track_base [expr {$ota_top + 1.5}]
 set chopper_bottom [expr {$track_base + [llength $phase_nets] + 1.0}]
 set chopper_top [expr {max($ay + $array_h, $chopper_bottom + $fb_h)}]
-# The feedback chopper's phase pins land just left of the OTA's, so the lines
-# that rise and the lines that fall never run side by side.
-set fx [expr {round(([lindex $pins(ota,c1) 0] - 0.8 - ($fb_w - [lindex $pins(feedback_chopper,c1) 0]) + $ox) * 2) / 2.0}]
-set ix [expr {$fx - $chopper_gap - $in_w}]
+# The input chopper's phase pins land left of the OTA's, so the lines that rise
+# and the lines that fall never run side by side.
+set fx [expr {$ox + 1.0}]
+set ix [expr {round(([lindex $pins(ota,c1) 0] - 8.0 - ($in_w - [lindex $pins(input_chopper,i2) 0]) + $ox) * 2) / 2.0}]
 set origin(feedback_chopper) [list $fx [expr {$chopper_top - $fb_h}]]
 set origin(input_chopper) [list $ix [expr {$chopper_top - $in_h}]]
 
@@ -175,11 +178,11 @@ via via1 $x $vdda_line
 
 # Chopper vdda on their lower edges, vssa on their upper edges. The input
 # chopper is shorter and reaches the vdda line through a strap of its own.
-hwire metal1 $x $width $vdda_line 1.0
+hwire metal1 $fx $width $vdda_line 1.0
 lassign $origin(input_chopper) - in_y
 vwire metal1 [expr {$ix + 4.0}] $vdda_line [expr {$in_y + 0.5}] 1.0
 set vssa_line [expr {$chopper_top - 0.5}]
-hwire metal1 $ix [expr {$vssa_x + 0.3}] $vssa_line 1.0
+hwire metal1 $fx [expr {$vssa_x + 0.3}] $vssa_line 1.0
 via via1 $vssa_x $vssa_line
 via via2 $vssa_x $vssa_line
 
@@ -200,8 +203,8 @@ lassign [pin ota vgn] - y
 terminal vgn metal3 10 [expr {$xj + 0.4}] [expr {$y - 0.2}] [expr {$xj + 1.0}] [expr {$y + 0.2}]
 
 # INPUT AND FEEDBACK CAPACITOR PINS
-# Each line rises from its chopper, runs left and drops to the array. fp is
-# outermost and fn innermost, so the only crossings are fn under ap and an,
+# Each line rises from its chopper, runs left and drops to the array. fn is
+# innermost and fp outermost, so the only crossings are fp over ap and an,
 # which cross metal2 against metal3.
 set base $chopper_top
 foreach {net block layer width_line level} {
@@ -225,11 +228,11 @@ foreach {net block layer width_line level} {
     }
 }
 
-# fp runs some 30 um further than fn, so fn carries an open metal2 stub into
-# the empty space above the OTA that gives it the same wiring capacitance in
-# the extraction.
+# fp runs further than fn, so fn carries an open metal2 stub down the gap
+# between the array and the OTA, well above vg, that gives it the same wiring
+# capacitance in the extraction.
 set fn_stub 28.0
-vwire metal2 [expr {$ox + 20.0}] [expr {$base + 1.5 - $fn_stub}] [expr {$base + 1.65}] 0.3
+vwire metal2 [expr {$ax + $array_w + 1.5}] [expr {$base + 1.5 - $fn_stub}] [expr {$base + 1.65}] 0.3
 
 # PHASE AND RESET LINES
 # Tracks on metal4 from the right edge, each beside its complement. Pins above
@@ -257,6 +260,26 @@ foreach net $phase_nets {
     }
     hwire metal4 [expr {[lindex [lsort -real $xs] 0] - 0.2}] $width $track($net) 0.4
 }
+
+# rsts runs the length of the channel to single fingers of the input chopper's
+# reset switch, over the antenna ratio without help, so the kit's diode sits
+# beside the input chopper's rsts drop.
+lassign [pin input_chopper rsts] x -
+set y [expr {$track(i2b) + 3.5}]
+set x_diode [expr {$x - 4.0}]
+load core_diode -silent
+sky130::sky130_fd_pr__diode_pw2nd_05v5_draw [sky130::sky130_fd_pr__diode_pw2nd_05v5_defaults]
+property FIXED_BBOX ""
+cellname filepath core_diode build/layout
+save
+load core -silent
+getcell core_diode child 0 0 parent [um $x_diode] [um $y]
+hwire metal1 [expr {$x_diode - 0.15}] [expr {$x + 0.2}] $y 0.3
+rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 
 # TOP PORTS
 set order 1

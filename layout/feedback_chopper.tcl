@@ -59,14 +59,14 @@ proc draw {} {
     # DEVICES
     # A finger pitch of 0.54 um keeps both gate contacts of the nfet on top.
     set sw 0.84                      ;# switch and short width
-    set run [expr {460.0 / 9}]       ;# resistor run length
+    set run [expr {420.0 / 9}]       ;# resistor run length
     set switch [list w $sw nf 2 topc 1 botc 0 viagl 100 viagr 100]
     set short [list w $sw nf 1 viagl 100 viagr 100]
     device feedback_chopper_nfet nfet_01v8_lvt [concat $switch {l 0.15 min_allc 0 min_effl 0.245}]
     device feedback_chopper_pfet pfet_01v8_lvt [concat $switch {l 0.35}]
     device feedback_chopper_nshort nfet_01v8_lvt [concat $short {l 0.15 topc 1 botc 0}]
     device feedback_chopper_pshort pfet_01v8_lvt [concat $short {l 0.35 topc 0 botc 1}]
-    # nine runs, 460 um in all
+    # nine runs, 420 um in all
     device feedback_chopper_res res_high_po_0p35 [list l $run nx 9 snake 1 guard 1 viagl 100 viagr 100]
 
     load feedback_chopper -silent

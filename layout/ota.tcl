@@ -331,7 +331,8 @@ proc ::ota_layout::draw {} {
         lappend items [set cas_[string tolower $slot]]
     }
     lappend items $cas_d
-    row ncas 2.0 34.0 0 {o1p o1n na nb vssa} {ibn_cas} $items
+    row ncas 2.0 34.7 0 {o1p o1n ibn_cas na nb vssa} {ibn_cas} $items
+    lappend ::ota_layout::span(ncas/sd,ibn_cas) 1.7 64.0
 
     # SINK DEGENERATION
     # A 7.6 kOhm snake of 2.85 um under each side's thirteen units, wide for
@@ -427,7 +428,7 @@ proc ::ota_layout::draw {} {
     set quad_x 122.0
     set nquad_end {nfet_01v8 2 0.15 1 vssa vssa vssa}
     set pquad_end {pfet_01v8 4 0.15 1 vdda vdda vdda}
-    row nmos $right_x [expr {$pair_y + 4.9}] 0 {fa na o1p o1n nb fb cx vbl vref ibn_cas vssa} {ibn_cas vref cx c1 c2} [list \
+    row nmos $right_x [expr {$pair_y + 4.9}] 0 {fa na nb fb cx vbl vref o1p o1n ibn_cas vssa} {ibn_cas vref cx c1 c2} [list \
         {nfet_01v8 0.5 8 1 ibn_cas vssa ibn_cas} \
         {skip 0.6} \
         {nfet_01v8 4 8 1 cx vssa vbl} \
@@ -454,7 +455,7 @@ proc ::ota_layout::draw {} {
         lappend pcas [set pcas_[string tolower $slot]]
     }
     lappend pcas $pcas_d
-    lassign [row pmos $right_x $pmos_y 0 {pa qa o1p o1n qb pb ta tb cx vbl ibp_cas vdda} {ibp_cas vref o1p o1n c1b c2b} [concat $pcas [list \
+    lassign [row pmos $right_x $pmos_y 0 {pa qa qb pb ta tb cx vbl o1p o1n ibp_cas vdda} {ibp_cas vref o1p o1n c1b c2b} [concat $pcas [list \
         {skip 0.6} \
         {pfet_01v8 0.5 4 1 ibp_cas vdda ibp_cas} \
         {skip 0.6} \
@@ -527,8 +528,9 @@ proc ::ota_layout::draw {} {
     foreach net {o1p o1n} {lappend ::ota_layout::span(nmos/sd,$net) [expr {$width - 0.2}]}
     trunk o1p 60.5
     trunk o1n 61.5
-    trunk na 62.5
-    trunk nb 63.5
+    trunk vssa 62.5
+    trunk na 63.5
+    trunk nb 64.5
     foreach net {sa sb sbn} {
         trunk $net $::ota_layout::column($net) $::ota_layout::reach($net)
     }

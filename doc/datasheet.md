@@ -84,14 +84,14 @@ All figures come from the CI run on a clean clone of this revision's design on 2
 | DC gain, +-10 mV (dB) | 39.7 to 40.3 | 40.007 | 40.012 | 40.016 | 39.997 | extracted, transient |
 | Output common-mode shift at +-10 mV (mV) | 30 | 0.8 | 0.1 | 2.3 | 3.9 | extracted, transient |
 | Output levels at +-10 mV (V) | | 0.155, 1.155 | 0.208, 1.209 | 0.123, 1.125 | 0.111, 1.110 | extracted, transient |
-| THD, 8 mV peak at 1 kHz (dB) | -70 at ss_cold (-80 project) | THD_TT | -82.6 | THD_SSH | THD_FFH | extracted, transient; tt, ss_hot and ff_hot from `make thd-corners` |
+| THD, 8 mV peak at 1 kHz (dB) | -70 at ss_cold (-80 project) | -93.0 | -82.6 | -85.7 | -88.0 | extracted, transient; tt, ss_hot and ff_hot from `make thd-corners` |
 | DC gain, detector common mode 0.1 V (dB) | 39.7 to 40.3 | 40.008 | 40.016 | 40.020 | 40.001 | extracted, transient |
 | DC gain, detector common mode 0.85 V (dB) | 39.7 to 40.3 | 40.003 | 39.953 | 39.996 | 39.999 | extracted, transient |
 | DC gain, detector common mode 1.0 V (dB) | 39.7 to 40.3 | 39.998 | 39.987 | 39.996 | 39.998 | extracted, transient |
 | Closed-loop bandwidth, choppers static (kHz) | | 22.3 | 18.4 | 18.1 | 28.3 | extracted, .ac |
 | Residual offset, abs(mean) + 3 sigma (uV) | 50 (10 stretch) | 7.25 | 8.25 | 7.06 | 7.71 | extracted, 30 samples |
 | Output ripple at 50 kHz, worst sample (mV p-p) | 300 | 1.52 | 1.67 | 1.75 | 1.91 | extracted, 30 samples |
-| Output ripple, worst sample, ripple-reduction loop off (mV p-p) | | 120.3 | 106.5 | 99.7 | 135.1 | extracted, 30 samples, `make ripple-loop-off` |
+| Output ripple, worst sample, ripple-reduction loop off (mV p-p) | | 99.5 | 83.8 | 85.5 | 122.0 | extracted, 30 samples, `make ripple-loop-off` |
 | Ripple settling after the reset, worst sample (us) | 100 | 58 | 68.5 | 60 | 50 | extracted, 30 samples |
 | Ripple settling after the reset at +-10 mV in, worst sample (us) | 100 at ss_cold | | 78 | | | extracted, 30 samples at each sign |
 | Plain output peak-to-peak at +-10 mV in, worst sample (mV p-p) | 20 at ss_cold | | 13.26 | | | extracted, 30 samples at each sign |
