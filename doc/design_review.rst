@@ -170,7 +170,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R27
      - 37 % of the core's box is empty, the cascodes are drawn side by side and the array's mirrored units split 66/34.
      - Costs area and small offset and gain terms
-     - The core is redrawn with both choppers turned over on the OTA and the phase tracks between them, 72,256 um2 against 98,399. The unchopped cascodes are drawn ABBA with a dummy at each end, and each side has three columns in each half of the array, so its units split equally between drawn and mirrored (the two sides' centroids then sit a third of a column apart). The pair and the output chopper's quads sit in guard rings, the deep n-well is tapped on both sides, the array's unused rstvb port is gone, and inp no longer runs on the input chopper's supply strap.
+     - The core is redrawn with both choppers turned over on the OTA and the phase tracks between them, 72,256 um2 against 98,399. The feedback chopper stands nearest the array, because the wiring capacitance of fp and fn to ground sets the edge tail with the settling resistors (now 420 um), and ap/an and fp/fn carry matched wiring capacitance in the extraction (fn with an open stub). The unchopped cascodes are drawn ABBA with a dummy at each end, and each side has three columns in each half of the array, so its units split equally between drawn and mirrored (the two sides' centroids then sit a third of a column apart). The pair and the output chopper's quads sit in guard rings, the deep n-well is tapped on both sides, the array's unused rstvb port is gone, and inp no longer runs on the input chopper's supply strap.
      - ``core.area_um2``; the offset rows on the redrawn core; ``phase_coupling`` at 10 aF.
    * - R28
      - The model's k_f is the static amplifier's 1/f term, which chopping moves to 50 kHz.
@@ -200,7 +200,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R33
      - Five times the cascode area reads 14.8 to 19.3 uV at ss_cold, against the 10 uV stretch row.
      - The stretch row cannot be met as planned
-     - Sized at ss_cold, the cascodes stopped being the main term: degenerated sinks and lvt PMOS cascodes took the figure to 11 uV on the schematic, and more NMOS cascode area then moved it by 0.16 uV. The rest came from the second stage's input pair, through o1's output conductance and through Gm3 leaving saturation when CMFB1 let o1 fall under its replica. The second stage's input pair went to 8 units of 4/2, CMFB1 was redesigned for gain, and XMNC lowered to give the hot cascodes 0.19 V. The extracted core reads 7.06 to 8.25 uV over the four corners in the CI run.
+     - Sized at ss_cold, the cascodes stopped being the main term: degenerated sinks and lvt PMOS cascodes took the figure to 11 uV on the schematic, and more NMOS cascode area then moved it by 0.16 uV. The rest came from the second stage's input pair, through o1's output conductance and through Gm3 leaving saturation when CMFB1 let o1 fall under its replica. The second stage's input pair went to 8 units of 4/2, CMFB1 was redesigned for gain, and XMNC lowered to give the hot cascodes 0.19 V. The extracted core reads 6.39 to 7.94 uV over the four corners in the CI run.
      - Stretch row ``offset_10uv`` (30 samples at every corner, extracted core); ``phase_coupling`` held at 10 aF.
    * - R34
      - With tau_rrl near 20 us the ripple has not settled at rdy at the slow corners, and the release kicks the loop with the output's settling step.

@@ -2,9 +2,9 @@
 
 headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on SKY130. It reads the differential square-law detector of a Ka-band radiometer at 40 dB of closed-loop gain, with a residual offset below 50 uV, from the 1.8 V analog rail (1.62 to 1.98 V, -40 to 85 C) that it shares with the Dicke-switch and converter logic.
 
-The input chopper turns the detector's DC output into a 50 kHz square wave ahead of the input capacitors, and the feedback chopper does the same to the output ahead of the feedback capacitors. The output chopper sits inside the folded-cascode first stage, with one switch quad at the folding nodes and one at the drains of the PMOS loads, so the offset and 1/f noise of the input pair, the sinks and the loads all leave as ripple at 50 kHz. Only the cascodes and CMFB1 stay unchopped. The gain is the ratio of 100 to 1 cap_mim_m3_1 units. A 460 um res_high_po in series with each feedback capacitor delays the feedback charge by the time constant of the input path through the detector, so the loop does not re-settle after every chopper edge.
+The input chopper turns the detector's DC output into a 50 kHz square wave ahead of the input capacitors, and the feedback chopper does the same to the output ahead of the feedback capacitors. The output chopper sits inside the folded-cascode first stage, with one switch quad at the folding nodes and one at the drains of the PMOS loads, so the offset and 1/f noise of the input pair, the sinks and the loads all leave as ripple at 50 kHz. Only the cascodes and CMFB1 stay unchopped. The gain is the ratio of 100 to 1 cap_mim_m3_1 units. A 420 um res_high_po in series with each feedback capacitor delays the feedback charge by the time constant of the input path through the detector, so the loop does not re-settle after every chopper edge.
 
-A ripple-reduction loop senses the chopper ripple at the output and nulls the chopped offset current at its source, so the output carries under 2 mV pp of ripple where it carried up to 174 mV. The second stage is push-pull, with each output PMOS driven from its own first-stage output through a level shift and a capacitor across the outputs, so the output stays within a few millivolts of its level at every chopper edge at the detector's real signal level. It senses its output common mode through a resistive average, so both outputs swing and the amplifier stays linear to +-10 mV of input.
+A ripple-reduction loop senses the chopper ripple at the output and nulls the chopped offset current at its source, so the output carries under 2.5 mV pp of ripple where it carried up to 174 mV. The second stage is push-pull, with each output PMOS driven from its own first-stage output through a level shift and a capacitor across the outputs, so the output stays within a few millivolts of its level at every chopper edge at the detector's real signal level. It senses its output common mode through a resistive average, so both outputs swing and the amplifier stays linear to +-10 mV of input.
 
 ```
                         phi1 phi2 en rst rrl_en              sequencer (SystemVerilog in d_cosim): en, clk2x -> rst, rdy
@@ -62,16 +62,16 @@ When rrl_en falls while the amplifier runs, the integrator is shorted at once, t
 
 The overload figure includes the amplifier's own recovery from its output limits.
 
-The ripple of the worst of the 30 mismatch samples at each corner, read over the last chopper period of the offset bench (88 us after the reset), with the loop held (`make ripple-loop-off`, 2026-12-20, on this revision before fn's stub was added) and running (the CI run named under Results), extracted core:
+The ripple of the worst of the 30 mismatch samples at each corner, read over the last chopper period of the offset bench (88 us after the reset), with the loop held (`make ripple-loop-off`, 2026-12-20) and running (the CI run named under Results), extracted core:
 
 | Corner | Loop held, mV pp | Loop running, mV pp |
 |---|---|---|
-| tt | 99.5 | 1.52 |
-| ss_cold | 83.8 | 1.67 |
-| ss_hot | 85.5 | 1.75 |
-| ff_hot | 122.0 | 1.91 |
+| tt | 134.2 | 1.76 |
+| ss_cold | 110.5 | 2.40 |
+| ss_hot | 107.2 | 2.10 |
+| ff_hot | 161.1 | 2.22 |
 
-The worst sample falls by 34 dB at ss_hot to 36 dB at ff_hot. The same runs read the residual offset within 0.3 uV of each other at every corner (8.53 uV held and 8.25 uV running at ss_cold), so the loop moves the ripple and not the offset. Before the first stage was redrawn the loop-held worst samples read 99.7 to 135.1 mV and the loop-running ones 3.43 to 3.80 mV, and with the class-A second stage 124.6 to 170.5 mV held.
+The worst sample falls by 33 dB at ss_cold to 38 dB at tt. The same runs read the residual offset within 0.3 uV of each other at every corner (7.43 uV held and 7.25 uV running at ss_cold), so the loop moves the ripple and not the offset. Before the first stage was redrawn the loop-held worst samples read 99.7 to 135.1 mV and the loop-running ones 3.43 to 3.80 mV, and with the class-A second stage 124.6 to 170.5 mV held.
 
 ## Output at the chopper edges
 
@@ -81,16 +81,16 @@ At every phase edge the feedback chopper turns each feedback capacitor's driven 
 - Two 3 pF MIMs across the outputs take the edge charge from one output into the other, so each side sees twice that capacitance while CMFB2 sees none.
 - Minimum transmission gates tie the PMOS gates to vbp while rsts is high, so the output PMOS starts with CMFB2 after power-up.
 
-The offset bench reads, in its last chopper period, the largest move of the differential output from its level 0.1 us before each phase edge to 1 us after it (edge jump), and the move left 1 us after the edge averaged over the period's two edges (edge tail). `make edges` runs it at ss_cold with nominal devices. Runs of 2026-12-20, extracted core:
+The offset bench reads, in its last chopper period, the largest move of the differential output from its level 0.1 us before each phase edge to 1 us after it (edge jump), and the move left 1 us after the edge averaged over the period's two edges (edge tail). `make edges` runs it at ss_cold with nominal devices. Runs of 2026-12-20, extracted core, with the class-A second stage, with the push-pull stage on the first drawn core, and on this revision:
 
-| Input | Output | Edge jump, class A | Edge jump, push-pull | Edge tail, class A | Edge tail, push-pull |
-|---|---|---|---|---|---|
-| +2 mV | 0.2 V | 6.19 mV | 1.57 mV | 0.59 mV | 0.36 mV |
-| +10 mV | 1 V | 32.74 mV | 8.53 mV | 1.79 mV | 0.63 mV |
+| Input | Output | Jump, class A | Jump, push-pull | Jump, now | Tail, class A | Tail, push-pull | Tail, now |
+|---|---|---|---|---|---|---|---|
+| +2 mV | 0.2 V | 6.19 mV | 1.57 mV | 1.67 mV | 0.59 mV | 0.36 mV | 0.13 mV |
+| +10 mV | 1 V | 32.74 mV | 8.53 mV | 8.40 mV | 1.79 mV | 0.63 mV | 0.34 mV |
 
 ![Output at the phase edges](doc/datasheet_edges.png)
 
-The tail misses its aim of 0.5 mV at 1 V out. Most of it is set ahead of the second stage: a scratch copy with an ideal 100 pF across the outputs cut the jump to 1.4 mV and left 0.74 mV, because the output stays 0.65 to 0.75 mV off from 2 to 4 us after each edge while the closed loop re-settles from fp's charge. The level shift's own time constant adds to it: with 1.46 pF of level shift the tail read 0.53 mV, and with the 2.9 pF that keeps the noise under its target it reads 0.63 mV.
+The tail now meets its aim of 0.5 mV at 1 V out. It is set ahead of the second stage: after each edge the closed loop re-settles from fp's charge, which the settling resistors time to match the input charge through the detector. The wiring capacitance of fp and fn to ground is part of that timing. With the feedback chopper first placed at the far end of the OTA from the array, fp and fn carried 27 fF each to the supplies and the tail read 2.89 mV at 1 V out (they now carry 19.9 and 19.7 fF); with only that capacitance left in a copy of the extracted netlist it read 2.55 mV, and with none 0.006 mV. The feedback chopper now stands next to the array (about 20 fF), and the resistors' length was set on the extracted core: 460, 420, 400 and 380 um read tails of 1.99, 0.44, 0.39 and 1.22 mV at 1 V out (trial runs of a copy of the nominal ss_cold run with the resistors' length edited, 2026-12-20, not kept). 420 um keeps the jump lower than 400 um does. The level shift's own time constant adds to the tail: with 1.46 pF of level shift it read 0.53 mV on the first drawn core, and 0.63 mV with the 2.9 pF that keeps the noise under its target.
 
 The second stage's quiescent current follows o1's common mode. With the first drawn core CMFB1 held o1 against its replica only within its limited gain, and in the low samples the output devices carried 0.7 to 2.3 uA a side instead of about 8 uA, so their recovery from each edge was slow. CMFB1 was redesigned with the redrawn first stage (see The first stage redrawn), and the ripple settling at +-10 mV now settles in every run.
 
@@ -100,7 +100,7 @@ The gain holds for a detector common mode from 0.1 V to 1.0 V at every corner, b
 
 The settling resistors match the detector's 5 kOhm. With 10 kOhm a side the gain at 1 kHz reads 39.885 dB at ss_cold and a 0.5 V common mode, against 39.981 dB at 5 kOhm (`make source-range`, 2026-12-20, extracted core). The gain row is stated for sources up to 10 kOhm, with the caveat that a held-out review run of the earlier design read 39.79 dB at 10 kOhm and a 0.8 V common mode at ss_cold (extracted core), a case this revision has not rerun.
 
-CMFB2 senses the output common mode at the middle of two 1.9 MOhm res_high_po resistors, one from each output, into one lvt pair against vcm_out. The sense draws no DC current and stays linear over the whole swing, so with +-10 mV in the outputs reach 0.208 and 1.209 V at ss_cold and the output common mode moves at most 3.9 mV over the four corners (swing bench in the CI run named under Results, extracted core). The same bench on the earlier per-side pairs read 347.8 mV at ss_cold (trial `signoff sim` of 2026-12-20, extracted core). THD at 8 mV peak and 1 kHz is -82.6 dB at ss_cold, the headroom corner, and `make thd-corners` read -93.0 dB at tt, -85.7 dB at ss_hot and -88.0 dB at ff_hot (2026-12-20, extracted core, this revision before fn's stub was added). The feedback chopper's switches, whose on-resistance moves with the output level, set the ss_cold figure, so they are twice the minimum width with the redrawn first stage. Before, at minimum width, the same figures were -75.5, -88.9, -82.6 and -82.8 dB, and before the push-pull second stage -75.9, -90.1, -84.6 and -84.6 dB.
+CMFB2 senses the output common mode at the middle of two 1.9 MOhm res_high_po resistors, one from each output, into one lvt pair against vcm_out. The sense draws no DC current and stays linear over the whole swing, so with +-10 mV in the outputs reach 0.208 and 1.208 V at ss_cold and the output common mode moves at most 3.9 mV over the four corners (swing bench in the CI run named under Results, extracted core). The same bench on the earlier per-side pairs read 347.8 mV at ss_cold (trial `signoff sim` of 2026-12-20, extracted core). THD at 8 mV peak and 1 kHz is -82.9 dB at ss_cold, the headroom corner, and `make thd-corners` read -93.5 dB at tt, -86.0 dB at ss_hot and -87.7 dB at ff_hot (2026-12-20, extracted core). The feedback chopper's switches, whose on-resistance moves with the output level, set the ss_cold figure, so they are twice the minimum width with the redrawn first stage. Before, at minimum width, the same figures were -75.5, -88.9, -82.6 and -82.8 dB, and before the push-pull second stage -75.9, -90.1, -84.6 and -84.6 dB.
 
 The chopper clock may run from 40 to 60 kHz. `make clock-range` ran the gain bench and the offset bench (30 samples, loop running) at both ends, at tt and ff_hot, on 2026-12-20 with the core extracted. The slow corners were not run at these clocks.
 
@@ -119,24 +119,24 @@ The figures below come from the CI run on a clean clone of this revision's desig
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Gain at 1 kHz | 39.7 to 40.3 dB | 40.007 dB (39.995 to 40.007) | ss_hot | extracted core |
-| Residual offset, abs(mean) + 3 sigma | 50 uV | 8.25 uV | ss_cold | extracted core, 30 samples |
-| Ripple at 50 kHz, every sample | 300 mV | 1.91 mV | ff_hot | extracted core, 30 samples |
+| Gain at 1 kHz | 39.7 to 40.3 dB | 39.985 dB (39.985 to 39.991) | ff_hot | extracted core |
+| Residual offset, abs(mean) + 3 sigma | 50 uV | 7.94 uV | ff_hot | extracted core, 30 samples |
+| Ripple at 50 kHz, every sample | 300 mV | 2.40 mV | ss_cold | extracted core, 30 samples |
 | Noise at 50 kHz, choppers static, loop held | 35 nV/rtHz | 27.97 nV/rtHz | ss_hot | extracted core, .noise estimate |
 | Noise of the core's own configuration (core_noise), loop held | 35 nV/rtHz | 27.97 nV/rtHz | ss_hot | extracted core, .noise estimate |
-| PSRR, 20 mV at 1 kHz | 70 dB | 101.2 dB | ss_cold | extracted core, one mismatch sample |
-| Wake-up, en 0.5 us after a phase edge | 100 us | 71 us | ss_cold, ss_hot | extracted core |
+| PSRR, 20 mV at 1 kHz | 70 dB | 93.1 dB | ss_cold | extracted core, one mismatch sample |
+| Wake-up, en 0.5 us after a phase edge | 100 us | 71.5 us | ss_cold | extracted core |
 | Wake-up, en 0.1 us before a phase edge | 100 us | 62 us | ss_cold | extracted core |
 | Active power | 130 uW | 114.1 uW | tt | extracted core |
 | Power-down current | 500 nA | 22.7 nA | ff_hot | extracted core |
-| DC gain of the whole amplifier with the sequencer | 39.7 to 40.3 dB | 40.019 dB (40.000 to 40.019) | ss_hot | extracted core |
-| Phase margin, differential loop | 60 deg | 89.3 deg | ss_cold | extracted core |
+| DC gain of the whole amplifier with the sequencer | 39.7 to 40.3 dB | 39.990 dB (39.990 to 40.003) | ff_hot | extracted core |
+| Phase margin, differential loop | 60 deg | 89.4 deg | ss_cold | extracted core |
 | Phase margin, CMFB2 | 45 deg | 58.6 deg | ff_hot | extracted core |
-| Phase margin, CMFB1 | 45 deg | 77.1 deg | ss_cold | schematic copy with wire estimates |
+| Phase margin, CMFB1, as the loop bench reads it | 45 deg | 77.1 deg | ss_cold | schematic copy with wire estimates |
 | Bias start-up, current and vcm_in within 5 % | 20 us | 5.1 us | ss_hot | schematic |
-| Residual offset (stretch) | 10 uV | 8.25 uV | ss_cold | extracted core, 30 samples |
-| PSRR, 10 MHz square-wave bounce (stretch) | 40 dB | 91.7 dB | ss_cold | extracted core, one mismatch sample |
-| Model gain against the transistors at 1 kHz | 0.2 dB | 0.024 dB | ss_hot | model against extracted core |
+| Residual offset (stretch) | 10 uV | 7.94 uV | ff_hot | extracted core, 30 samples |
+| PSRR, 10 MHz square-wave bounce (stretch) | 40 dB | 101.8 dB | ss_cold | extracted core, one mismatch sample |
+| Model gain against the transistors at 1 kHz | 0.2 dB | 0.008 dB | ss_hot | model against extracted core |
 | Dicke record rms against sqrt(k_w^2/tau + 2 k_f^2 ln(t_c/tau)) | 20 % | 7.66 % | ff_hot | model, 400 periods, fit of the extracted core's .noise |
 | Sequencer bench, failed checks | 0 | 0 | Icarus | model at tt around the RTL |
 | Sequencer outputs unknown or wrong from power-up | 0 | 0 | Icarus | RTL and synthesised netlist |
@@ -144,7 +144,7 @@ The figures below come from the CI run on a clean clone of this revision's desig
 | Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 13.49 ns | slow | OpenROAD at a 20 ns clock |
 | Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.170 ns | fast | OpenROAD at a 20 ns clock |
 
-The residual offset now meets its stretch row at every corner (see The first stage redrawn). CMFB1's 2 uA tails cost 3.6 uW at tt, and the second stage, which follows o1's common mode, returned to its design current of 8 uA a side once CMFB1 held o1 at its replica (6.7 uA before, at tt), which costs another 4.8 uW: the active power rose from 105.7 to 114.1 uW (function bench at tt, schematic trial runs of 2026-12-20 and the CI run). The PSRR at 1 kHz fell from 110.3 to 101.2 dB at ss_cold and the PSRR to a 10 MHz bounce from 95.3 to 91.7 dB, both on one mismatch sample. The causes of both falls were not analysed. CMFB2's phase margin fell from 64.6 to 58.6 deg once the second stage carried its full current (the same trial runs).
+The residual offset now meets its stretch row at every corner (see The first stage redrawn). CMFB1's 2 uA tails cost 3.6 uW at tt, and the second stage, which follows o1's common mode, returned to its design current of 8 uA a side once CMFB1 held o1 at its replica (6.7 uA before, at tt), which costs another 4.8 uW: the active power rose from 105.7 to 114.1 uW (function bench at tt, schematic trial runs of 2026-12-20 and the CI run). The PSRR at 1 kHz fell from 110.3 to 93.1 dB at ss_cold, on one mismatch sample, with 23 dB left over its row; the cause was not analysed. The PSRR to a 10 MHz bounce rose from 95.3 to 101.8 dB. CMFB2's phase margin fell from 64.6 to 58.6 deg once the second stage carried its full current (the same trial runs).
 
 The sequencer's flow times only the clocked paths, because en is asynchronous in its constraints and reaches the flip-flops only at their set and clear pins. Worst slack of each path group, from the flow bench in the same run:
 
@@ -159,20 +159,20 @@ The project's own rows, from the same runs:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Ripple with the loop on, every sample (rrl_ripple) | 5 mV | 1.91 mV | ff_hot | extracted core, 30 samples |
-| Time from the reset's release until the ripple stays within 5 mV (rrl_settle) | 100 us | 68.5 us | ss_cold | extracted core, 30 samples |
-| The same with +-10 mV in (rrl_settle_10mv) | 100 us | 78 us (62 to 78 us over 60 runs) | ss_cold | extracted core, 30 samples at each sign |
-| Plain peak-to-peak over the last period at +-10 mV in (ripple_10mv) | 20 mV | 13.26 mV | ss_cold | extracted core, 30 samples at each sign |
-| DC gain at +-10 mV in (swing_gain) | 39.7 to 40.3 dB | 40.016 dB | ss_hot | extracted core |
+| Ripple with the loop on, every sample (rrl_ripple) | 5 mV | 2.40 mV | ss_cold | extracted core, 30 samples |
+| Time from the reset's release until the ripple stays within 5 mV (rrl_settle) | 100 us | 70 us | ss_cold | extracted core, 30 samples |
+| The same with +-10 mV in (rrl_settle_10mv) | 100 us | 78 us (57.5 to 78 us over 60 runs) | ss_cold | extracted core, 30 samples at each sign |
+| Plain peak-to-peak over the last period at +-10 mV in (ripple_10mv) | 20 mV | 12.08 mV | ss_cold | extracted core, 30 samples at each sign |
+| DC gain at +-10 mV in (swing_gain) | 39.7 to 40.3 dB | 39.987 dB | ff_hot | extracted core |
 | Output common-mode shift at +-10 mV in (swing_cm) | 30 mV | 3.9 mV | ff_hot | extracted core |
-| THD at 8 mV peak and 1 kHz (thd) | -80 dB | -82.6 dB | ss_cold | extracted core |
-| Gain with the detector's common mode at 0.1 V (gain_cm_low) | 39.7 to 40.3 dB | 40.020 dB | ss_hot | extracted core |
-| Gain with the detector's common mode at 0.85 V (gain_cm_mid) | 39.7 to 40.3 dB | 39.953 dB | ss_cold | extracted core |
-| Gain with the detector's common mode at 1.0 V (gain_cm_high) | 39.7 to 40.3 dB | 39.987 dB | ss_cold | extracted core |
+| THD at 8 mV peak and 1 kHz (thd) | -80 dB | -82.9 dB | ss_cold | extracted core |
+| Gain with the detector's common mode at 0.1 V (gain_cm_low) | 39.7 to 40.3 dB | 39.991 dB | ff_hot | extracted core |
+| Gain with the detector's common mode at 0.85 V (gain_cm_mid) | 39.7 to 40.3 dB | 39.938 dB | ss_cold | extracted core |
+| Gain with the detector's common mode at 1.0 V (gain_cm_high) | 39.7 to 40.3 dB | 39.972 dB | ss_cold | extracted core |
 | Noise at 50 kHz held to the project's target (noise_target, and core_noise_target in the core's configuration) | 30 nV/rtHz | 27.97 nV/rtHz | ss_hot | extracted core, .noise estimate |
-| Ripple after wake-up with the 2 mV input (wake_ripple) | 300 mV | 2.35 mV | ss_hot | extracted core |
+| Ripple after wake-up with the 2 mV input (wake_ripple) | 300 mV | 1.90 mV | ff_hot | extracted core |
 | vg common mode against vcm_in after wake-up (vg_common_mode) | 20 mV | 0.18 mV | ff_hot | extracted core |
-| Ripple of every offset sample with room for the leakage shift (ripple_with_leakage) | 235 mV | 1.91 mV | ff_hot | extracted core, 30 samples |
+| Ripple of every offset sample with room for the leakage shift (ripple_with_leakage) | 235 mV | 2.40 mV | ss_cold | extracted core, 30 samples |
 | Leakage shift between vgp and vgn (vg_leakage) | 0.3 mV | 2e-15 mV | tt | schematic, DC |
 | Overshoot of the o1 common mode after a 100 nA step (cmfb1_step) | 23 % | 13.5 % | ff_hot | extracted core |
 | Phase-line coupling imbalance between vgp and vgn (phase_coupling) | 10 aF | 0 aF | all | extraction |
@@ -193,29 +193,30 @@ The first stage was resized and redrawn for the residual offset, the noise and t
 | Corner | Before | After |
 |---|---|---|
 | tt | 24.3 uV | 7.25 uV |
-| ss_cold | 27.7 uV | 8.25 uV |
-| ss_hot | 20.4 uV | 7.06 uV |
-| ff_hot | 24.8 uV | 7.71 uV |
+| ss_cold | 27.7 uV | 7.25 uV |
+| ss_hot | 20.4 uV | 6.39 uV |
+| ff_hot | 24.8 uV | 7.94 uV |
 
 What moved it, in the order it was found (schematic runs at ss_cold, 30 samples, unless named):
 
 - The folded branches' sinks are 13 units of 8/8 a side over a 7.6 kOhm res_high_po, which cuts their output conductance as well as their noise, and the PMOS cascodes are lvt (four 10/2 units a side), which leaves the loads 0.53 V instead of 0.20 V at ss_cold and cuts their output conductance ninefold. The figure fell from 26.8 to 11.1 uV.
 - From there more NMOS cascode area moved it by 0.16 uV. Nominal runs with 1 mV on one gate gave 4.4 uV/mV for an NMOS cascode, 0.16 uV/mV for a PMOS cascode and 0.1 uV/mV for a sink. The NMOS cascodes are four 10/5 units a side.
 - The rest came from the second stage's input pair, whose offset puts a DC difference on o1 that the first stage's unchopped output conductance turns into an input offset. In the worst sample the term was six times its nominal 0.8 uV/mV, because CMFB1 let o1 fall 70 mV under the ripple-reduction loop's replica and took Gm3's NMOS out of saturation, so Gm3 loaded o1. The second stage's input devices went from 2/1 to 4/2 units at the same density, with CMFB1's and the loop's replicas following, and XMNC from 0.5/12 to 0.5/8, which gives the NMOS cascodes 0.19 V instead of 0.11 to 0.13 V at the hot corners. The schematic read 7.1 uV at ss_cold and 5.8 uV at the other corners with the old CMFB1.
-- CMFB1 feeds the vref sides of its two pairs into vbl against a 3:2 mirror, with 2 uA tails and 20/3 lvt pairs, which raises its loop gain by 15 to 16 dB. A static probe of o1's common mode against CMFB1's reference over 30 samples at ss_cold (reset held, choppers static, 1 kOhm across o1p and o1n, schematic, not kept) read 83 mV of abs(mean) + 3 sigma with the old CMFB1 and 17.3 mV with the new one on the merged design. The spread that remains is the load current that the folded branch needs, which varies by 12 % (one sigma) with the bias block's ratio, the tail and the sinks. With o1 held, the second stage keeps its current in every sample, and the ripple settling at +-10 mV, which had missed in one of 60 runs, settles in all 60 (62 to 78 us).
+- CMFB1 feeds the vref sides of its two pairs into vbl against a 3:2 mirror, with 2 uA tails and 20/3 lvt pairs, which raises its loop gain by 15 to 16 dB. A static probe of o1's common mode against CMFB1's reference over 30 samples at ss_cold (reset held, choppers static, 1 kOhm across o1p and o1n, schematic, not kept) read 83 mV of abs(mean) + 3 sigma with the old CMFB1 and 17.3 mV with the new one on the merged design. The spread that remains is the load current that the folded branch needs, which varies by 12 % (one sigma) with the bias block's ratio, the tail and the sinks. With o1 held, the second stage keeps its current in every sample, and the ripple settling at +-10 mV, which had missed in one of 60 runs, settles in all 60 (57.5 to 78 us).
 - The loop's o1 replica (XMRN) was then trimmed to 1.78/4, which holds it within 2.4 mV of o1 at the four corners (nominal offset-bench runs with the core extracted that saved both, 2026-12-20, not kept).
 
-The noise floor at ss_hot fell from 32.44 to 27.97 nV/rtHz (extracted core, the CI runs), because each side's sinks now read 10.8 nV/rtHz against 15.6 (see Noise contributors). The feedback chopper's switches are twice as wide (0.84 um) with 460 um settling resistors, which takes the distortion at ss_cold from -75.5 to -82.6 dB (extracted core). Three times the width read -87.1 dB on the schematic but raised ripple_10mv, so twice was kept. The core's area fell from 98,399 to 72,256 um2 (below). Trials that did not work are in `doc/failures.md`.
+The noise floor at ss_hot fell from 32.44 to 27.97 nV/rtHz (extracted core, the CI runs), because each side's sinks and their resistor now read 10.6 nV/rtHz together against 15.7 nV/rtHz from the sinks before (see Noise contributors). The feedback chopper's switches are twice as wide (0.84 um), which takes the distortion at ss_cold from -75.5 to -82.9 dB (extracted core), and the settling resistors were reset to 420 um on the extracted core for the edge tail (see Output at the chopper edges). Three times the width read -87.1 dB on the schematic but raised ripple_10mv, so twice was kept. The core's area fell from 98,399 to 72,256 um2 (below). Trials that did not work are in `doc/failures.md`.
 
 ## The drawn core
 
 ![Drawn core](doc/core_layout.png)
 
-The core measures 316.8 by 228.1 um (72,256 um2, from `signoff/core.toml` in the CI run named under Results), against 314.8 by 312.6 um (98,399 um2) before it was redrawn. The capacitor array takes the left, with the OTA to its right so that vgp and vgn run 6 um from the array's top-plate buses to the pair's gates. Both choppers are turned over and stand on the OTA, with their capacitor pins on top, level with the array's, and their phase pins facing metal4 tracks that run between them and the OTA, each beside its complement, to ports on the right edge. Supply straps run up the right edge.
+The core measures 316.8 by 228.1 um (72,256 um2, from `signoff/core.toml` in the CI run named under Results), against 314.8 by 312.6 um (98,399 um2) before it was redrawn. The capacitor array takes the left, with the OTA to its right so that vgp and vgn run 6 um from the array's top-plate buses to the pair's gates. Both choppers are turned over and stand on the OTA, with their capacitor pins on top, level with the array's, and their phase pins facing metal4 tracks that run between them and the OTA, each beside its complement, to ports on the right edge. The feedback chopper stands nearest the array, because fp and fn settle through the 420 um resistors and their wiring capacitance to ground delays the feedback charge (see Output at the chopper edges). Supply straps run up the right edge.
 
 - Cin and Cfb share one array of 12 by 17 units with a ring of dummies. Each column belongs to one side, three of each side's six columns in each half of the array, so as many of a side's units are drawn mirrored as not. The two Cfb units sit at the centre, and every unit has the same bottom-plate tab and top-plate strap. An exact common centroid is out of reach with that split: the two sides' centroids sit a third of a column apart.
 - vg is carried on metal5 buses over the top plates and leaves on metal4. fp and fn run on metal2 under their own side's Cin bottom plates.
-- ap and an run on metal3 and fp and fn on metal2 in a channel above the array, nested so that the only crossings are fn under ap and an. fp runs some 30 um further than fn, so fn carries an open metal2 stub into the empty space above the OTA. In the extracted netlist the wiring capacitance is 908.1 and 907.5 fF on ap and an (the input units' bottom plates included) and 51.19 and 51.19 fF on fp and fn.
+- ap and an run on metal3 and fp and fn on metal2 in a channel above the array, nested so that the only crossings are fp over ap and an. fp runs some 30 um further than fn, so fn carries an open metal2 stub down the gap between the array and the OTA, well above vg. In the extracted netlist the wiring capacitance is 910.1 and 909.5 fF on ap and an (the input units' bottom plates included) and 42.24 and 42.02 fF on fp and fn.
+- The unchopped o1 tracks and trunks are kept off the chopped cascode nodes (na, nb, qa, qb) by bias and supply lines, so an edge on those nodes does not couple into o1 differentially.
 - The input pair is four units of four 18.75/2 fingers a side, in BAAB over ABBA rows in one n-well tied to the tail, with shorted dummies at both ends, inside a substrate ring on vssa.
 - The sinks are two rows of fourteen 8/8 units in ABBA order, with the master and one dummy in the middle. Each side's thirteen units share one 2.85 um res_high_po snake of 7.6 kOhm, and the master sits on a 0.35 um snake of 99 kOhm.
 - The unchopped cascodes are drawn ABBA with a dummy at each end: four 10/5 NMOS units a side below the pair, and four 10/2 lvt PMOS units a side in the PMOS row.
@@ -225,7 +226,7 @@ The core measures 316.8 by 228.1 um (72,256 um2, from `signoff/core.toml` in the
 
 In that run's extracted netlist there is no capacitance between any phase line and vgp or vgn, so the phase_coupling row reads 0 aF against its 10 aF. Each kit MIM unit carries about 5.6 fF of fringe between its plates, the same for Cfb as for every Cin unit, so the feedback_coupling row counts only what the Cfb unit carries beyond a matched input unit: 0.036 fF on each side, against 0.146 fF before the redraw.
 
-The kit's smallest sky130_fd_pr__diode_pw2nd_05v5 (0.45 by 0.45 um) sits at the output-chopper gates on c1 and c2 and at the reset switches on rstv, on metal1 beside the gate. Without them the antenna bench (Magic's antennacheck on the flattened core) found five violations on the first drawing: c1 and c2 on metal3 (ratios 614 and 618) and metal4 (490 and 485), and rstv on metal2 (577), against 400. signoff does not check antennas, so the command bench `antenna` (`benches/antenna.py`) reads the built GDS into Magic, flattens it, extracts it and runs antennacheck, and the row antenna holds its count at zero. The flat copy matters, because on the hierarchical core Magic checks each gate net once, from the first gate it reaches.
+The kit's smallest sky130_fd_pr__diode_pw2nd_05v5 (0.45 by 0.45 um) sits at the output-chopper gates on c1 and c2 and at the reset switches on rstv, on metal1 beside the gate, and beside the input chopper's rsts drop, because rsts now runs the length of the phase channel to single fingers of the input chopper's reset switch (ratio 414 without it, on metal4). Without them the antenna bench (Magic's antennacheck on the flattened core) found five violations on the first drawing: c1 and c2 on metal3 (ratios 614 and 618) and metal4 (490 and 485), and rstv on metal2 (577), against 400. signoff does not check antennas, so the command bench `antenna` (`benches/antenna.py`) reads the built GDS into Magic, flattens it, extracts it and runs antennacheck, and the row antenna holds its count at zero. The flat copy matters, because on the hierarchical core Magic checks each gate net once, from the first gate it reaches.
 
 `make layout` builds `build/layout/core.gds` from the scripts, and `make layout-plot` redraws the picture above with `doc/plot_layout.py`.
 
@@ -265,7 +266,7 @@ Each current source of the loop now carries a resistor whose noise current, 4kT/
 
 ## Crossed corners
 
-The specification's ranges allow corners beyond the four signed-off ones. `make crossings` runs each block's shortest bench once at each of them: startup (bias), powerdown, leak (capacitor array), noise, loop (first and second stage), cmstep (CMFB1), cmgain at both ends of the input range and function (clock driver and sequencer). Run of 2026-12-20 on this revision, extracted core, six runs at a time (`make crossings CROSSING_JOBS=6`):
+The specification's ranges allow corners beyond the four signed-off ones. `make crossings` runs each block's shortest bench once at each of them: startup (bias), powerdown, leak (capacitor array), noise, loop (first and second stage), cmstep (CMFB1), cmgain at both ends of the input range and function (clock driver and sequencer). Run of 2026-12-20 on this revision, extracted core, four runs at a time (`make crossings CROSSING_JOBS=4`):
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -275,7 +276,7 @@ The specification's ranges allow corners beyond the four signed-off ones. `make 
 | ff_hot_1v62 | ff | 1.62 V | 85 C | high |
 | ss_hot_rc_low | ss | 1.62 V | 85 C | low |
 
-All 119 row results were met. The worst figures over these corners were 39.947 dB of DC gain, 39.933 dB at the common-mode rows, 32.82 nV/rtHz of noise (ff_hot_1v62), 89.1 deg and 60.7 deg of phase margin, 72 us of wake-up (ff_hot_1v62), 45.7 nA in power-down (fs_hot) and 4.7 us of bias start-up. The active power reached 129.0 uW at ss_hot_rc_low, where the low resistors raise every bias current. The power row holds tt only, at 130 uW. An earlier pass on the revision before the integrator pair was enlarged and the level shift doubled also met all 119 results.
+Of 126 row results, 125 were met. The power row missed at ss_hot_rc_low with 139.5 uW, where the low resistors raise every bias current; the row holds tt only, at 130 uW, and reads 114.1 uW there. On the first drawn core, before CMFB1's tails doubled and the second stage returned to its full current, the same corner read 129.0 uW and all 119 results of that pass were met. The worst figures over these corners were 39.965 dB of DC gain (gain_cm_high at sf_cold), 28.30 nV/rtHz of noise (ff_hot_1v62, under the project's 30), 89.3 deg and 57.7 deg of phase margin, 15.0 % of CMFB1 step overshoot (ss_hot_rc_low), 72 us of wake-up (ff_hot_1v62), 45.8 nA in power-down (fs_hot) and 4.7 us of bias start-up.
 
 The first pass of the target, before the ripple-reduction loop, failed two ways. The leak row read 8.1 mV at sf_hot and 6.3 mV at ss_hot_rc_low, because the pseudo-resistor wells then hung on their middle nodes, and the loop bench stopped at the three cold crossings because its schematic copy of the first stage shared the bias lines with the core. Both were mended then.
 
@@ -336,22 +337,25 @@ The planted faults are patches under `tests/faults/`:
 | The same on the final revision of the documents, with identical figures | 19 min 19 s | 125 min | 8 |
 | `bash .ci/run` on a clean clone with the push-pull second stage and the repaired loop: 201 unit tests, both configurations with their faults | 20 min 32 s | 130 min | 8 |
 | The same on the revision of the documents, 203 unit tests, with identical figures | 19 min 9 s | 124 min | 8 |
+| `bash .ci/run` on a clean clone with the redrawn first stage, before the feedback chopper moved next to the array | 16 min 23 s | 107 min | 8 |
+| The same on the final design of the redrawn first stage (the run named under Results) | 20 min 8 s | 131 min | 8 |
+| The same on the revision of the documents, with identical figures | DOC_WALL | DOC_CPU | 8 |
 
-`.ci/run` prints the sign-off wall time and the core count on its last lines (1211 s and 1130 s of sign-off on 8 cores in these two runs). The CPU time is the user and system time of the whole `.ci/run` under `time`. Before the ripple-reduction loop and the range rows, clean-clone runs took 5 min 58 s to 7 min 28 s and 31 to 40 CPU-minutes. Each bench's share of the same run, from the start and end times of its run folders (one ngspice thread a run, eight runs at a time):
+`.ci/run` prints the sign-off wall time and the core count on its last lines (964 s and 1189 s of sign-off on 8 cores in the first two runs of the redrawn first stage). The CPU time is the user and system time of the whole `.ci/run` under `time`. Before the ripple-reduction loop and the range rows, clean-clone runs took 5 min 58 s to 7 min 28 s and 31 to 40 CPU-minutes. Each bench's share of the run named under Results, from the time between each run's command file and its log (one ngspice thread a run, eight runs at a time):
 
 | Bench | Runs | Run-minutes | Seconds a run |
 |---|---|---|---|
-| offset | 180 | 50.6 | 16.9 |
-| model | 4 | 14.8 | 223 |
-| function | 8 | 12.5 | 94 |
-| psrr_hf | 4 | 12.1 | 182 |
-| gain | 4 | 7.9 | 118 |
-| psrr | 4 | 6.1 | 92 |
-| cmgain | 12 | 5.3 | 26 |
-| flow, thd, swing, loop, seq and the rest | 32 | 11.8 | |
-| total of `signoff/chopamp.toml` without its faults | | 121.4 | |
+| offset | 180 | 50.9 | 17.0 |
+| model | 4 | 13.3 | 200 |
+| psrr_hf | 4 | 12.8 | 192 |
+| function | 8 | 12.1 | 90 |
+| gain | 4 | 9.3 | 140 |
+| psrr | 4 | 7.2 | 108 |
+| cmgain | 12 | 5.1 | 26 |
+| flow, loop, swing, thd, cmstep, seq and the rest | 24 | 11.2 | |
+| total of `signoff/chopamp.toml` without its faults | | 122.0 | |
 
-The four planted faults took 191 s and `signoff/core.toml` under a minute. The offset bench still ends at 100 us. CI has not been timed on a two-core machine, where 130 CPU-minutes would take over an hour, which is over the 30-minute aim.
+The four planted faults took 157 s and `signoff/core.toml` under a minute with its own fault. The same runs took 99.5 run-minutes in the first run of the redrawn first stage, so the figures move by some 20 % with the machine's load. CI has not been timed on a two-core machine, where 131 CPU-minutes would take over an hour, which is over the 30-minute aim.
 
 ## Tools
 

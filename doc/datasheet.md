@@ -1,6 +1,6 @@
 # headstage-chopamp datasheet
 
-headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on SKY130. It reads the differential square-law detector of a Ka-band radiometer at a closed-loop gain of 100 (40 dB), with a residual offset below 10 uV (50 uV specified), and runs from the 1.8 V rail that it shares with the radiometer's logic. The input and feedback choppers run at 50 kHz from an external two-phase clock, the gain is set by a ratio of 100 to 1 MIM capacitor units, and a small sequencer holds the virtual grounds in reset after enable and then flags ready. A ripple-reduction loop keeps the chopper ripple at the output under 2 mV pp, a push-pull second stage keeps the output within a few millivolts of its level at every chopper edge, and the output stays linear for +-10 mV of input.
+headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on SKY130. It reads the differential square-law detector of a Ka-band radiometer at a closed-loop gain of 100 (40 dB), with a residual offset below 10 uV (50 uV specified), and runs from the 1.8 V rail that it shares with the radiometer's logic. The input and feedback choppers run at 50 kHz from an external two-phase clock, the gain is set by a ratio of 100 to 1 MIM capacitor units, and a small sequencer holds the virtual grounds in reset after enable and then flags ready. A ripple-reduction loop keeps the chopper ripple at the output under 2.5 mV pp, a push-pull second stage keeps the output within a few millivolts of its level at every chopper edge, and the output stays linear for +-10 mV of input.
 
 The first stage (choppers, capacitor array, folded-cascode OTA with its output chopper) is drawn, and every figure below is simulated with its extracted netlist. The second stage, the bias, the clock driver and the ripple-reduction loop are schematics with estimated wire loads and junction areas.
 
@@ -79,31 +79,31 @@ All figures come from the CI run on a clean clone of this revision's design on 2
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Gain at 1 kHz, 2 mV peak (dB) | 39.7 to 40.3 | 39.999 | 40.004 | 40.007 | 39.995 | extracted, transient |
-| DC gain with the sequencer, +-2 mV (dB) | 39.7 to 40.3 | 40.007 | 40.016 | 40.019 | 40.000 | extracted, transient |
-| DC gain, +-10 mV (dB) | 39.7 to 40.3 | 40.007 | 40.012 | 40.016 | 39.997 | extracted, transient |
-| Output common-mode shift at +-10 mV (mV) | 30 | 0.8 | 0.1 | 2.3 | 3.9 | extracted, transient |
-| Output levels at +-10 mV (V) | | 0.155, 1.155 | 0.208, 1.209 | 0.123, 1.125 | 0.111, 1.110 | extracted, transient |
-| THD, 8 mV peak at 1 kHz (dB) | -70 at ss_cold (-80 project) | -93.0 | -82.6 | -85.7 | -88.0 | extracted, transient; tt, ss_hot and ff_hot from `make thd-corners` |
-| DC gain, detector common mode 0.1 V (dB) | 39.7 to 40.3 | 40.008 | 40.016 | 40.020 | 40.001 | extracted, transient |
-| DC gain, detector common mode 0.85 V (dB) | 39.7 to 40.3 | 40.003 | 39.953 | 39.996 | 39.999 | extracted, transient |
-| DC gain, detector common mode 1.0 V (dB) | 39.7 to 40.3 | 39.998 | 39.987 | 39.996 | 39.998 | extracted, transient |
-| Closed-loop bandwidth, choppers static (kHz) | | 22.3 | 18.4 | 18.1 | 28.3 | extracted, .ac |
-| Residual offset, abs(mean) + 3 sigma (uV) | 50 (10 stretch) | 7.25 | 8.25 | 7.06 | 7.71 | extracted, 30 samples |
-| Output ripple at 50 kHz, worst sample (mV p-p) | 300 | 1.52 | 1.67 | 1.75 | 1.91 | extracted, 30 samples |
-| Output ripple, worst sample, ripple-reduction loop off (mV p-p) | | 99.5 | 83.8 | 85.5 | 122.0 | extracted, 30 samples, `make ripple-loop-off` |
-| Ripple settling after the reset, worst sample (us) | 100 | 58 | 68.5 | 60 | 50 | extracted, 30 samples |
+| Gain at 1 kHz, 2 mV peak (dB) | 39.7 to 40.3 | 39.987 | 39.989 | 39.991 | 39.985 | extracted, transient |
+| DC gain with the sequencer, +-2 mV (dB) | 39.7 to 40.3 | 39.994 | 40.001 | 40.003 | 39.990 | extracted, transient |
+| DC gain, +-10 mV (dB) | 39.7 to 40.3 | 39.994 | 39.997 | 40.000 | 39.987 | extracted, transient |
+| Output common-mode shift at +-10 mV (mV) | 30 | 0.8 | 0.1 | 2.2 | 3.9 | extracted, transient |
+| Output levels at +-10 mV (V) | | 0.155, 1.155 | 0.208, 1.208 | 0.124, 1.124 | 0.111, 1.110 | extracted, transient |
+| THD, 8 mV peak at 1 kHz (dB) | -70 at ss_cold (-80 project) | -93.5 | -82.9 | -86.0 | -87.7 | extracted, transient; tt, ss_hot and ff_hot from `make thd-corners` |
+| DC gain, detector common mode 0.1 V (dB) | 39.7 to 40.3 | 39.996 | 40.001 | 40.004 | 39.991 | extracted, transient |
+| DC gain, detector common mode 0.85 V (dB) | 39.7 to 40.3 | 39.991 | 39.938 | 39.980 | 39.989 | extracted, transient |
+| DC gain, detector common mode 1.0 V (dB) | 39.7 to 40.3 | 39.986 | 39.972 | 39.980 | 39.988 | extracted, transient |
+| Closed-loop bandwidth, choppers static (kHz) | | 22.2 | 18.4 | 18.0 | 28.3 | extracted, .ac |
+| Residual offset, abs(mean) + 3 sigma (uV) | 50 (10 stretch) | 7.25 | 7.25 | 6.39 | 7.94 | extracted, 30 samples |
+| Output ripple at 50 kHz, worst sample (mV p-p) | 300 | 1.76 | 2.40 | 2.10 | 2.22 | extracted, 30 samples |
+| Output ripple, worst sample, ripple-reduction loop off (mV p-p) | | 134.2 | 110.5 | 107.2 | 161.1 | extracted, 30 samples, `make ripple-loop-off` |
+| Ripple settling after the reset, worst sample (us) | 100 | 59.5 | 70 | 68.5 | 58 | extracted, 30 samples |
 | Ripple settling after the reset at +-10 mV in, worst sample (us) | 100 at ss_cold | | 78 | | | extracted, 30 samples at each sign |
-| Plain output peak-to-peak at +-10 mV in, worst sample (mV p-p) | 20 at ss_cold | | 13.26 | | | extracted, 30 samples at each sign |
-| Output ripple after wake-up, 2 mV input (mV p-p) | 300 | 2.1 | 2.2 | 2.3 | 2.0 | extracted |
-| Input noise at 50 kHz, choppers static, loop held (nV/rtHz) | 35 (30 project) | 25.0 | 22.3 | 28.0 | 26.6 | extracted, .noise estimate |
-| PSRR, 20 mV at 1 kHz (dB) | 70 | 117.2 | 101.2 | 105.3 | 127.3 | extracted, one mismatch sample |
-| PSRR, 10 MHz square-wave bounce (dB, stretch) | 40 | 102.3 | 91.7 | 97.0 | 109.6 | extracted, one mismatch sample |
-| Wake-up, en 0.5 us after a phase edge (us) | 100 | 64 | 71 | 71 | 59.5 | extracted, sequencer in d_cosim |
+| Plain output peak-to-peak at +-10 mV in, worst sample (mV p-p) | 20 at ss_cold | | 12.08 | | | extracted, 30 samples at each sign |
+| Output ripple after wake-up, 2 mV input (mV p-p) | 300 | 1.8 | 1.8 | 1.9 | 1.9 | extracted |
+| Input noise at 50 kHz, choppers static, loop held (nV/rtHz) | 35 (30 project) | 25.0 | 22.2 | 28.0 | 26.6 | extracted, .noise estimate |
+| PSRR, 20 mV at 1 kHz (dB) | 70 | 109.7 | 93.1 | 98.9 | 118.9 | extracted, one mismatch sample |
+| PSRR, 10 MHz square-wave bounce (dB, stretch) | 40 | 116.8 | 101.8 | 103.3 | 108.7 | extracted, one mismatch sample |
+| Wake-up, en 0.5 us after a phase edge (us) | 100 | 64 | 71.5 | 71 | 59.5 | extracted, sequencer in d_cosim |
 | Wake-up, en 0.1 us before a phase edge (us) | 100 | 54.5 | 62 | 61.5 | 50 | extracted, sequencer in d_cosim |
 | Active power (uW) | 130 at tt | 114.1 | | | | extracted |
 | Power-down current (nA) | 500 at ff_hot | | | | 22.7 | extracted |
-| Phase margin, differential loop (deg) | 60 | 89.4 | 89.3 | 89.5 | 89.4 | extracted |
+| Phase margin, differential loop (deg) | 60 | 89.5 | 89.4 | 89.5 | 89.5 | extracted |
 | Phase margin, CMFB2 (deg) | 45 | 58.9 | 58.8 | 59.4 | 58.6 | extracted |
 | Overshoot of o1's common mode after a 100 nA step (%) | 23 | 13.0 | 11.4 | 12.2 | 13.5 | extracted |
 | Bias start-up (us) | 20 | 2.7 | 3.8 | 5.1 | 2.5 | schematic |
@@ -136,12 +136,12 @@ The overload figure includes the amplifier's own recovery from its output limits
 
 ## Output at the phase edges
 
-At every phase edge the feedback capacitors draw their charge from the output, which pulls both outputs toward each other for about 100 ns and repeats at twice the chopper frequency. The push-pull second stage and a capacitor across the outputs take that charge. With nominal devices at ss_cold (`make edges`, 2026-12-20, extracted core):
+At every phase edge the feedback capacitors draw their charge from the output, which pulls both outputs toward each other for about 100 ns and repeats at twice the chopper frequency. The push-pull second stage and a capacitor across the outputs take that charge, and the settling resistors time the feedback charge to the input charge. With nominal devices at ss_cold (`make edges`, 2026-12-20, extracted core):
 
 | Output | Largest move after an edge | Move left 1 us after the edge |
 |---|---|---|
-| 0.2 V (+2 mV in) | 1.57 mV | 0.36 mV |
-| 1 V (+10 mV in) | 8.53 mV | 0.63 mV |
+| 0.2 V (+2 mV in) | 1.67 mV | 0.13 mV |
+| 1 V (+10 mV in) | 8.40 mV | 0.34 mV |
 
 The class-A second stage before read 6.19 and 0.59 mV at 0.2 V out, and 32.74 and 1.79 mV at 1 V out. The plain peak-to-peak over a chopper period at +-10 mV in, transients included, is held by the row ripple_10mv in every mismatch sample at ss_cold (table above).
 
@@ -221,7 +221,7 @@ rst comes from a flip-flop that en low sets asynchronously, and rdy from one tha
 - Density rules and chip-level fill were not run on the drawn core. Antennas were checked with Magic's antennacheck only.
 - The ripple-reduction loop, the second stage, the bias and the clock driver are not drawn.
 - The sequencer's routed layout was not checked with the kit's DRC deck.
-- The corners beyond the four above were run once with `make crossings`, and are recorded in the README, not in CI.
+- The corners beyond the four above were run once with `make crossings`, and are recorded in the README, not in CI. The active power there reached 139.5 uW at ss_hot_rc_low, over the 130 uW that the specification holds at the typical corner only.
 - The output common mode over mismatch is held by no row. CMFB1's spread of o1 was probed on the schematic only (17.3 mV of abs(mean) + 3 sigma at ss_cold).
 - The clock range, the source range and the overload and rrl_en cases were run on the revision before the first stage was redrawn, and the clock range at tt and ff_hot only.
 - The drawn core's extraction with the kit's fill generator was not run: its density check refuses blocks under 700 by 700 um.

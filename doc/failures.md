@@ -155,7 +155,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 ## Residual offset above the stretch goal
 - Failure: the residual offset reads 23.0 uV (abs(mean) + 3 sigma, ss_cold, extracted core) against the stretch goal of 10 uV.
 - Cause: the unchopped cascode pairs. At tt their threshold differences have a sigma of 0.97 mV (NMOS 20/2) and 2.07 mV (PMOS 20/1) at 3 uA, and 10 mV in series with one cascode gate moves the offset by 67.7 uV and 11.7 uV, on the schematic. That predicts a sigma of 7.0 uV, against 6.9 uV from the 30 samples at tt. These were scratch runs, not kept.
-- Fix: none at the time. The redrawn first stage met the row later by another route: degenerated sinks and lvt PMOS cascodes, which cut the conductance that turns a cascode's threshold difference into current, a larger second-stage input pair and a CMFB1 with more gain (7.06 to 8.25 uV over the four corners, extracted core, see the notes below).
+- Fix: none at the time. The redrawn first stage met the row later by another route: degenerated sinks and lvt PMOS cascodes, which cut the conductance that turns a cascode's threshold difference into current, a larger second-stage input pair and a CMFB1 with more gain (6.39 to 7.94 uV over the four corners, extracted core, see the notes below).
 
 ## Output common mode rode up with the signal
 - Failure: with +-10 mV DC in at ss_cold, the output common mode moved 347.8 mV from its value at zero input, with the outputs at 0.576 and 1.575 V (swing bench, extracted core).
@@ -263,7 +263,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 ## Ripple settling with +-10 mV in, fourth attempt
 - Failure: with the push-pull second stage and the repaired loop, 57 of 60 runs at ss_cold settle in 58 to 78 us, but samples 26 (both signs) and 12 (+10 mV) still hold 5.5 to 6.9 mV pp outside the 1 us after each edge at the end of the run. In sample 26 the output is still 6.7 mV off 1 us after each edge and 2.3 mV off after 2 us.
 - Cause: in those samples the second stage is starved. CMFB1 of the drawn core holds o1's common mode 86 mV (sample 26) and 40 mV (sample 12) below its replica reference, because the folded branches' load current is the small difference of the sink and tail currents and CMFB1 reaches the end of its range. A trial copy of the offset bench that read o1's common mode against the reference over 30 samples at ss_cold found a mean of -24 mV and a sigma of 23 mV. The output devices then carry 0.7 to 2.3 uA a side instead of about 8 uA, so their edge recovery is slow, and the integrator, which sees that recovery through Cs, adds a slower correction. With the loop held, sample 26 reads a 9.2 mV jump and a 0.19 mV tail. One sample (20) sits 29 mV above the reference, and its output common mode is 271 mV below vcm_out at zero input. More current in the PMOS cascode bias moved the load drains off triode (0.25 V left instead of 0.16 V) but left CMFB1 where it was.
-- Fix: none at the time. After the integrator pair was enlarged and the level-shift capacitors doubled, the clean-clone CI run read 59 of 60 runs settled in 58 to 71.5 us, and sample 26 at -10 mV still missed. The redrawn core's CMFB1, with its vref sides into vbl against a 3:2 mirror and 15 to 16 dB more loop gain, settled all 60 runs in 62 to 78 us (extracted core, CI run).
+- Fix: none at the time. After the integrator pair was enlarged and the level-shift capacitors doubled, the clean-clone CI run read 59 of 60 runs settled in 58 to 71.5 us, and sample 26 at -10 mV still missed. The redrawn core's CMFB1, with its vref sides into vbl against a 3:2 mirror and 15 to 16 dB more loop gain, settled all 60 runs in 57.5 to 78 us (extracted core, CI run).
 
 ## Ripple floor from the integrator's offset
 - Failure: in the first whole run with the push-pull second stage and the repaired loop, sample 12 kept 5.21 mV pp of ripple at ss_cold, ss_hot and ff_hot and 4.88 mV at tt, so its ripple never settled under 5 mV and the offset and ripple rows got no value from it.
@@ -314,3 +314,13 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: the first static probe of o1's common mode read one CMFB1 pair fully switched.
 - Cause: with the reset held and the choppers static the differential loop is open, and o1p - o1n sat near 0.24 V.
 - Fix: a 1 kOhm resistor across o1p and o1n in the trial copy only, which loads the difference and leaves the common mode where the running amplifier puts it. Over 30 samples the probe tracks the transient with the loop running to 0.3 mV.
+
+## Edge tail from the feedback lines' wiring
+- Failure: with the choppers first placed on the OTA, the feedback chopper at the far end from the array, the output at +10 mV in and ss_cold still sat 2.89 mV off 1 us after each phase edge (nominal, extracted core), against 0.17 mV on the schematic and 0.63 mV on the first drawn core.
+- Cause: fp and fn ran some 210 um to the array, with 27 fF to the supplies each against 12.7 fF before. Removing groups of extracted capacitors from a copy of the run located it: with only fp's and fn's capacitance to the supplies kept, the tail read 2.55 mV, and with none 0.006 mV. That capacitance slows fp behind the input charge, which the settling resistors are meant to match.
+- Fix: the feedback chopper moved next to the array (about 20 fF to the supplies), and the settling resistors shortened from 460 to 420 um. A scan of the resistors' length in a copy of the extracted run read tails of 0.44, 0.39 and 1.22 mV at 420, 400 and 380 um, and 420 um keeps the jump lower than 400 um does. Drawn at 420 um, the tail reads 0.34 mV and the jump 8.40 mV (nominal, ss_cold, +10 mV in).
+
+## Antenna on rsts after the choppers moved
+- Failure: with the feedback chopper next to the array, Magic's antennacheck found rsts on metal4 at a ratio of 414 against 400, at one finger of the input chopper's reset switch. Narrowing the phase tracks from 0.4 to 0.3 um left it at 414.
+- Cause: rsts now runs the length of the phase channel to single 2.2 by 0.15 um fingers, and the rule counts the metal's sidewall, which its width does not change.
+- Fix: the kit's smallest pw2nd diode beside the input chopper's rsts drop, in the core's schematic and layout.

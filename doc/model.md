@@ -47,15 +47,15 @@ ngspice cannot simulate the noise of running choppers, so we fit the input-refer
 The band runs from 1 kHz to 10 kHz for these reasons:
 - At ff_hot the pseudo-resistors are about a hundred times lower in value than at ss_hot, and their noise on vg, falling as 1/f^2, dominates the static spectrum up to about 1.5 kHz (52 uV/rtHz at 1 Hz). In ngspice's per-device noise at 10 Hz, the four pseudo-resistor devices give 99 % of the noise power. A band that started at 10 Hz gave a negative white term at this corner. At tt and the slow corners the same region ends below 2 Hz.
 - The upper edge stays at about half the closed-loop bandwidth of the slowest corner (18.1 kHz at ss_hot).
-- The 1/f corner, k_f^2/k_w^2, lies between 3.6 kHz and 4.4 kHz at tt and the slow corners, near the middle of the band, so both terms are seen. At ff_hot it lies at 9.3 kHz (the run under Results).
+- The 1/f corner, k_f^2/k_w^2, lies between 2.7 kHz and 3.2 kHz at tt and the slow corners, inside the band, so both terms are seen. At ff_hot it lies at 9.9 kHz (the run under Results).
 
-The transistors' flicker noise falls as about f^-0.92 rather than f^-1. A fit from 10 Hz to 10 kHz missed the tt spectrum by 15 %, while the chosen band misses it by 2 %. Because k_f is taken near the corner, the fitted density overstates the static spectrum at low frequency: at tt it gives 3.5e-13 V^2/Hz at 10 Hz, against 2.4e-13 V^2/Hz from .noise.
+The transistors' flicker noise falls as about f^-0.92 rather than f^-1. On the first drawn core a fit from 10 Hz to 10 kHz missed the tt spectrum by 15 %, while the chosen band missed it by 2 % (0.7 % on this revision). Because k_f is taken near the corner, the fitted density overstates the static spectrum at low frequency: on the first drawn core at tt it gave 3.5e-13 V^2/Hz at 10 Hz, against 2.4e-13 V^2/Hz from .noise.
 
 The fit takes the power form S = k_w^2 + k_f^2/f, which the Dicke prediction assumes. "System-on-Chip 36.8 GHz Radiometer for Space-Based Observation of Solar Flares: Feasibility Study in 0.25 um SiGe BiCMOS Technology", Section 4.1, Eq. 10, writes the detector's noise as amplitudes added, k_f/sqrt(f) + k_w, which is a different curve.
 
 ## What the noise stands for
 
-K_W stands for the chopped baseband floor. At tt and the slow corners the fitted k_w is within 1 % of the static .noise density at 50 kHz. At ff_hot it is 25.0 nV/rtHz against 29.7 nV/rtHz at 50 kHz (the run under Results), because the pseudo-resistor noise at the bottom of the band raises the fitted 1/f term and lowers the white one.
+K_W stands for the chopped baseband floor. At tt and the slow corners the fitted k_w is 2 % under the static .noise density at 50 kHz (24.5 against 25.0 nV/rtHz at tt). At ff_hot it is 20.8 nV/rtHz against 26.6 nV/rtHz at 50 kHz (the run under Results), because the pseudo-resistor noise at the bottom of the band raises the fitted 1/f term and lowers the white one.
 
 K_F is the 1/f term of the static amplifier, and at ff_hot it also carries part of the pseudo-resistor noise. Both enter ahead of the output chopper, which moves them to the chopper frequency in the running amplifier. The Dicke prediction and the model's record that carry K_F are therefore an upper bound for the chopped amplifier.
 
@@ -83,14 +83,14 @@ Ten more seeds (2 to 11) of the 1/f case at 200 periods each gave a mean of 5.16
 
 ## Results
 
-From the model bench in the clean-clone CI run of 2026-12-20 on 8 cores, with the push-pull second stage and the repaired loop, the core extracted and stage2, bias, clock_driver and ripple_loop as schematics. The static runs hold the ripple-reduction loop (rrl_en low), and the transistor transient runs it. The run time is the wall time of one corner under the full run's load.
+From the model bench in the clean-clone CI run of 2026-12-20 on 8 cores, with the redrawn first stage extracted and stage2, bias, clock_driver and ripple_loop as schematics. The static runs hold the ripple-reduction loop (rrl_en low), and the transistor transient runs it. The run time is the wall time of one corner under the full run's load.
 
 | Corner | Transistor gain | Model gain | gain_err_db | Bandwidth | Offset | k_w | k_f | Fit miss | Record rms | Prediction | rms_err_pct | Run time |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 39.971 dB | 39.971 dB | 0.001 | 22.2 kHz | -0.097 uV | 28.8 nV/rtHz | 1.87 uV | 2.0 % | 6.12 uV | 5.69 uV | 7.6 | 3.7 min |
-| ss_cold | 39.981 dB | 39.968 dB | 0.013 | 18.4 kHz | -0.107 uV | 26.4 nV/rtHz | 1.76 uV | 2.2 % | 5.75 uV | 5.34 uV | 7.6 | 3.7 min |
-| ss_hot | 39.977 dB | 39.967 dB | 0.010 | 18.0 kHz | -0.092 uV | 32.5 nV/rtHz | 1.96 uV | 1.9 % | 6.42 uV | 5.97 uV | 7.6 | 3.7 min |
-| ff_hot | 39.960 dB | 39.966 dB | 0.005 | 28.2 kHz | -0.084 uV | 25.0 nV/rtHz | 2.41 uV | 9.4 % | 7.88 uV | 7.32 uV | 7.7 | 3.7 min |
+| tt | 39.987 dB | 39.988 dB | 0.001 | 22.2 kHz | -0.027 uV | 24.5 nV/rtHz | 1.38 uV | 0.7 % | 4.50 uV | 4.19 uV | 7.6 | 3.4 min |
+| ss_cold | 39.989 dB | 39.983 dB | 0.005 | 18.4 kHz | -0.014 uV | 21.8 nV/rtHz | 1.24 uV | 0.8 % | 4.05 uV | 3.76 uV | 7.6 | 3.5 min |
+| ss_hot | 39.991 dB | 39.983 dB | 0.008 | 18.0 kHz | -0.034 uV | 27.4 nV/rtHz | 1.42 uV | 0.6 % | 4.64 uV | 4.32 uV | 7.6 | 3.3 min |
+| ff_hot | 39.985 dB | 39.991 dB | 0.006 | 28.3 kHz | -0.033 uV | 20.8 nV/rtHz | 2.07 uV | 14.0 % | 6.77 uV | 6.29 uV | 7.7 | 3.1 min |
 
 The rms error is almost the same at every corner because the seed is fixed and 1/f noise dominates the record. It is the 5.7 % of the record's own response plus 1.8 % of statistical error in this seed.
 
