@@ -94,7 +94,7 @@ proc terminal {name layer order x1 y1 x2 y2} {
 # Both choppers are turned over and stand on the OTA, with their capacitor pins
 # on top, level with the array's, and their phase pins facing the phase tracks
 # between them and the OTA. The feedback chopper stands nearest the array,
-# because fp and fn settle through 460 um of res_high_po and their wiring
+# because fp and fn settle through 420 um of res_high_po and their wiring
 # capacitance to ground delays the feedback charge. Supply straps run up the
 # right-hand edge.
 lassign $sizes(capacitor_array) array_w array_h
@@ -107,7 +107,6 @@ set rails 8.0                      ;# two supply rails along the bottom
 set vg_gap 6.0                     ;# array to OTA, room for the vg jogs
 set phase_nets {c1 c1b c2 c2b rsts rstsb i1 i1b i2 i2b}
 set channel 7.5                    ;# ap an fp fn above the array and the choppers
-set chopper_gap 3.0
 
 set ax 0.5
 set ay $rails

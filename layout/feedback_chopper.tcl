@@ -75,7 +75,7 @@ proc draw {} {
 
     # GEOMETRY (um, left half; the right half is its mirror about axis)
     set width [expr {2 * $axis}]
-    set rise [expr {$run - 50.0}]    ;# everything above the resistors moves up by this
+    set rise [expr {$run - 50.0}]    ;# everything above the resistors moves by this
     set half [expr {$run / 2.0}]
     set height [expr {70.5 + $rise}]
     set nx [expr {$axis - 3.5}]      ;# switch nfet origin

@@ -2,7 +2,6 @@ namespace eval ::ota_layout {
     # UNIT COUNTS
     variable pair_units 4        ;# per side, each unit nf=4 of 18.75 um, so 300 um a side
     variable tail_units 20
-    variable sink_units 13       ;# per side
     variable load_units 3        ;# per side
 
     # PLACEMENT SETTINGS
@@ -226,6 +225,17 @@ proc ::ota_layout::resistor {x y l nx code} {
     return [list $dx $dy]
 }
 
+# Row items from a pattern of letters, each letter mapped to an item, with
+# the same end item on both sides.
+proc ::ota_layout::units {pattern items end} {
+    set out [list $end]
+    foreach slot $pattern {
+        lappend out [dict get $items $slot]
+    }
+    lappend out $end
+    return $out
+}
+
 # Tap ring, 0.5 um wide, centred on the given rectangle, with local
 # interconnect, metal1 and a contact every 2 um. A ring of kind n lies in a
 # well, of kind p in the substrate; sides listed in open are left out.
@@ -282,7 +292,6 @@ proc ::ota_layout::pin {name number layer x1 y1 x2 y2} {
 proc ::ota_layout::draw {} {
     variable pair_units
     variable tail_units
-    variable sink_units
     variable load_units
     variable pair_finger
     array unset ::ota_layout::track
@@ -302,35 +311,28 @@ proc ::ota_layout::draw {} {
     # Two rows of fourteen w=8 l=8 units, A (fa, source sa) and B (fb, source
     # sb) in ABBA order, with MBN and one dummy in the middle of the upper row.
     # fa and fb trade tracks from row to row to even out their wiring loads.
-    set sink_a {nfet_01v8 8 8 1 ibn_ota sa fa}
-    set sink_b {nfet_01v8 8 8 1 ibn_ota sb fb}
-    set sink_m {nfet_01v8 8 8 1 ibn_ota sbn ibn_ota}
-    set sink_d {nfet_01v8 8 8 1 vssa vssa vssa}
-    set sink_end {nfet_01v8 8 1 1 vssa vssa vssa}
+    set sinks {
+        A {nfet_01v8 8 8 1 ibn_ota sa fa}
+        B {nfet_01v8 8 8 1 ibn_ota sb fb}
+        M {nfet_01v8 8 8 1 ibn_ota sbn ibn_ota}
+        D {nfet_01v8 8 8 1 vssa vssa vssa}
+    }
     set y 5.0
     foreach {r pattern order} {
         1 {A B B A A B B A A B B A A B} {fa fb sa sb vssa}
         2 {B A A B B A M D A B B A A B} {fb fa sa sb ibn_ota sbn vssa}
     } {
-        set items [list $sink_end]
-        foreach slot $pattern {
-            lappend items [set sink_[string tolower $slot]]
-        }
-        lappend items $sink_end
+        set items [units $pattern $sinks {nfet_01v8 8 1 1 vssa vssa vssa}]
         row sink$r 2.0 $y 0 $order {ibn_ota} $items
         set y [expr {$y + 15.2}]
     }
 
     # NMOS CASCODES
     # Unchopped, so drawn ABBA with a dummy at each end.
-    set cas_a {nfet_01v8 10 5 1 ibn_cas na o1p}
-    set cas_b {nfet_01v8 10 5 1 ibn_cas nb o1n}
-    set cas_d {nfet_01v8 10 5 1 vssa vssa vssa}
-    set items [list $cas_d]
-    foreach slot {A B B A A B B A} {
-        lappend items [set cas_[string tolower $slot]]
-    }
-    lappend items $cas_d
+    set items [units {A B B A A B B A} {
+        A {nfet_01v8 10 5 1 ibn_cas na o1p}
+        B {nfet_01v8 10 5 1 ibn_cas nb o1n}
+    } {nfet_01v8 10 5 1 vssa vssa vssa}]
     row ncas 2.0 34.7 0 {o1p o1n ibn_cas na nb vssa} {ibn_cas} $items
     lappend ::ota_layout::span(ncas/sd,ibn_cas) 1.7 64.0
 
@@ -411,7 +413,7 @@ proc ::ota_layout::draw {} {
     rect fillblock 0 [expr {$::ota_layout::track(pair_lower/sd,ts) - 0.6}] [expr {$pair_right + 0.6}] [expr {$::ota_layout::track(pair_upper/sd,ts) + 0.6}]
 
     # A substrate ring on vssa round the pair's well, joined to the vssa trunk
-    # in metal2 halfway up the lower row.
+    # in metal2 across the lower row.
     set ring_x1 [expr {$pair_left - 1.35}]
     set ring_x2 [expr {$pair_right + 1.35}]
     set ring_y1 [expr {$::ota_layout::track(pair_lower/sd,ts) - 1.35}]
@@ -447,14 +449,10 @@ proc ::ota_layout::draw {} {
 
     set pmos_y [expr {$pair_y + 23.4}]
     # The unchopped PMOS cascodes ABBA between dummies.
-    set pcas_a {pfet_01v8_lvt 10 2 1 ibp_cas qa o1p}
-    set pcas_b {pfet_01v8_lvt 10 2 1 ibp_cas qb o1n}
-    set pcas_d {pfet_01v8_lvt 10 2 1 vdda vdda vdda}
-    set pcas [list $pcas_d]
-    foreach slot {A B B A A B B A} {
-        lappend pcas [set pcas_[string tolower $slot]]
-    }
-    lappend pcas $pcas_d
+    set pcas [units {A B B A A B B A} {
+        A {pfet_01v8_lvt 10 2 1 ibp_cas qa o1p}
+        B {pfet_01v8_lvt 10 2 1 ibp_cas qb o1n}
+    } {pfet_01v8_lvt 10 2 1 vdda vdda vdda}]
     lassign [row pmos $right_x $pmos_y 0 {pa qa qb pb ta tb cx vbl o1p o1n ibp_cas vdda} {ibp_cas vref o1p o1n c1b c2b} [concat $pcas [list \
         {skip 0.6} \
         {pfet_01v8 0.5 4 1 ibp_cas vdda ibp_cas} \
@@ -482,15 +480,7 @@ proc ::ota_layout::draw {} {
         for {set k 0} {$k < $load_units} {incr k} {lappend half [expr {$k % 2 ? "B" : "A"}]}
         set pattern [concat $half Z [string map {A B B A} [lreverse $half]]]
     }
-    set items [list $load_end]
-    foreach slot $pattern {
-        switch $slot {
-            A {lappend items [concat $load pa]}
-            B {lappend items [concat $load pb]}
-            Z {lappend items [concat $load vbl]}
-        }
-    }
-    lappend items $load_end
+    set items [units $pattern [list A [concat $load pa] B [concat $load pb] Z [concat $load vbl]] $load_end]
     lassign [row loads $right_x [expr {$pair_y + 42.04}] 0 {pa pb vbl vdda} {vbl} $items] loads_left loads_right
 
     # TAIL
