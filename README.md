@@ -90,7 +90,7 @@ The offset bench reads, in its last chopper period, the largest move of the diff
 
 ![Output at the phase edges](doc/datasheet_edges.png)
 
-The tail now meets its aim of 0.5 mV at 1 V out. It is set ahead of the second stage: after each edge the closed loop re-settles from fp's charge, which the settling resistors time to match the input charge through the detector. The wiring capacitance of fp and fn to ground is part of that timing. With the feedback chopper first placed at the far end of the OTA from the array, fp and fn carried 27 fF each to the supplies and the tail read 2.89 mV at 1 V out (they now carry 19.9 and 19.7 fF); with only that capacitance left in a copy of the extracted netlist it read 2.55 mV, and with none 0.006 mV. The feedback chopper now stands next to the array (about 20 fF), and the resistors' length was set on the extracted core: 460, 420, 400 and 380 um read tails of 1.99, 0.44, 0.39 and 1.22 mV at 1 V out (trial runs of a copy of the nominal ss_cold run with the resistors' length edited, 2026-12-20, not kept). 420 um keeps the jump lower than 400 um does. The level shift's own time constant adds to the tail: with 1.46 pF of level shift it read 0.53 mV on the first drawn core, and 0.63 mV with the 2.9 pF that keeps the noise under its target.
+The tail now meets its aim of 0.5 mV at 1 V out. It is set ahead of the second stage: after each edge the closed loop re-settles from fp's charge, which the settling resistors time to match the input charge through the detector. The wiring capacitance of fp and fn to ground is part of that timing. With the feedback chopper first placed at the far end of the OTA from the array, fp and fn carried 27 fF each to the supplies and the tail read 2.89 mV at 1 V out (19.9 and 19.7 fF in the extraction of this revision); with only that capacitance left in a copy of the extracted netlist it read 2.55 mV, and with none 0.006 mV. The feedback chopper now stands next to the array (about 20 fF), and the resistors' length was set on the extracted core: 460, 420, 400 and 380 um read tails of 1.99, 0.44, 0.39 and 1.22 mV at 1 V out (trial runs of a copy of the nominal ss_cold run with the resistors' length edited, 2026-12-20, not kept). 420 um keeps the jump lower than 400 um does. The level shift's own time constant adds to the tail: with 1.46 pF of level shift it read 0.53 mV on the first drawn core, and 0.63 mV with the 2.9 pF that keeps the noise under its target.
 
 The second stage's quiescent current follows o1's common mode. With the first drawn core CMFB1 held o1 against its replica only within its limited gain, and in the low samples the output devices carried 0.7 to 2.3 uA a side instead of about 8 uA, so their recovery from each edge was slow. CMFB1 was redesigned with the redrawn first stage (see The first stage redrawn), and the ripple settling at +-10 mV now settles in every run.
 
@@ -144,7 +144,7 @@ The figures below come from the CI run on a clean clone of this revision's desig
 | Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 13.49 ns | slow | OpenROAD at a 20 ns clock |
 | Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.170 ns | fast | OpenROAD at a 20 ns clock |
 
-The residual offset now meets its stretch row at every corner (see The first stage redrawn). CMFB1's 2 uA tails cost 3.6 uW at tt, and the second stage, which follows o1's common mode, returned to its design current of 8 uA a side once CMFB1 held o1 at its replica (6.7 uA before, at tt), which costs another 4.8 uW: the active power rose from 105.7 to 114.1 uW (function bench at tt, schematic trial runs of 2026-12-20 and the CI run). The PSRR at 1 kHz fell from 110.3 to 93.1 dB at ss_cold, on one mismatch sample, with 23 dB left over its row; the cause was not analysed. The PSRR to a 10 MHz bounce rose from 95.3 to 101.8 dB. CMFB2's phase margin fell from 64.6 to 58.6 deg once the second stage carried its full current (the same trial runs).
+The residual offset now meets its stretch row at every corner (see The first stage redrawn). CMFB1's 2 uA tails cost 3.6 uW at tt, and the second stage, which follows o1's common mode, returned to its design current of 8 uA a side once CMFB1 held o1 at its replica (6.7 uA before, at tt), which costs another 4.8 uW: the active power rose from 105.7 to 114.1 uW (function bench at tt, schematic trial runs of 2026-12-20 and the CI run). The PSRR at 1 kHz fell from 110.3 to 93.1 dB at ss_cold, on one mismatch sample, with 23 dB left over its row; the cause was not analysed. The PSRR to a 10 MHz bounce rose from 95.3 to 101.8 dB. CMFB2's phase margin fell from 64.6 to 58.6 deg (extracted core, the CI runs before and after); schematic trial runs showed the fall with the second stage at its full current.
 
 The sequencer's flow times only the clocked paths, because en is asynchronous in its constraints and reaches the flip-flops only at their set and clear pins. Worst slack of each path group, from the flow bench in the same run:
 
@@ -215,7 +215,7 @@ The core measures 316.8 by 228.1 um (72,256 um2, from `signoff/core.toml` in the
 
 - Cin and Cfb share one array of 12 by 17 units with a ring of dummies. Each column belongs to one side, three of each side's six columns in each half of the array, so as many of a side's units are drawn mirrored as not. The two Cfb units sit at the centre, and every unit has the same bottom-plate tab and top-plate strap. An exact common centroid is out of reach with that split: the two sides' centroids sit a third of a column apart.
 - vg is carried on metal5 buses over the top plates and leaves on metal4. fp and fn run on metal2 under their own side's Cin bottom plates.
-- ap and an run on metal3 and fp and fn on metal2 in a channel above the array, nested so that the only crossings are fp over ap and an. fp runs some 30 um further than fn, so fn carries an open metal2 stub down the gap between the array and the OTA, well above vg. In the extracted netlist the wiring capacitance is 910.1 and 909.5 fF on ap and an (the input units' bottom plates included) and 42.24 and 42.02 fF on fp and fn.
+- ap and an run on metal3 and fp and fn on metal2 in a channel above the array, nested so that the only crossings are fp over ap and an. fp runs some 30 um further than fn, so fn carries an open metal2 stub down the gap between the array and the OTA, well above vg. In the extracted netlist (`signoff extract signoff/core.toml core` on this revision, 2026-12-20) the wiring capacitance is 910.1 and 909.5 fF on ap and an (the input units' bottom plates included) and 42.24 and 42.02 fF on fp and fn.
 - The unchopped o1 tracks and trunks are kept off the chopped cascode nodes (na, nb, qa, qb) by bias and supply lines, so an edge on those nodes does not couple into o1 differentially.
 - The input pair is four units of four 18.75/2 fingers a side, in BAAB over ABBA rows in one n-well tied to the tail, with shorted dummies at both ends, inside a substrate ring on vssa.
 - The sinks are two rows of fourteen 8/8 units in ABBA order, with the master and one dummy in the middle. Each side's thirteen units share one 2.85 um res_high_po snake of 7.6 kOhm, and the master sits on a 0.35 um snake of 99 kOhm.

@@ -108,7 +108,7 @@ All figures come from the CI run on a clean clone of this revision's design on 2
 | Overshoot of o1's common mode after a 100 nA step (%) | 23 | 13.0 | 11.4 | 12.2 | 13.5 | extracted |
 | Bias start-up (us) | 20 | 2.7 | 3.8 | 5.1 | 2.5 | schematic |
 
-The residual offset meets the stretch goal of 10 uV at every corner. What is left of it comes from the second stage's input pair through the first stage's unchopped output conductance, and from the unchopped cascodes, which are drawn ABBA with dummies. CMFB1's phase margin is held by the overshoot row above rather than by the loop bench, whose break at vbl reads it optimistically (77 to 80 deg).
+The residual offset meets the stretch goal of 10 uV at every corner. What is left of it comes from the second stage's input pair through the first stage's unchopped output conductance, and from the unchopped cascodes, which are drawn ABBA with dummies (schematic studies at ss_cold, named in the README under The first stage redrawn). CMFB1's phase margin is held by the overshoot row above rather than by the loop bench, whose break at vbl reads it optimistically (77 to 80 deg).
 
 The core measures 316.8 by 228.1 um (72,256 um2, against 98,399 um2 before it was redrawn), with zero DRC errors in Magic's and KLayout's decks, an LVS match and no antenna violation in Magic's antennacheck, from `signoff/core.toml` in the same run. The kit's fill-blocking layer covers the array, the vg jogs and the input pair, so chip-level fill stays off vg. The second stage adds about 5,900 um2 of MIM capacitance (the level shift and the capacitors across the outputs), which is not drawn yet.
 

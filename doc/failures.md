@@ -324,3 +324,23 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - Failure: with the feedback chopper next to the array, Magic's antennacheck found rsts on metal4 at a ratio of 414 against 400, at one finger of the input chopper's reset switch. Narrowing the phase tracks from 0.4 to 0.3 um left it at 414.
 - Cause: rsts now runs the length of the phase channel to single 2.2 by 0.15 um fingers, and the rule counts the metal's sidewall, which its width does not change.
 - Fix: the kit's smallest pw2nd diode beside the input chopper's rsts drop, in the core's schematic and layout.
+
+## Second-stage offset through Gm3 out of saturation
+- Failure: with the sinks degenerated, sample 9 at ss_cold still read -13.2 uV (30 samples, schematic). Rerun without the second stage's input-pair mismatch it read 0.48 uV, and without the bias block's mismatch -1.6 uV.
+- Cause: the bias mismatch let CMFB1 hold o1 at 0.584 V while the loop's replica vo1r sat at 0.654 V, so Gm3's NMOS ran with about 35 mV across it. Its output conductance loaded o1, and the second stage's offset reached the input at 6.4 uV/mV instead of the nominal 0.8 uV/mV.
+- Fix: the second stage's input pair at 8 units of 4/2 (four times the area), which halved that sample, and CMFB1 with more gain (see CMFB1 spread from the branch current), which keeps o1 near its replica.
+
+## o1 replica after the second stage and CMFB1 changed
+- Failure: with the second stage's input at 4/2, a plain density copy for XMRN (2/4) put vo1r 5.6 mV above o1 at ss_cold and 6.4 mV at ss_hot (nominal, schematic, old CMFB1). Trimmed to 2.1/4 against the old CMFB1, it then sat 10.3 to 11.3 mV below o1 at the four corners once the new CMFB1 and the drawn core were in (nominal offset-bench runs with the core extracted).
+- Cause: the replica holds the second stage's density only to a few mV across the change of length, and it follows where CMFB1 holds o1, not the reference CMFB1 aims at.
+- Fix: XMRN trimmed to 1.78/4 on the extracted core, within 2.4 mV of o1 at the four corners.
+
+## Shielding o1 from the chopped cascode nodes left the edge tail
+- Failure: o1p and o1n ran beside na on the NMOS cascode row and beside the na and nb trunks, with 5 fF of unbalanced coupling to those chopped nodes in the extraction. Moving the o1 tracks and trunks behind bias and supply lines cut it to under 1.6 fF, and the edge tail at +10 mV stayed at 2.90 mV.
+- Cause: the tail came from fp's and fn's wiring capacitance (see Edge tail from the feedback lines' wiring), not from o1's coupling.
+- Fix: the shielding was kept, because it costs nothing, and the tail was mended at fp and fn.
+
+## Shorts while the OTA was redrawn
+- Failure: the first LVS of the redrawn OTA found sb shorted to vssa, and the o1 pins on no net.
+- Cause: the lower sink row's sb track ran through the OTA's vssa pin at the bottom edge, and the o1 trunks were drawn before the pins' tracks were listed, so they skipped them. A later sixth track under the cascode row also ran its vssa tap into the sinks' gate track.
+- Fix: the sink rows moved up 0.7 um, the pins' tracks are listed before the trunks, and the cascode row moved up with its extra track.
