@@ -52,6 +52,9 @@ Gdcp_s vgp_s 0 fn_s fp_s 1p
 Gdcn_s vgn_s 0 fp_s fn_s 1p
 
 * Injection sources: y is the driving side, x the loaded side, T = -v(y)/v(x).
+* A voltage injected alone reads T high where the driving side's impedance is not small against the
+* load: at vbl (the master's 1/gm) and at vbp (CMFB2's diode against XRLP, XRLN and the output gates),
+* so the CMFB margins printed here are upper bounds.
 Vdp outp xp dc 0 ac 0
 Vdn outn xn dc 0 ac 0
 V1 vbl_y vbl_x dc 0 ac 0

@@ -4,7 +4,7 @@ headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on
 
 The input chopper turns the detector's DC output into a 50 kHz square wave ahead of the input capacitors, and the feedback chopper does the same to the output ahead of the feedback capacitors. The output chopper sits inside the folded-cascode first stage, with one switch quad at the folding nodes and one at the drains of the PMOS loads, so the offset and 1/f noise of the input pair, the sinks and the loads all leave as ripple at 50 kHz. Only the cascodes and CMFB1 stay unchopped. The gain is the ratio of 100 to 1 cap_mim_m3_1 units. A 420 um res_high_po in series with each feedback capacitor delays the feedback charge by the time constant of the input path through the detector, so the loop does not re-settle after every chopper edge.
 
-A ripple-reduction loop senses the chopper ripple at the output and nulls the chopped offset current at its source, so the output carries under 2.5 mV pp of ripple where it carried up to 174 mV. The second stage is push-pull, with each output PMOS driven from its own first-stage output through a level shift and a capacitor across the outputs, so the output stays within a few millivolts of its level at every chopper edge at the detector's real signal level. It senses its output common mode through a resistive average, so both outputs swing and the amplifier stays linear to +-10 mV of input.
+A ripple-reduction loop senses the chopper ripple at the output and nulls the chopped offset current at its source, so the worst of the 30 mismatch samples a corner carries 2.40 mV pp of ripple, where it carried up to 174 mV, and other mismatch draws at ff_hot exceed 2.5 mV pp. The second stage is push-pull, with each output PMOS driven from its own first-stage output through a level shift and a capacitor across the outputs, so the output stays within a few millivolts of its level at every chopper edge at the detector's real signal level. It senses its output common mode through a resistive average, so both outputs swing and the amplifier stays linear to +-10 mV of input.
 
 ```
                         phi1 phi2 en rst rrl_en              sequencer (SystemVerilog in d_cosim): en, clk2x -> rst, rdy
@@ -131,7 +131,7 @@ The figures below come from the CI run on a clean clone of this revision's desig
 | Power-down current | 500 nA | 22.7 nA | ff_hot | extracted core |
 | DC gain of the whole amplifier with the sequencer | 39.7 to 40.3 dB | 39.990 dB (39.990 to 40.003) | ff_hot | extracted core |
 | Phase margin, differential loop | 60 deg | 89.4 deg | ss_cold | extracted core |
-| Phase margin, CMFB2 | 45 deg | 58.6 deg | ff_hot | extracted core |
+| Phase margin, CMFB2, as the loop bench reads it: an upper bound, not the loop's margin, because the bench injects a voltage alone at vbp, whose driving impedance is not small against its load | 45 deg | 58.6 deg | ff_hot | extracted core |
 | Phase margin, CMFB1, as the loop bench reads it | 45 deg | 77.1 deg | ss_cold | schematic copy with wire estimates |
 | Bias start-up, current and vcm_in within 5 % | 20 us | 5.1 us | ss_hot | schematic |
 | Residual offset (stretch) | 10 uV | 7.94 uV | ff_hot | extracted core, 30 samples |
@@ -144,7 +144,7 @@ The figures below come from the CI run on a clean clone of this revision's desig
 | Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 13.49 ns | slow | OpenROAD at a 20 ns clock |
 | Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.170 ns | fast | OpenROAD at a 20 ns clock |
 
-The residual offset now meets its stretch row at every corner (see The first stage redrawn). CMFB1's 2 uA tails cost 3.6 uW at tt, and the second stage, which follows o1's common mode, returned to its design current of 8 uA a side once CMFB1 held o1 at its replica (6.7 uA before, at tt), which costs another 4.8 uW: the active power rose from 105.7 to 114.1 uW (function bench at tt, schematic trial runs of 2026-12-20 and the CI run). The PSRR at 1 kHz fell from 110.3 to 93.1 dB at ss_cold, on one mismatch sample, with 23 dB left over its row; the cause was not analysed. The PSRR to a 10 MHz bounce rose from 95.3 to 101.8 dB. CMFB2's phase margin fell from 64.6 to 58.6 deg (extracted core, the CI runs before and after); schematic trial runs showed the fall with the second stage at its full current.
+The residual offset now meets its stretch row at every corner (see The first stage redrawn). CMFB1's 2 uA tails cost 3.6 uW at tt, and the second stage, which follows o1's common mode, returned to its design current of 8 uA a side once CMFB1 held o1 at its replica (6.7 uA before, at tt), which costs another 4.8 uW: the active power rose from 105.7 to 114.1 uW (function bench at tt, schematic trial runs of 2026-12-20 and the CI run). The PSRR at 1 kHz fell from 110.3 to 93.1 dB at ss_cold, on one mismatch sample, with 23 dB left over its row; the cause was not analysed. The PSRR to a 10 MHz bounce rose from 95.3 to 101.8 dB. CMFB2's phase margin as the loop bench reads it fell from 64.6 to 58.6 deg (extracted core, the CI runs before and after); schematic trial runs showed the fall with the second stage at its full current.
 
 The sequencer's flow times only the clocked paths, because en is asynchronous in its constraints and reaches the flip-flops only at their set and clear pins. Worst slack of each path group, from the flow bench in the same run:
 
@@ -276,7 +276,7 @@ The specification's ranges allow corners beyond the four signed-off ones. `make 
 | ff_hot_1v62 | ff | 1.62 V | 85 C | high |
 | ss_hot_rc_low | ss | 1.62 V | 85 C | low |
 
-Of 126 row results, 125 were met. The power row missed at ss_hot_rc_low with 139.5 uW, where the low resistors raise every bias current; the row holds tt only, at 130 uW, and reads 114.1 uW there. On the first drawn core, before CMFB1's tails doubled and the second stage returned to its full current, the same corner read 129.0 uW and all 119 results of that pass were met. The worst figures over these corners were 39.965 dB of DC gain (gain_cm_high at sf_cold), 28.30 nV/rtHz of noise (ff_hot_1v62, under the project's 30), 89.3 deg and 57.7 deg of phase margin, 15.0 % of CMFB1 step overshoot (ss_hot_rc_low), 72 us of wake-up (ff_hot_1v62), 45.8 nA in power-down (fs_hot) and 4.7 us of bias start-up.
+Of 126 row results, 125 were met. The power row missed at ss_hot_rc_low with 139.5 uW, where the low resistors raise every bias current; the row holds tt only, at 130 uW, and reads 114.1 uW there. On the first drawn core, before CMFB1's tails doubled and the second stage returned to its full current, the same corner read 129.0 uW and all 119 results of that pass were met. The worst figures over these corners were 39.965 dB of DC gain (gain_cm_high at sf_cold), 28.30 nV/rtHz of noise (ff_hot_1v62, under the project's 30), 89.3 deg and 57.7 deg of phase margin (CMFB2's as the loop bench reads it), 15.0 % of CMFB1 step overshoot (ss_hot_rc_low), 72 us of wake-up (ff_hot_1v62), 45.8 nA in power-down (fs_hot) and 4.7 us of bias start-up.
 
 The first pass of the target, before the ripple-reduction loop, failed two ways. The leak row read 8.1 mV at sf_hot and 6.3 mV at ss_hot_rc_low, because the pseudo-resistor wells then hung on their middle nodes, and the loop bench stopped at the three cold crossings because its schematic copy of the first stage shared the bias lines with the core. Both were mended then.
 

@@ -1,6 +1,6 @@
 # headstage-chopamp datasheet
 
-headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on SKY130. It reads the differential square-law detector of a Ka-band radiometer at a closed-loop gain of 100 (40 dB), with a residual offset below 10 uV (50 uV specified), and runs from the 1.8 V rail that it shares with the radiometer's logic. The input and feedback choppers run at 50 kHz from an external two-phase clock, the gain is set by a ratio of 100 to 1 MIM capacitor units, and a small sequencer holds the virtual grounds in reset after enable and then flags ready. A ripple-reduction loop keeps the chopper ripple at the output under 2.5 mV pp, a push-pull second stage keeps the output within a few millivolts of its level at every chopper edge, and the output stays linear for +-10 mV of input.
+headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on SKY130. It reads the differential square-law detector of a Ka-band radiometer at a closed-loop gain of 100 (40 dB), with a residual offset below 10 uV (50 uV specified), and runs from the 1.8 V rail that it shares with the radiometer's logic. The input and feedback choppers run at 50 kHz from an external two-phase clock, the gain is set by a ratio of 100 to 1 MIM capacitor units, and a small sequencer holds the virtual grounds in reset after enable and then flags ready. A ripple-reduction loop cuts the chopper ripple at the output to a few mV pp (2.40 mV in the worst of 30 mismatch samples a corner, and other draws at ff_hot exceed 2.5 mV pp), a push-pull second stage keeps the output within a few millivolts of its level at every chopper edge, and the output stays linear for +-10 mV of input.
 
 The first stage (choppers, capacitor array, folded-cascode OTA with its output chopper) is drawn, and every figure below is simulated with its extracted netlist. The second stage, the bias, the clock driver and the ripple-reduction loop are schematics with estimated wire loads and junction areas.
 
@@ -104,11 +104,11 @@ All figures come from the CI run on a clean clone of this revision's design on 2
 | Active power (uW) | 130 at tt | 114.1 | | | | extracted |
 | Power-down current (nA) | 500 at ff_hot | | | | 22.7 | extracted |
 | Phase margin, differential loop (deg) | 60 | 89.5 | 89.4 | 89.5 | 89.5 | extracted |
-| Phase margin, CMFB2 (deg) | 45 | 58.9 | 58.8 | 59.4 | 58.6 | extracted |
+| Phase margin, CMFB2, as the loop bench reads it (deg) | 45 | 58.9 | 58.8 | 59.4 | 58.6 | extracted |
 | Overshoot of o1's common mode after a 100 nA step (%) | 23 | 13.0 | 11.4 | 12.2 | 13.5 | extracted |
 | Bias start-up (us) | 20 | 2.7 | 3.8 | 5.1 | 2.5 | schematic |
 
-The residual offset meets the stretch goal of 10 uV at every corner. What is left of it comes from the second stage's input pair through the first stage's unchopped output conductance, and from the unchopped cascodes, which are drawn ABBA with dummies (schematic studies at ss_cold, named in the README under The first stage redrawn). CMFB1's phase margin is held by the overshoot row above rather than by the loop bench, whose break at vbl reads it optimistically (77 to 80 deg).
+The residual offset meets the stretch goal of 10 uV at every corner. What is left of it comes from the second stage's input pair through the first stage's unchopped output conductance, and from the unchopped cascodes, which are drawn ABBA with dummies (schematic studies at ss_cold, named in the README under The first stage redrawn). CMFB1's phase margin is held by the overshoot row above rather than by the loop bench, whose break at vbl reads it optimistically (77 to 80 deg). The loop bench reads CMFB2's margin high as well: it injects a voltage alone at vbp, whose driving impedance, CMFB2's diode XMD, is not small against its load, the level-shift resistors XRLP and XRLN and the output PMOS gates. CMFB2's figures in the table are therefore an upper bound, not the loop's margin.
 
 The core measures 316.8 by 228.1 um (72,256 um2, against 98,399 um2 before it was redrawn), with zero DRC errors in Magic's and KLayout's decks, an LVS match and no antenna violation in Magic's antennacheck, from `signoff/core.toml` in the same run. The kit's fill-blocking layer covers the array, the vg jogs and the input pair, so chip-level fill stays off vg. The second stage adds about 5,900 um2 of MIM capacitance (the level shift and the capacitors across the outputs), which is not drawn yet.
 
