@@ -340,6 +340,7 @@ The planted faults are patches under `tests/faults/`:
 | `bash .ci/run` on a clean clone with the redrawn first stage, before the feedback chopper moved next to the array | 16 min 23 s | 107 min | 8 |
 | The same on the final design of the redrawn first stage (the run named under Results) | 20 min 8 s | 131 min | 8 |
 | The same on the revision of the documents, with identical figures | 20 min 13 s | 130 min | 8 |
+| The same on the revision of the documents that states the ripple bound and CMFB2's margin as the runs show them, with identical figures | 24 min 29 s | 151 min | 8 |
 
 `.ci/run` prints the sign-off wall time and the core count on its last lines (964 s and 1189 s of sign-off on 8 cores in the first two runs of the redrawn first stage). The CPU time is the user and system time of the whole `.ci/run` under `time`. Before the ripple-reduction loop and the range rows, clean-clone runs took 5 min 58 s to 7 min 28 s and 31 to 40 CPU-minutes. Each bench's share of the run named under Results, from the time between each run's command file and its log (one ngspice thread a run, eight runs at a time):
 
