@@ -4,7 +4,7 @@ headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on
 
 The input chopper turns the detector's DC output into a 50 kHz square wave ahead of the input capacitors, and the feedback chopper does the same to the output ahead of the feedback capacitors. The output chopper sits inside the folded-cascode first stage, with one switch quad at the folding nodes and one at the drains of the PMOS loads, so the offset and 1/f noise of the input pair, the sinks and the loads all leave as ripple at 50 kHz. Only the cascodes and CMFB1 stay unchopped. The gain is the ratio of 100 to 1 cap_mim_m3_1 units. A 420 um res_high_po in series with each feedback capacitor delays the feedback charge by the time constant of the input path through the detector, so the loop does not re-settle after every chopper edge.
 
-A ripple-reduction loop senses the chopper ripple at the output and nulls the chopped offset current at its source, so the worst of the 30 mismatch samples a corner carries 2.40 mV pp of ripple, where it carried up to 174 mV, and other mismatch draws at ff_hot exceed 2.5 mV pp. The second stage is push-pull, with each output PMOS driven from its own first-stage output through a level shift and a capacitor across the outputs, so the output stays within a few millivolts of its level at every chopper edge at the detector's real signal level. It senses its output common mode through a resistive average, so both outputs swing and the amplifier stays linear to +-10 mV of input.
+A ripple-reduction loop senses the chopper ripple at the output and nulls the chopped offset current at its source, so the worst of the 30 mismatch samples a corner in the CI run carries 2.40 mV pp of ripple, where the worst with the loop held carries 161.1 mV, and other mismatch draws at ff_hot exceed 2.5 mV pp (extracted core; runs named under Ripple-reduction loop). The second stage is push-pull, with each output PMOS driven from its own first-stage output through a level shift and a capacitor across the outputs, so the output stays within a few millivolts of its level at every chopper edge at the detector's real signal level. It senses its output common mode through a resistive average, so both outputs swing and the amplifier stays linear to +-10 mV of input.
 
 ```
                         phi1 phi2 en rst rrl_en              sequencer (SystemVerilog in d_cosim): en, clk2x -> rst, rdy
@@ -72,6 +72,8 @@ The ripple of the worst of the 30 mismatch samples at each corner, read over the
 | ff_hot | 161.1 | 2.22 |
 
 The worst sample falls by 33 dB at ss_cold to 38 dB at tt. The same runs read the residual offset within 0.3 uV of each other at every corner (7.43 uV held and 7.25 uV running at ss_cold), so the loop moves the ripple and not the offset. Before the first stage was redrawn the loop-held worst samples read 99.7 to 135.1 mV and the loop-running ones 3.43 to 3.80 mV, and with the class-A second stage 124.6 to 170.5 mV held.
+
+The 30 samples a corner do not bound the part. At ff_hot, 40 draws of another seed with the loop running (`signoff sim signoff/chopamp.toml offset --corner ff_hot --at vin=0 --samples 40 --seed 2`, 2026-12-21, extracted core) read 0.22 to 2.90 mV pp, two of them over 2.5 mV (2.84 and 2.90 mV), and 9.06 uV of residual offset (abs(mean) + 3 sigma). In the waveforms of those two samples the last period carries the chopper-frequency residual, settling through each half period to about 1.2 to 1.7 mV either side of the mean, with steps under 0.5 mV at the phase edges, and its peaks still fall from one period to the next at 100 us.
 
 ## Output at the chopper edges
 

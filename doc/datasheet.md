@@ -1,6 +1,6 @@
 # headstage-chopamp datasheet
 
-headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on SKY130. It reads the differential square-law detector of a Ka-band radiometer at a closed-loop gain of 100 (40 dB), with a residual offset below 10 uV (50 uV specified), and runs from the 1.8 V rail that it shares with the radiometer's logic. The input and feedback choppers run at 50 kHz from an external two-phase clock, the gain is set by a ratio of 100 to 1 MIM capacitor units, and a small sequencer holds the virtual grounds in reset after enable and then flags ready. A ripple-reduction loop cuts the chopper ripple at the output to a few mV pp (2.40 mV in the worst of 30 mismatch samples a corner, and other draws at ff_hot exceed 2.5 mV pp), a push-pull second stage keeps the output within a few millivolts of its level at every chopper edge, and the output stays linear for +-10 mV of input.
+headstage-chopamp is a capacitively coupled chopper instrumentation amplifier on SKY130. It reads the differential square-law detector of a Ka-band radiometer at a closed-loop gain of 100 (40 dB), with a residual offset below 10 uV (50 uV specified), and runs from the 1.8 V rail that it shares with the radiometer's logic. The input and feedback choppers run at 50 kHz from an external two-phase clock, the gain is set by a ratio of 100 to 1 MIM capacitor units, and a small sequencer holds the virtual grounds in reset after enable and then flags ready. A ripple-reduction loop cuts the chopper ripple at the output to a few mV pp (2.40 mV in the worst of 30 mismatch samples a corner in the CI run, and other draws at ff_hot exceed 2.5 mV pp; extracted, runs named under Ripple-reduction loop), a push-pull second stage keeps the output within a few millivolts of its level at every chopper edge, and the output stays linear for +-10 mV of input.
 
 The first stage (choppers, capacitor array, folded-cascode OTA with its output chopper) is drawn, and every figure below is simulated with its extracted netlist. The second stage, the bias, the clock driver and the ripple-reduction loop are schematics with estimated wire loads and junction areas.
 
@@ -117,6 +117,8 @@ The core measures 316.8 by 228.1 um (72,256 um2, against 98,399 um2 before it wa
 ## Ripple-reduction loop
 
 A sense capacitor on each output feeds the triangle's slope through a demodulating chopper into an integrator, and Gm3 returns a correcting current through a modulating chopper into the first stage's output, so the chopped offset current is nulled where it arises. The loop's time constant is about 8 us at tt, a hand figure. The integrator is held while rst is asserted and while rrl_en is low, and it is released 11 to 22 us after the reset ends, once the output has mostly settled. In each non-overlap gap Gm3's outputs are clamped to a replica of o1's level, so no charge builds up on them between the phases.
+
+The 30 samples a corner of the table above do not bound the ripple. At ff_hot, 40 draws of another seed with the loop running (`signoff sim signoff/chopamp.toml offset --corner ff_hot --at vin=0 --samples 40 --seed 2`, 2026-12-21, extracted) read 0.22 to 2.90 mV pp, two of them over 2.5 mV, and 9.06 uV of residual offset, abs(mean) + 3 sigma. In those two samples the excess is the chopper-frequency residual, not the steps at the phase edges, which stay under 0.5 mV.
 
 When rrl_en falls, the integrator is shorted at once and the output returns to its uncorrected ripple. When rrl_en rises, the loop settles from zero after its release delay. Either edge moves the period-averaged output for some tens of microseconds, so data taken within about 70 us of an rrl_en edge should be discarded. A 50 mV overload of 100 us drives both outputs to their limits, and the loop recovers without a reset. `make overload` ran both cases with the detector at 2 mV DC over six mismatch samples at each corner on 2026-12-20 (extracted core). Moves are input-referred, and their duration is the time until the period average stays within 2 uV of its new level:
 
