@@ -73,7 +73,7 @@ The ripple of the worst of the 30 mismatch samples at each corner, read over the
 
 The worst sample falls by 33 dB at ss_cold to 38 dB at tt. The same runs read the residual offset within 0.3 uV of each other at every corner (7.43 uV held and 7.25 uV running at ss_cold), so the loop moves the ripple and not the offset. Before the first stage was redrawn the loop-held worst samples read 99.7 to 135.1 mV and the loop-running ones 3.43 to 3.80 mV, and with the class-A second stage 124.6 to 170.5 mV held.
 
-The 30 samples a corner do not bound the part. At ff_hot, 40 draws of another seed with the loop running (`signoff sim signoff/chopamp.toml offset --corner ff_hot --at vin=0 --samples 40 --seed 2`, 2026-12-21, extracted core) read 0.22 to 2.90 mV pp, two of them over 2.5 mV (2.84 and 2.90 mV), and 9.06 uV of residual offset (abs(mean) + 3 sigma). In the waveforms of those two samples the last period carries the chopper-frequency residual, settling through each half period to about 1.2 to 1.7 mV either side of the mean, with steps under 0.5 mV at the phase edges, and its peaks still fall from one period to the next at 100 us.
+The 30 samples a corner do not bound the part. At ff_hot, 40 draws of another seed with the loop running (`signoff sim signoff/chopamp.toml offset --corner ff_hot --at vin=0 --samples 40 --seed 2`, 2026-12-21, extracted core) read 0.22 to 2.90 mV pp, two of them over 2.5 mV (2.84 and 2.90 mV), and 9.06 uV of residual offset (abs(mean) + 3 sigma). In the waveforms of those two samples the last period carries the chopper-frequency residual, reaching 1.4 to 1.5 mV either side of its mean, with steps under 0.5 mV at the phase edges, and its peaks still fall from one period to the next at 100 us.
 
 ## Output at the chopper edges
 
